@@ -1,0 +1,19 @@
+source [file join [file dirname [info script]] filter.tcl]
+
+# drift_hi.txt and drift_lo.txt at the run's supply and temperature,
+# nominal_hi.txt and nominal_lo.txt at 1.8 V and 27 C of the same process
+filter::main {
+    filter::options $argv {}
+    set drift {}
+    foreach range {hi lo} {
+        set edge [dict get [filter::ac_figures [filter::input drift_$range.txt]] fp]
+        set nominal [dict get [filter::ac_figures [filter::input nominal_$range.txt]] fp]
+        dict set drift $range [expr {100.0*($edge - $nominal)/$nominal}]
+    }
+    set worst 0.0
+    dict for {range value} $drift {
+        filter::emit edge_drift_${range}_pct $value
+        set worst [expr {max($worst, abs($value))}]
+    }
+    filter::emit edge_drift_pct $worst
+}

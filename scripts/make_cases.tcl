@@ -1,0 +1,287 @@
+source [file join [file dirname [info script]] synth.tcl]
+
+namespace eval cases {
+    variable out {}
+    variable seed 12345
+    variable pi [expr {acos(-1)}]
+}
+
+# deterministic uniform numbers in [0, 1)
+proc cases::uniform {} {
+    variable seed
+    set seed [expr {(1664525*$seed + 1013904223) % 4294967296}]
+    expr {$seed/4294967296.0}
+}
+
+proc cases::write {name header rows} {
+    variable out
+    set channel [open [file join $out $name] w]
+    puts $channel [join [lmap column $header {format " %-15s" $column}] ""]
+    foreach row $rows {
+        puts $channel [join [lmap value $row {
+            if {[filter::is_number $value]} {
+                format " %.8e" $value
+            } else {
+                format " %-15s" $value
+            }
+        }] ""]
+    }
+    close $channel
+}
+
+# like ngspice's ac dec 100 10k 50meg
+proc cases::ac_grid {{low 1e4} {high 5e7} {per_decade 100}} {
+    set count [expr {int(round(log10($high/$low)*$per_decade))}]
+    set grid {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend grid [expr {$low*10.0**($k/double($per_decade))}]
+    }
+    return $grid
+}
+
+# time steps of nominal size step, each between 0.5 and 1.5 of it
+proc cases::time_grid {stop step {marks {}}} {
+    set grid {0.0}
+    set t 0.0
+    while {$t < $stop} {
+        set t [expr {$t + $step*(0.5 + [cases::uniform])}]
+        if {$t > $stop - 0.3*$step} {
+            break
+        }
+        lappend grid $t
+    }
+    lappend grid $stop
+    lsort -real -unique [concat $grid $marks]
+}
+
+proc cases::ladder_rows {elements edge grid {loss 0.0} {pole 0.0} {droop 0.0}} {
+    set rows {}
+    foreach f $grid {
+        set w [expr {$f/$edge}]
+        set g [expr {[ladder::gain_db $elements $w $loss $pole] + $droop*$w*$w}]
+        lappend rows [list $f $g]
+    }
+    return $rows
+}
+
+proc cases::offset {rows db {above 0.0}} {
+    lmap row $rows {
+        lassign $row f g
+        list $f [expr {$f > $above ? $g + $db : $g}]
+    }
+}
+
+proc cases::ac {elements} {
+    set grid [cases::ac_grid]
+    set header {frequency gdb}
+    set proto4 [cases::ladder_rows $elements 4e6 $grid]
+    set proto2 [cases::ladder_rows $elements 2e6 $grid]
+    cases::write proto_4mhz.txt $header $proto4
+    cases::write proto_2mhz.txt $header $proto2
+
+    # edges moved by +5% and -8% for the drift measurement
+    cases::write proto_4p2mhz.txt $header [cases::ladder_rows $elements 4.2e6 $grid]
+    cases::write proto_1p84mhz.txt $header [cases::ladder_rows $elements 1.84e6 $grid]
+
+    # node loss g = G/gm stepped across the point where the last minimum goes
+    foreach inverse {0 200 100 80 60 40 30} {
+        set loss [expr {$inverse ? 1.0/$inverse : 0.0}]
+        cases::write loss_$inverse.txt $header [cases::ladder_rows $elements 4e6 $grid $loss]
+    }
+    cases::write droop_4mhz.txt $header [cases::ladder_rows $elements 4e6 $grid 0.0 0.0 -1.5]
+    cases::write inpole_4mhz.txt $header [cases::ladder_rows $elements 4e6 $grid 0.0 10.0]
+
+    # garbled
+    set rows $proto4
+    lset rows 100 1 nan
+    cases::write ac_nan.txt $header $rows
+    cases::write ac_vdb.txt {frequency vdb} $proto4
+    cases::write ac_from20k.txt $header [lrange $proto4 30 end]
+    cases::write ac_to30m.txt $header [lrange $proto4 0 347]
+    set rows $proto4
+    lset rows 200 [lindex $proto4 201]
+    lset rows 201 [lindex $proto4 200]
+    cases::write ac_nonmono.txt $header $rows
+    cases::write ac_flat.txt $header [lmap row $proto4 {list [lindex $row 0] -6.0}]
+    set channel [open [file join $cases::out ac_ragged.txt] w]
+    puts $channel " frequency       gdb"
+    foreach row [lrange $proto4 0 99] {
+        puts $channel [format " % .8e % .8e" {*}$row]
+    }
+    puts $channel [format " % .8e" [lindex $proto4 100 0]]
+    close $channel
+    cases::write ac_empty.txt $header {}
+
+    # common-mode steps: flat offsets, an edge moved 1%, a stopband-only change
+    foreach {name db} {up25 0.25 dn10 -0.10 up10 0.10 dn25 -0.25} {
+        cases::write cm_hi_$name.txt $header [cases::offset $proto4 $db]
+    }
+    foreach {name db} {up05 0.05 dn05 -0.05 up40 0.40 dn40 -0.40} {
+        cases::write cm_lo_$name.txt $header [cases::offset $proto2 $db]
+    }
+    cases::write cm_hi_shift.txt $header [cases::ladder_rows $elements 4.04e6 $grid]
+    cases::write cm_hi_stop.txt $header [cases::offset $proto4 3.0 4.8e6]
+}
+
+proc cases::pole {} {
+    set grid [cases::ac_grid 1e5 1e9 40]
+    foreach {name pole} {50mhz 50e6 20mhz 20e6 none 1e11} {
+        set rows [lmap f $grid {
+            list $f [expr {-6.0206 - 10.0*log10(1.0 + ($f/$pole)**2)}]
+        }]
+        cases::write pole_$name.txt {frequency gdb} $rows
+    }
+}
+
+proc cases::sines {t terms} {
+    variable pi
+    set value 0.0
+    foreach {amplitude f phase} $terms {
+        set value [expr {$value + $amplitude*sin(2*$pi*$f*$t + $phase)}]
+    }
+    return $value
+}
+
+# 1 MHz, fundamental 50 mV; a fast start-up transient ends well before 1 us
+proc cases::hd3 {} {
+    set grid [cases::time_grid 3e-6 1e-8]
+    foreach {name hd2 hd3} {hd3_50.txt -60 -50 hd3_swap.txt -50 -60} {
+        set a2 [expr {0.05*10**($hd2/20.0)}]
+        set a3 [expr {0.05*10**($hd3/20.0)}]
+        set a5 [expr {0.05*10**(-70/20.0)}]
+        set terms [list 0.05 1e6 0.3 $a2 2e6 1.1 $a3 3e6 -0.7 $a5 5e6 0.2]
+        set rows [lmap t $grid {
+            list $t [expr {0.002 + 0.03*exp(-$t/5e-8) + [cases::sines $t $terms]}]
+        }]
+        cases::write $name {time vd} $rows
+    }
+    set clean [lmap t $grid {list $t [cases::sines $t {0.05 1e6 0.0}]}]
+    set rows $clean
+    lset rows 150 1 -nan
+    cases::write hd3_nan.txt {time vd} $rows
+    cases::write hd3_short.txt {time vd} [lrange $clean 0 170]
+    set rows $clean
+    lset rows 120 0 [lindex $clean 118 0]
+    cases::write hd3_nonmono.txt {time vd} $rows
+}
+
+# two tones at 100 mV; the filter passes 1 MHz at 0.5 and rejects the
+# upper tone by the given dB
+proc cases::tone {} {
+    set grid [cases::time_grid 1.6e-6 5e-9]
+    foreach {upper rejection} {8e6 46 8e6 50 4e6 46 4e6 50} {
+        set g2 [expr {0.5*10**(-$rejection/20.0)}]
+        set input [list 0.1 1e6 0.0 0.1 $upper 0.5]
+        set output [list 0.05 1e6 -0.4 [expr {0.1*$g2}] $upper -1.5]
+        set rows [lmap t $grid {
+            list $t [expr {0.001 + 0.02*exp(-$t/3e-8) + [cases::sines $t $output]}] [cases::sines $t $input]
+        }]
+        cases::write tone_[expr {int($upper/1e6)}]m_$rejection.txt {time vd vin} $rows
+    }
+    cases::write tone_novin.txt {time vd} [lmap row $rows {lrange $row 0 1}]
+}
+
+# rail rising with a 4 us time constant from t0 = 1 us
+proc cases::startup {} {
+    set grid [cases::time_grid 60e-6 2e-7 {40e-6 40.1e-6 40.2e-6 40.3e-6 40.4e-6 40.5e-6 40.6e-6 40.7e-6 40.8e-6 40.9e-6 41e-6}]
+    set clean {}
+    set glitch {}
+    set never {}
+    foreach t $grid {
+        set x [expr {max(0.0, $t - 1e-6)}]
+        set rail [expr {1.2*(1.0 - exp(-$x/4e-6))}]
+        set current [expr {0.45e-3 + 0.3e-3*exp(-$x/5e-6)}]
+        set dip [expr {0.06*1.2*max(0.0, 1.0 - abs($t - 40.5e-6)/0.5e-6)}]
+        lappend clean [list $t $rail $current]
+        lappend glitch [list $t [expr {$rail - $dip}] $current]
+        lappend never [list $t [expr {1.2*$x/100e-6}] $current]
+    }
+    cases::write startup_exp.txt {time vddi idd} $clean
+    cases::write startup_glitch.txt {time vddi idd} $glitch
+    cases::write startup_never.txt {time vddi idd} $never
+    cases::write startup_noidd.txt {time vddi} [lmap row $clean {lrange $row 0 1}]
+}
+
+proc cases::noise {} {
+    set grid [cases::ac_grid 1e3 1e8 20]
+    set flat [lmap f $grid {list $f 1e-8}]
+    cases::write noise_flat.txt {frequency onoise_spectrum} $flat
+    cases::write noise_slope.txt {frequency onoise_spectrum} [lmap f $grid {
+        list $f [expr {1e-8*sqrt(1.0 + $f/1e6)}]
+    }]
+    cases::write noise_short.txt {frequency onoise_spectrum} [lrange $flat 0 68]
+    cases::write noise_other.txt {frequency inoise_spectrum} $flat
+}
+
+# probe data of a loop solved as a circuit: the load side of the break has
+# conductance gin, the driver is a Thevenin source -H(s) v(x) behind 1/gth,
+# and a coupling admittance yc bridges the break
+proc cases::probe {f h gin gth yc {reversed 0}} {
+    set y11 [list [expr {$gin + $yc}] 0.0]
+    set y12 [list [expr {-$yc}] 0.0]
+    set y21 [cx::sub [cx::scale $h $gth] [list $yc 0.0]]
+    set y22 [list [expr {$gth + $yc}] 0.0]
+    if {$reversed} {
+        lassign [list $y22 $y21 $y12 $y11] y11 y12 y21 y22
+    }
+    set sum [cx::add [cx::add $y11 $y12] [cx::add $y21 $y22]]
+
+    # voltage run: v(x) - v(y) = 1, no current injected
+    set vv [cx::div [cx::add $y12 $y22] $sum]
+    # current run: 1 A into x, v(x) = v(y); ii = current from x into y
+    set vx [cx::div {1.0 0.0} $sum]
+    set ii [cx::mul [cx::add $y21 $y22] $vx]
+    list $f {*}$vv {*}$ii
+}
+
+proc cases::poles {f gain corners} {
+    set h [list $gain 0.0]
+    foreach corner $corners {
+        set h [cx::div $h [list 1.0 [expr {$f/$corner}]]]
+    }
+    return $h
+}
+
+proc cases::loop {} {
+    set grid [cases::ac_grid 1.0 1e9 20]
+    set header {frequency vv_re vv_im ii_re ii_im}
+    set one [lmap f $grid {cases::probe $f [cases::poles $f 100.0 {1e3}] 0.0 1e-3 1e-4}]
+    cases::write loop_1pole.txt $header $one
+    cases::write loop_2pole.txt $header [lmap f $grid {
+        cases::probe $f [cases::poles $f 1000.0 {1e3 1e6}] 0.0 1e-3 0.0
+    }]
+    cases::write loop_3pole.txt $header [lmap f $grid {
+        cases::probe $f [cases::poles $f 8.0 {1e5 1e5 1e5}] 1e-3 1e-3 2e-4
+    }]
+    cases::write loop_weak.txt $header [lmap f $grid {
+        cases::probe $f [cases::poles $f 0.5 {1e3}] 0.0 1e-3 0.0
+    }]
+    cases::write loop_short.txt $header [lrange $one 0 120]
+    cases::write loop_reversed.txt $header [lmap f $grid {
+        cases::probe $f [cases::poles $f 100.0 {1e3}] 0.0 1e-3 1e-4 1
+    }]
+    cases::write loop_noii.txt {frequency vv_re vv_im ii_re} [lmap row $one {lrange $row 0 3}]
+}
+
+proc cases::main {argv} {
+    variable out
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set out [file join $root tests cases]
+    foreach {option value} $argv {
+        if {$option ne "-out"} {
+            error "unknown option $option (known: -out)"
+        }
+        set out $value
+    }
+    file mkdir $out
+    set elements [ladder::elements [synth::elements]]
+    cases::ac $elements
+    cases::pole
+    cases::hd3
+    cases::tone
+    cases::startup
+    cases::noise
+    cases::loop
+}
+
+filter::main {cases::main $::argv}

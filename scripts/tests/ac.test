@@ -1,0 +1,101 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set both {ac_hi.txt proto_4mhz.txt ac_lo.txt proto_2mhz.txt}
+
+# known answers on the synthesised prototype
+test ac-1.1 {prototype at 4 MHz reads its edge, ripple and stopband} -body {
+    set r [post ac_post.tcl $both]
+    list [dict get $r code] \
+        [near [figure $r edge_hi_mhz] 4.0 0.008] \
+        [near [figure $r ripple_hi_db] 0.2 0.01] \
+        [near [figure $r stop_hi_db] 46.4757 0.1]
+} -result {0 1 1 1}
+
+test ac-1.2 {prototype at 2 MHz reads its edge, ripple and stopband} -body {
+    set r [post ac_post.tcl $both]
+    list [near [figure $r edge_lo_mhz] 2.0 0.004] \
+        [near [figure $r ripple_lo_db] 0.2 0.01] \
+        [near [figure $r stop_lo_db] 46.4757 0.1] \
+        [near [figure $r edge_ratio] 2.0 0.002]
+} -result {1 1 1 1}
+
+test ac-1.3 {ranges swapped in the files are read as given} -body {
+    set r [post ac_post.tcl {ac_hi.txt proto_2mhz.txt ac_lo.txt proto_4mhz.txt}]
+    list [near [figure $r edge_hi_mhz] 2.0 0.004] [near [figure $r edge_ratio] 0.5 0.001]
+} -result {1 1}
+
+test ac-1.4 {edge moves smoothly and monotonically as node loss grows} -body {
+    set edges {}
+    set ripples {}
+    foreach inverse {0 200 100 80 60 40 30} {
+        set r [post ac_post.tcl [list ac_hi.txt loss_$inverse.txt ac_lo.txt proto_2mhz.txt]]
+        lappend edges [figure $r edge_hi_mhz]
+        lappend ripples [figure $r ripple_hi_db]
+    }
+    set smooth 1
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        if {!($b < $a) || ($a - $b)/$a > 0.02} {
+            set smooth 0
+        }
+    }
+    foreach a [lrange $ripples 0 end-1] b [lrange $ripples 1 end] {
+        if {!($b > $a)} {
+            set smooth 0
+        }
+    }
+    list $smooth [near [lindex $edges end] 3.90 0.02] [near [lindex $ripples 3] 0.63 0.02]
+} -result {1 1 1}
+
+test ac-1.5 {a 1.5 dB droop fails the 1.0 dB ripple limit} -body {
+    set r [post ac_post.tcl {ac_hi.txt droop_4mhz.txt ac_lo.txt proto_2mhz.txt}]
+    expr {[figure $r ripple_hi_db] > 1.0}
+} -result 1
+
+test ac-1.6 {an input pole at ten times the edge costs about 0.03 dB} -body {
+    set a [post ac_post.tcl $both]
+    set b [post ac_post.tcl {ac_hi.txt inpole_4mhz.txt ac_lo.txt proto_2mhz.txt}]
+    near [expr {[figure $b ripple_hi_db] - [figure $a ripple_hi_db]}] 0.033 0.01
+} -result 1
+
+# missing or garbled input
+test ac-2.1 {missing file fails} -body {
+    failure [post ac_post.tcl {ac_hi.txt proto_4mhz.txt}]
+} -result {1 {} {ac_post.tcl: ac_lo.txt: missing file}}
+
+test ac-2.2 {non-numeric gain fails} -body {
+    failure [post ac_post.tcl {ac_hi.txt ac_nan.txt ac_lo.txt proto_2mhz.txt}]
+} -match glob -result {1 {} {*ac_hi.txt: line 102: non-numeric value 'nan'}}
+
+test ac-2.3 {missing gdb column fails} -body {
+    failure [post ac_post.tcl {ac_hi.txt proto_4mhz.txt ac_lo.txt ac_vdb.txt}]
+} -match glob -result {1 {} {*ac_lo.txt: no column gdb*}}
+
+test ac-2.4 {lowest frequency above 10 kHz fails} -body {
+    failure [post ac_post.tcl {ac_hi.txt ac_from20k.txt ac_lo.txt proto_2mhz.txt}]
+} -match glob -result {1 {} {*ac_hi.txt: lowest frequency * is above 10000 Hz}}
+
+test ac-2.5 {file that stops below 10 f_p fails} -body {
+    failure [post ac_post.tcl {ac_hi.txt ac_to30m.txt ac_lo.txt proto_2mhz.txt}]
+} -match glob -result {1 {} {*ac_hi.txt: highest frequency * is below 10 f_p*}}
+
+test ac-2.6 {non-monotonic frequency fails} -body {
+    failure [post ac_post.tcl {ac_hi.txt ac_nonmono.txt ac_lo.txt proto_2mhz.txt}]
+} -match glob -result {1 {} {*ac_hi.txt: frequency is not increasing*}}
+
+test ac-2.7 {short row fails} -body {
+    failure [post ac_post.tcl {ac_hi.txt ac_ragged.txt ac_lo.txt proto_2mhz.txt}]
+} -match glob -result {1 {} {*ac_hi.txt: line 102 has 1 fields, the header 2}}
+
+test ac-2.8 {header without data fails} -body {
+    failure [post ac_post.tcl {ac_hi.txt ac_empty.txt ac_lo.txt proto_2mhz.txt}]
+} -match glob -result {1 {} {*ac_hi.txt: fewer than two data rows}}
+
+test ac-2.9 {gain that never falls 3 dB fails} -body {
+    failure [post ac_post.tcl {ac_hi.txt ac_flat.txt ac_lo.txt proto_2mhz.txt}]
+} -match glob -result {1 {} {*ac_hi.txt: gain never falls 3 dB*}}
+
+test ac-2.10 {stray argument fails} -body {
+    lindex [failure [post ac_post.tcl $both -edge 4e6]] 0
+} -result 1
+
+finish

@@ -1,0 +1,25 @@
+ac: passband edge, ripple and stopband in both ranges
+.include $ROOT/spice/caps.spice
+.include $ROOT/spice/ladder.spice
+.include $ROOT/spice/tune.spice
+.include $ROOT/spice/baregm.spice
+.include $ROOT/tb/fixture.spice
+
+vsup vdd 0 {vdd}
+vsig vsig 0 dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata ac_hi.txt gdb
+alterparam rlo=1
+reset
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata ac_lo.txt gdb
+.endc
+.end

@@ -1,0 +1,62 @@
+cm: passband gain against a 100 mV input common-mode step, both ranges
+.include $ROOT/spice/caps.spice
+.include $ROOT/spice/ladder.spice
+.include $ROOT/spice/tune.spice
+.include $ROOT/spice/baregm.spice
+.include $ROOT/tb/fixture.spice
+
+vsup vdd 0 {vdd}
+vsig vsig 0 dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam rlo=0
+alterparam cmstep=0
+reset
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata cm_hi_0.txt gdb
+
+alterparam rlo=0
+alterparam cmstep=0.1
+reset
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata cm_hi_p.txt gdb
+
+alterparam rlo=0
+alterparam cmstep=-0.1
+reset
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata cm_hi_m.txt gdb
+
+alterparam rlo=1
+alterparam cmstep=0
+reset
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata cm_lo_0.txt gdb
+
+alterparam rlo=1
+alterparam cmstep=0.1
+reset
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata cm_lo_p.txt gdb
+
+alterparam rlo=1
+alterparam cmstep=-0.1
+reset
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata cm_lo_m.txt gdb
+.endc
+.end

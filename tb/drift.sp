@@ -1,0 +1,43 @@
+drift: edge at the supply and temperature of the run against 1.8 V and 27 C, both ranges
+.include $ROOT/spice/caps.spice
+.include $ROOT/spice/ladder.spice
+.include $ROOT/spice/tune.spice
+.include $ROOT/spice/baregm.spice
+.include $ROOT/tb/fixture.spice
+
+.param vsupply={vdd}
+vsup vdd 0 {vsupply}
+vsig vsig 0 dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata drift_hi.txt gdb
+alterparam rlo=1
+reset
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata drift_lo.txt gdb
+
+* the same process at 1.8 V and 27 C; reset brings back the deck's .temp
+alterparam vsupply=1.8
+alterparam rlo=0
+reset
+option temp=27
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata nominal_hi.txt gdb
+alterparam rlo=1
+reset
+option temp=27
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata nominal_lo.txt gdb
+.endc
+.end

@@ -1,0 +1,26 @@
+* test fixture of the whole filter: mixer model, reference, range pin, sampling load
+* each bench drives vsig, the mixer's differential signal against ground
+
+.param rlo=0 cmstep=0
+
+* reference current
+iref vdd iref 10u
+rref vdd iref 10meg
+
+* static range pin through its driver's resistance
+vrange rng 0 {rlo*vdd}
+rrange rng range_lo 1k
+
+* mixer model: 10 kOhm a side, its common mode following the vcm pin
+ecm vcmb 0 vcm 0 1
+vcmstep vcms vcmb {cmstep}
+esrp srcp vcms vsig 0 0.5
+esrn srcn vcms vsig 0 -0.5
+rsp srcp inp 10k
+rsn srcn inn 10k
+
+* sampling load of the adc
+clp outp 0 1p
+cln outn 0 1p
+
+xdut inp inn outp outn vcm iref range_lo vdd 0 baregm

@@ -1,0 +1,62 @@
+latch: recovery from a common mode latched towards the rails, then passband gain
+.include $ROOT/spice/caps.spice
+.include $ROOT/spice/ladder.spice
+.include $ROOT/spice/tune.spice
+.include $ROOT/spice/baregm.spice
+.include $ROOT/tb/fixture.spice
+
+vsup vdd 0 {vdd}
+vsig vsig 0 dc 0 ac 1 sin(0 0.1 500k)
+
+* both sides of V1, V3 and V5 near the rail, X2 and X4 near ground
+.ic v(xdut.xladder.v1p)=1.05 v(xdut.xladder.v1n)=1.05 v(xdut.xladder.v3p)=1.05 v(xdut.xladder.v3n)=1.05
++ v(outp)=1.05 v(outn)=1.05
++ v(xdut.xladder.x2p)=0.1 v(xdut.xladder.x2n)=0.1 v(xdut.xladder.x4p)=0.1 v(xdut.xladder.x4n)=0.1
+
+.control
+let saved = vector(2)
+op
+ac lin 1 500k 500k
+let g = db(v(outp)-v(outn))
+let saved[0] = mean(g)
+
+tran 5n 20u 0 5n
+let vd = v(outp)-v(outn)
+let worst = 0
+let cm = (v(xdut.xladder.v1p)+v(xdut.xladder.v1n))/2 - v(vcm)
+let dev = abs(cm[length(cm)-1])
+if dev > worst
+  let worst = dev
+end
+let cm = (v(xdut.xladder.x2p)+v(xdut.xladder.x2n))/2 - v(vcm)
+let dev = abs(cm[length(cm)-1])
+if dev > worst
+  let worst = dev
+end
+let cm = (v(xdut.xladder.v3p)+v(xdut.xladder.v3n))/2 - v(vcm)
+let dev = abs(cm[length(cm)-1])
+if dev > worst
+  let worst = dev
+end
+let cm = (v(xdut.xladder.x4p)+v(xdut.xladder.x4n))/2 - v(vcm)
+let dev = abs(cm[length(cm)-1])
+if dev > worst
+  let worst = dev
+end
+let cm = (v(outp)+v(outn))/2 - v(vcm)
+let dev = abs(cm[length(cm)-1])
+if dev > worst
+  let worst = dev
+end
+let amp = -1
+meas tran amp pp vd from=16u to=20u
+if amp <= 0
+  echo "error: no output swing after the latch"
+  quit 1
+end
+let change = abs(db(amp/0.2) - saved[0])
+let cm_mv = 1e3*worst
+echo "latch_cm_mv = $&cm_mv"
+echo "latch_gain_change_db = $&change"
+.endc
+.end

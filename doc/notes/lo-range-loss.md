@@ -1,0 +1,7 @@
+# ladder: ripple of the 2 MHz range
+
+With every node's loss at about 1/31 of gm (main and injection inverters of two cells at gm/gds of 133, plus the cmquad), the first ladder with an ideal 1.176 V rail gave 0.74 dB of ripple at 4 MHz and 1.11 dB at 2 MHz (tt, schematic). In both ranges the gain fell towards the edge, so loss and not peaking set the figure.
+
+The transcapacitance of the 2 um devices delays each cell's current by 0.76 degrees at 4 MHz (tb/gmcell.sp). In a gyrator the two lags act as a negative series resistance that cancels most of the inductors' loss in the 4 MHz range. The lag is half as large at 2 MHz, while the loss, as a share of each element's reactance at the edge, is the same in both ranges, so the 2 MHz range drooped more.
+
+The fix is a cross-pair excess in the cmquads of X2, V3 and X4 (cmquadx): cross inverters 4% wider than the diodes cancel about 1 uS, a third of the node's loss, as the plan allows. The master's quad and those of V1 and V5, which sit on the terminations, have none. Ripple became 0.39 dB and 0.82 dB. tb/nodeg.sp shows every node's net conductance is still positive.
