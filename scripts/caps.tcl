@@ -50,6 +50,10 @@ if {[catch {
 set c0 [expr {1.0 / (2 * acos(-1) * 4e6 * 1e4)}]
 set load 1e-12
 
+# the 2 MHz range droops more under the cells' loss, since the phase lag that
+# offsets it halves; banks 3.4% small centre the ratio of the edges over the corners
+set bank_trim 0.966
+
 dict with cells {
     set cin [expr {$gmcell_in_ff * 1e-15}]
     set cout [expr {$gmcell_out_ff * 1e-15}]
@@ -82,14 +86,14 @@ foreach node {c1 cl2 c3 cl4 c5} {
         exit 1
     }
     # a connected unit also brings its switches' channel and plate junctions
-    set bank [expr {($total / [dict get $units $node] - $cswon + $csw) / 4}]
+    set bank [expr {($bank_trim * $total / [dict get $units $node] - $cswon + $csw) / 4}]
     lappend params "w_[dict get $bank_name $node]=[format %.3f [mim_width $bank]]"
 }
 foreach node {c2 c4} {
     set total [expr {[dict get $proto $node] * $c0}]
     puts [format "* %-3s total %6.3f pF a side, floating" $node [expr {$total*1e12}]]
     lappend params "w_$node=[format %.3f [mim_width $total]]"
-    set bank [expr {$total / [dict get $units $node]}]
+    set bank [expr {$bank_trim * $total / [dict get $units $node]}]
     lappend params "w_[dict get $bank_name $node]=[format %.3f [mim_width $bank]]"
 }
 puts ".param [join $params { }]"
