@@ -641,6 +641,20 @@ proc filter::options {argv defaults} {
     return $result
 }
 
+# a file that holds one number and nothing else
+proc filter::read_number {path} {
+    if {![file exists $path]} {
+        error "[file tail $path]: missing file"
+    }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    if {![filter::is_number $text] || $text <= 0} {
+        error "[file tail $path]: not a positive number: '$text'"
+    }
+    return $text
+}
+
 proc filter::emit {name value} {
     puts [format "%s = %.6g" $name $value]
 }

@@ -179,6 +179,13 @@ proc cases::tone {} {
         cases::write tone_[expr {int($upper/1e6)}]m_$rejection.txt {time vd vin} $rows
     }
     cases::write tone_novin.txt {time vd} [lmap row $rows {lrange $row 0 1}]
+
+    # the upper tone as the tone deck writes it, and a garbled one
+    foreach {name text} {tone_f2_8m.txt 8000000 tone_f2_4m.txt 4e+06 tone_f2_bad.txt 8MHz} {
+        set channel [open [file join $cases::out $name] w]
+        puts $channel $text
+        close $channel
+    }
 }
 
 # rail rising with a 4 us time constant from t0 = 1 us

@@ -6,7 +6,7 @@ latch: recovery from a common mode latched towards the rails, then passband gain
 .include $ROOT/tb/fixture.spice
 
 vsup vdd 0 {vdd}
-vsig vsig 0 dc 0 ac 1 sin(0 0.1 500k)
+vsig vsig 0 dc 0 ac 1 sin(0 0.01 500k)
 
 * both sides of V1, V3 and V5 near the rail, X2 and X4 near ground
 .ic v(xdut.xladder.v1p)=1.05 v(xdut.xladder.v1n)=1.05 v(xdut.xladder.v3p)=1.05 v(xdut.xladder.v3n)=1.05
@@ -48,13 +48,20 @@ let dev = abs(cm[length(cm)-1])
 if dev > worst
   let worst = dev
 end
-let amp = -1
-meas tran amp pp vd from=16u to=20u
-if amp <= 0
-  echo "error: no output swing after the latch"
+* the 500 kHz component over the last two periods, against the 10 mV input;
+* small, so that compression at the low rail of ff_hot does not count
+let qs = vd*sin(2*pi*500e3*time)
+let qc = vd*cos(2*pi*500e3*time)
+let ins = -1
+let inc = -1
+meas tran ins integ qs from=16u to=20u
+meas tran inc integ qc from=16u to=20u
+if ins = -1 | inc = -1
+  echo "error: no output after the latch"
   quit 1
 end
-let change = abs(db(amp/0.2) - saved[0])
+let amp = 2/4u*sqrt(ins^2+inc^2)
+let change = abs(db(amp/0.01) - saved[0])
 let cm_mv = 1e3*worst
 echo "latch_cm_mv = $&cm_mv"
 echo "latch_gain_change_db = $&change"

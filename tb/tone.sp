@@ -7,22 +7,55 @@ tone: a 1 MHz tone and one at twice the edge, both ranges
 
 .param ftone=8e6
 vsup vdd 0 {vdd}
-vtone1 tone1 0 dc 0 sin(0 0.05 1e6)
+vtone1 tone1 0 dc 0 ac 1 sin(0 0.05 1e6)
 vtone2 vsig tone1 dc 0 sin(0 0.05 {ftone})
 
+* the second tone sits at twice the edge that an ac run of the same corner finds,
+* rounded to 250 kHz so that both tones repeat every 4 us
 .control
 set wr_singlescale
 set wr_vecnames
+let saved = vector(2)
+let k = 0
+while k < 2
+  if k = 1
+    alterparam rlo=1
+    reset
+  end
+  op
+  ac dec 100 1e4 1e8
+  let g = db(v(outp)-v(outn))
+  let g3 = g[0] - 3.0103
+  let f3 = -1
+  meas ac f3 when g=g3 fall=1
+  if f3 < 0
+    echo "error: no -3 dB point"
+    quit 1
+  end
+  let saved[k] = 250e3*floor(2*0.935*f3/250e3 + 0.5)
+  let k = k + 1
+end
+
+let f2 = saved[0]
+set f2hi = $&f2
+let f2 = saved[1]
+set f2lo = $&f2
+alterparam rlo=0
+alterparam ftone = $f2hi
+reset
 tran 2n 7u 0 2n
 let vd = v(outp)-v(outn)
 let vin = v(vsig)
 wrdata tone_hi.txt vd vin
+echo $f2hi > tone_f2_hi.txt
+
 alterparam rlo=1
-alterparam ftone=4e6
+alterparam ftone = $f2lo
 reset
 tran 2n 7u 0 2n
 let vd = v(outp)-v(outn)
 let vin = v(vsig)
 wrdata tone_lo.txt vd vin
+echo $f2lo > tone_f2_lo.txt
 .endc
 .end

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had no part in it, working concrete cases through
+it at the worst corner. A second reading of the plan added the two cases at the end. The table keeps
+each case that held, its fix, and the run that covers it. Figures are from ``signoff run
+signoff/baregm.toml`` on the schematic (tt unless a corner is named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - R1
+     - CMFF injection sized so that the common mode comes out reversed and doubled; the gyrators'
+       common-mode loop gain is about 2 and the ladder latches to a rail at power-up.
+     - serious
+     - (2 g_sense / g_diode) x g_inject = g_main. The planned quarter-size diode and injection gave
+       11.8% (tt) to 31% (ff_hot) of common-mode current, so the cell uses quarter-size sense, a
+       half-size diode and full-size injection from one unit device (doc/notes/cmff-ratio.md).
+     - Row cmff_cancel (tb/gmcell.sp): 1.32% at tt, 1.74% at ss_cold, 1.27% at ff_hot, limit 2%.
+       Planted fault cmff_half_injection fails it.
+   * - R2
+     - A bank that doubles only the MIM capacitor leaves the 2 MHz nodes 7 to 38% short.
+     - serious
+     - Each bank equals its node's whole 4 MHz value less its own switches' connected excess
+       (scripts/caps.tcl), trimmed 3.4% to centre the edge ratio over the corners
+       (doc/notes/bank-switches.md).
+     - Rows range_ratio, edge_lo and stopband_lo (tb/ac.sp): ratio 1.996 at tt, 1.973 to 2.025
+       over the corners, limit 2.00 +- 2%.
+   * - R3
+     - Gain ahead of the error amplifier about 50 V/V with the master's output pole near 0.45 MHz;
+       the rail oscillates.
+     - serious
+     - R_L of 200 kOhm across the master's outputs sets A_pre to about 3; the first stage is
+       degenerated and slews at 0.13 V/us.
+     - Rows loop_phase_margin and loop_gain_margin (tb/loop.sp): 77 deg and 33 dB at tt; row
+       startup (tb/startup.sp): 14.4 us at tt.
+   * - R4
+     - Bank state from clocked flops: no low range in an AC run, half-on gates, a stopped clock
+       disables a static pin.
+     - serious
+     - rangedrv, a static break-before-make driver on VDD with one DC solution.
+     - Rows range_overlap, range_gap and range_rails (tb/range.sp): no overlap, 2.7 ns gap, gates
+       on their rails. The AC run with clk low and rst_n at both levels is not run yet: the clk and
+       rst_n pins come with the control logic.
+   * - R5
+     - Input pole at 9 to 18 MHz against a 5.4 MHz edge at ss_cold; 33 mV of a 100 mV common-mode
+       step reaches OTA1.
+     - serious
+     - gmin at L = 1 um; cmterm at L = 0.5 um with 400 uS of common mode a side.
+     - Row input_pole (tb/inpole.sp): pole 34 times the edge at tt; row cm_step (tb/cm.sp):
+       0.026 dB at tt.
+   * - R6
+     - Node loss counted as one inverter; a fixed cross-pair excess as large as the quad's mismatch.
+     - serious
+     - One cmquad a node at L = 6 um; an excess of a third of the loss at X2, V3 and X4 only
+       (cmquadx, doc/notes/lo-range-loss.md). L_main is set by loss and phase lag together (case 2).
+     - Rows node_loss_positive and node_loss_positive_mismatch (tb/nodeg.sp): G/gm 0.025 at tt,
+       positive in every sample. The 1/80 budget is replaced by the ripple rows (case 2).
+   * - R7
+     - Edge and ripple definitions jump or read small once the last passband minimum vanishes.
+     - serious
+     - f_p is f_-3dB x 0.935; ripple is the spread from 10 kHz to f_p.
+     - scripts/tests/ac.test: the prototype reads exactly, stepped loss moves the edge smoothly,
+       a 1.5 dB droop fails, a garbled file fails.
+   * - 1
+     - A second common-mode state: V1, V3 and V5 near the rail and X2, X4 near ground, held because
+       quarter-size injection cannot cancel full-size mains; the master still tunes.
+     - serious
+     - Held for the plan: with the planned CMFF ratio the ladder started from that state stays
+       there (366 mV off vcm, gain 17.6 dB low, tb/latch.sp at tt). The full-size injection of R1
+       removes it, so no clamp switches were added.
+     - Rows latch_recovery and latch_gain (tb/latch.sp): 3 mV off vcm and 0.0001 dB at tt.
+   * - 2
+     - The ripple budget omits the phase lag of long devices, which acts as a negative resistance in
+       the gyrators and halves in the 2 MHz range.
+     - serious
+     - Held: 2 um devices drooped to 1.18 dB at ff_hot in the 2 MHz range and 2.5 um peaked to
+       1.03 dB at ss_cold in the 4 MHz range; L_main is 2.25 um. The cell bench prints gm's phase.
+     - tb/gmcell.sp: -0.94 deg at 4 MHz at tt; rows ripple_hi and ripple_lo: at most 0.60 and
+       0.92 dB over the corners.
