@@ -99,8 +99,9 @@ proc filter::is_number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
-# an ngspice wrdata table with a header row of vector names
-proc filter::read_table {path} {
+# an ngspice wrdata table with a header row of vector names; an operating
+# point gives one data row, a sweep at least two
+proc filter::read_table {path {least 2}} {
     set name [file tail $path]
     if {![file isfile $path]} {
         error "$name: missing file"
@@ -115,8 +116,8 @@ proc filter::read_table {path} {
             lappend rows $line
         }
     }
-    if {[llength $rows] < 3} {
-        error "$name: fewer than two data rows"
+    if {[llength $rows] < $least + 1} {
+        error [expr {$least == 1 ? "$name: no data rows" : "$name: fewer than two data rows"}]
     }
 
     set names [regexp -all -inline {\S+} [lindex $rows 0]]
@@ -466,20 +467,7 @@ proc filter::noise_rms {frequency density low high} {
         error "spectrum covers [format %g [lindex $frequency 0]] to [format %g [lindex $frequency end]] Hz, not [format %g $low] to [format %g $high] Hz"
     }
     set power [lmap value $density {expr {$value*$value}}]
-    set points [list [list $low [filter::linear $frequency $power $low]]]
-    foreach f $frequency p $power {
-        if {$f > $low && $f < $high} {
-            lappend points [list $f $p]
-        }
-    }
-    lappend points [list $high [filter::linear $frequency $power $high]]
-    set total 0.0
-    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
-        lassign $a fa pa
-        lassign $b fb pb
-        set total [expr {$total + 0.5*($pa + $pb)*($fb - $fa)}]
-    }
-    expr {sqrt($total)}
+    expr {sqrt([filter::integrate $frequency $power $low $high])}
 }
 
 proc filter::linear {xs ys x} {
@@ -592,22 +580,27 @@ proc filter::startup {time rail current t0 {tail 2e-6} {band 0.01}} {
     dict create time [expr {$settled - $t0}] final $final current $supply
 }
 
-# time average by trapezoid over [a, b]
-proc filter::mean {time values a b} {
-    set points [list [list $a [filter::linear $time $values $a]]]
-    foreach t $time v $values {
-        if {$t > $a && $t < $b} {
-            lappend points [list $t $v]
+# trapezoid integral over [a, b], with the ends interpolated
+proc filter::integrate {xs ys a b} {
+    set points [list [list $a [filter::linear $xs $ys $a]]]
+    foreach x $xs y $ys {
+        if {$x > $a && $x < $b} {
+            lappend points [list $x $y]
         }
     }
-    lappend points [list $b [filter::linear $time $values $b]]
+    lappend points [list $b [filter::linear $xs $ys $b]]
     set total 0.0
     foreach p [lrange $points 0 end-1] q [lrange $points 1 end] {
-        lassign $p ta va
-        lassign $q tb vb
-        set total [expr {$total + 0.5*($va + $vb)*($tb - $ta)}]
+        lassign $p xa ya
+        lassign $q xb yb
+        set total [expr {$total + 0.5*($ya + $yb)*($xb - $xa)}]
     }
-    expr {$total/($b - $a)}
+    return $total
+}
+
+# time average by trapezoid over [a, b]
+proc filter::mean {time values a b} {
+    expr {[filter::integrate $time $values $a $b]/($b - $a)}
 }
 
 # command line -name value pairs, else SIGNOFF_NAME, else the default; an

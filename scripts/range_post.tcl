@@ -1,4 +1,5 @@
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] filter.tcl]
 
 namespace eval range_post {
     variable gates {conn connb park parkb}
@@ -7,50 +8,20 @@ namespace eval range_post {
 
 # table reading
 
+# the columns named, from an ngspice wrdata table read by filter::read_table
 proc range_post::read_table {path columns} {
     if {![file readable $path]} {
         error "missing file $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set rows {}
-    foreach line [split $text \n] {
-        if {[string trim $line] ne ""} {
-            lappend rows $line
-        }
-    }
-    if {[llength $rows] < 2} {
-        error "no data rows in $path"
-    }
-
-    set header [lindex $rows 0]
-    set width [llength $header]
-    set table [dict create]
+    set table [filter::read_table $path 1]
+    set result [dict create]
     foreach name $columns {
-        set index [lsearch -exact $header $name]
-        if {$index < 0} {
+        if {![dict exists $table column $name]} {
             error "column $name missing in $path"
         }
-        dict set table $name {}
-        dict set position $name $index
+        dict set result $name [dict get $table column $name]
     }
-
-    foreach line [lrange $rows 1 end] {
-        if {[llength $line] != $width} {
-            error "garbled row in $path: $line"
-        }
-        foreach value $line {
-            if {![string is double -strict $value]} {
-                error "garbled value in $path: $value"
-            }
-        }
-        foreach name $columns {
-            dict lappend table $name [lindex $line [dict get $position $name]]
-        }
-    }
-    return $table
+    return $result
 }
 
 # intervals

@@ -146,7 +146,7 @@ test range-fail-2 {garbled value} -body {
     puts $channel "1.0e-07 0.0 abc 1.8 1.8 0.0 1.8"
     close $channel
     range_post::figures $directory
-} -returnCodes error -match glob -result {garbled value*abc}
+} -returnCodes error -match glob -result {*non-numeric value 'abc'}
 
 test range-fail-3 {truncated row} -body {
     set directory [run_folder truncated 0 0]
@@ -154,7 +154,7 @@ test range-fail-3 {truncated row} -body {
     puts $channel "1.0e-07 0.0 0.0"
     close $channel
     range_post::figures $directory
-} -returnCodes error -match glob -result {garbled row*}
+} -returnCodes error -match glob -result {*fields, the header*}
 
 test range-fail-4 {missing column} -body {
     set directory [makeDirectory no_column]
@@ -170,7 +170,7 @@ test range-fail-5 {header without data} -body {
     puts $channel "range_lo v(range_lo) v(conn) v(connb) v(park) v(parkb) v(vdd)"
     close $channel
     range_post::figures $directory
-} -returnCodes error -match glob -result {no data rows*}
+} -returnCodes error -match glob -result {*no data rows}
 
 test range-fail-6 {range_lo never falls} -body {
     set directory [makeDirectory no_fall]

@@ -30,12 +30,12 @@ test tone-1.5 {files swapped between the ranges: no tone where the file says} -b
 } -match glob -result {1 {} {*tone_hi.txt: no tone at 4e+06 Hz}}
 
 # missing or garbled input
-test tone-2.5 {missing tone frequency file fails} -body {
+test tone-2.7 {missing tone frequency file fails} -body {
     failure [post tone_post.tcl {tone_hi.txt tone_8m_46.txt tone_lo.txt tone_4m_50.txt
         tone_f2_hi.txt tone_f2_8m.txt} -settle 0.5e-6 -f2_hi 0 -f2_lo 0]
 } -match glob -result {1 {} {*tone_f2_lo.txt: missing file}}
 
-test tone-2.6 {garbled tone frequency file fails} -body {
+test tone-2.8 {garbled tone frequency file fails} -body {
     failure [post tone_post.tcl {tone_hi.txt tone_8m_46.txt tone_lo.txt tone_4m_50.txt
         tone_f2_hi.txt tone_f2_bad.txt tone_f2_lo.txt tone_f2_4m.txt} -settle 0.5e-6 -f2_hi 0 -f2_lo 0]
 } -match glob -result {1 {} {*tone_f2_hi.txt: not a positive number: '8MHz'}}
