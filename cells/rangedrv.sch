@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 1320 -430 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1320 -370 0 0 {name=l58 lab=conn}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l59 lab=cnp}
 C {devices/lab_pin.sym} 1320 -400 0 0 {name=l60 lab=vdd}
-T {34 units x 92 fF, 3.1 pF: 2 to 2.8 ns edges} 1350 -410 0 0 0.2 0.2 {}
+T {20 units x 92 fF, 1.8 pF; sized for 34} 1350 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -280 0 0 {name=Mcdn W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -310 0 0 {name=l61 lab=conn}
 C {devices/lab_pin.sym} 1280 -280 0 0 {name=l62 lab=cnp}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 1720 -430 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1720 -370 0 0 {name=l66 lab=connb}
 C {devices/lab_pin.sym} 1680 -400 0 0 {name=l67 lab=conn}
 C {devices/lab_pin.sym} 1720 -400 0 0 {name=l68 lab=vdd}
-T {after conn; 34 x 10 fF, 0.34 pF} 1750 -410 0 0 0.2 0.2 {}
+T {after conn; 20 x 10 fF, 0.2 pF} 1750 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -280 0 0 {name=Mcbn W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -310 0 0 {name=l69 lab=connb}
 C {devices/lab_pin.sym} 1680 -280 0 0 {name=l70 lab=conn}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 1320 70 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 1320 130 0 0 {name=l90 lab=park}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l91 lab=pnp}
 C {devices/lab_pin.sym} 1320 100 0 0 {name=l92 lab=vdd}
-T {34 x 5.5 fF, 0.19 pF} 1350 90 0 0 0.2 0.2 {}
+T {20 x 5.5 fF, 0.11 pF} 1350 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 220 0 0 {name=Mkdn W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 190 0 0 {name=l93 lab=park}
 C {devices/lab_pin.sym} 1280 220 0 0 {name=l94 lab=pnp}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1720 70 0 0 {name=l97 lab=vdd}
 C {devices/lab_pin.sym} 1720 130 0 0 {name=l98 lab=parkb}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l99 lab=park}
 C {devices/lab_pin.sym} 1720 100 0 0 {name=l100 lab=vdd}
-T {after park; 34 x 2 fF of bus} 1750 90 0 0 0.2 0.2 {}
+T {after park; 20 x 2 fF of bus} 1750 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 220 0 0 {name=Mkbn W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 190 0 0 {name=l101 lab=parkb}
 C {devices/lab_pin.sym} 1680 220 0 0 {name=l102 lab=park}

@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had no part in it, working concrete cases through
-it at the worst corner. A second reading of the plan added the two cases at the end. The table keeps
-each case that held, its fix, and the run that covers it. Figures are from ``signoff run
-signoff/baregm.toml`` on the schematic (tt unless a corner is named).
+The table keeps each fault found in the plan before design (R1 to R7) and in a second reading of it
+(cases 1 and 2), with its fix and the run that covers it. Figures are from ``signoff run
+signoff/baregm.toml`` on the schematic, at tt unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +44,8 @@ signoff/baregm.toml`` on the schematic (tt unless a corner is named).
        disables a static pin.
      - serious
      - rangedrv, a static break-before-make driver on VDD with one DC solution.
-     - Rows range_overlap, range_gap and range_rails (tb/range.sp): no overlap, 2.7 ns gap, gates
-       on their rails. The AC run with clk low and rst_n at both levels is not run yet: the clk and
+     - Rows range_overlap, range_gap and range_rails (tb/range.sp): no overlap, 2.2 ns gap, gates
+       on their rails, into the ladder's 20 bank units. The AC run with clk low and rst_n at both levels is not run yet: the clk and
        rst_n pins come with the control logic.
    * - R5
      - Input pole at 9 to 18 MHz against a 5.4 MHz edge at ss_cold; 33 mV of a 100 mV common-mode

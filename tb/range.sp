@@ -1,4 +1,4 @@
-range driver: break-before-make into 34 bank units, no clock
+range driver: break-before-make into the ladder's 20 bank units, no clock
 .csparam vdd_level = {vdd}
 vsup vdd 0 {vdd}
 vcm vcm 0 0.55
@@ -109,76 +109,6 @@ xbank20a tp20 tn20 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xbank20b tn20 tp20 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xbiasp20 p20 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
 xbiasn20 n20 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xunit21 p21 n21 tp21 tn21 vcm conn connb park parkb vdd 0 capsw
-xbank21a tp21 tn21 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbank21b tn21 tp21 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbiasp21 p21 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xbiasn21 n21 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xunit22 p22 n22 tp22 tn22 vcm conn connb park parkb vdd 0 capsw
-xbank22a tp22 tn22 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbank22b tn22 tp22 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbiasp22 p22 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xbiasn22 n22 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xunit23 p23 n23 tp23 tn23 vcm conn connb park parkb vdd 0 capsw
-xbank23a tp23 tn23 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbank23b tn23 tp23 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbiasp23 p23 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xbiasn23 n23 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xunit24 p24 n24 tp24 tn24 vcm conn connb park parkb vdd 0 capsw
-xbank24a tp24 tn24 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbank24b tn24 tp24 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbiasp24 p24 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xbiasn24 n24 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xunit25 p25 n25 tp25 tn25 vcm conn connb park parkb vdd 0 capsw
-xbank25a tp25 tn25 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbank25b tn25 tp25 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbiasp25 p25 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xbiasn25 n25 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xunit26 p26 n26 tp26 tn26 vcm conn connb park parkb vdd 0 capsw
-xbank26a tp26 tn26 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbank26b tn26 tp26 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbiasp26 p26 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xbiasn26 n26 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xunit27 p27 n27 tp27 tn27 vcm conn connb park parkb vdd 0 capsw
-xbank27a tp27 tn27 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbank27b tn27 tp27 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbiasp27 p27 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xbiasn27 n27 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xunit28 p28 n28 tp28 tn28 vcm conn connb park parkb vdd 0 capsw
-xbank28a tp28 tn28 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbank28b tn28 tp28 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbiasp28 p28 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xbiasn28 n28 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xunit29 p29 n29 tp29 tn29 vcm conn connb park parkb vdd 0 capsw
-xbank29a tp29 tn29 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbank29b tn29 tp29 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbiasp29 p29 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xbiasn29 n29 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xunit30 p30 n30 tp30 tn30 vcm conn connb park parkb vdd 0 capsw
-xbank30a tp30 tn30 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbank30b tn30 tp30 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbiasp30 p30 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xbiasn30 n30 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xunit31 p31 n31 tp31 tn31 vcm conn connb park parkb vdd 0 capsw
-xbank31a tp31 tn31 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbank31b tn31 tp31 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbiasp31 p31 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xbiasn31 n31 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xunit32 p32 n32 tp32 tn32 vcm conn connb park parkb vdd 0 capsw
-xbank32a tp32 tn32 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbank32b tn32 tp32 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbiasp32 p32 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xbiasn32 n32 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xunit33 p33 n33 tp33 tn33 vcm conn connb park parkb vdd 0 capsw
-xbank33a tp33 tn33 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbank33b tn33 tp33 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbiasp33 p33 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xbiasn33 n33 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xunit34 p34 n34 tp34 tn34 vcm conn connb park parkb vdd 0 capsw
-xbank34a tp34 tn34 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbank34b tn34 tp34 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xbiasp34 p34 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-xbiasn34 n34 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
 
 .control
 set wr_singlescale
