@@ -14,4 +14,4 @@ Three ratios were simulated, each with the same unit devices:
 
 The cell now uses quarter-size sense inverters, a half-size diode and full-size injection inverters, so the CMFF node follows the input common mode at a gain of -1. The injection units are 3% wide to return the current that the sense and diode drains lose. The cost is the injection inverters' output conductance, which doubles each node's loss (about 1/31 of gm at L = 2 um). The phase lag of the 2 um devices cancels most of it in the 4 MHz range, and cmquadx takes a third of it in both ranges (lo-range-loss.md).
 
-The ff_hot figure stays above 2%. What remains is second order in the step, which no ratio or trim removes, and it is listed as open with its figure.
+At L = 2 um the ff_hot figure stayed above 2%, since what remains is second order in the step and no trim removes it. With L_main at 2.25 um (lo-range-loss.md) the cell's gm/gds is higher, and the same ratio with the injection 3% wide gives 1.32% at tt, 1.74% at ss_cold and 1.27% at ff_hot.
