@@ -6,10 +6,14 @@ filter::main {
     filter::options $argv {}
     set drift {}
     foreach range {hi lo} {
-        set edge [dict get [filter::ac_figures [filter::input drift_$range.txt]] fp]
-        set nominal [dict get [filter::ac_figures [filter::input nominal_$range.txt]] fp]
-        dict set drift $range [expr {100.0*($edge - $nominal)/$nominal}]
+        set edge($range) [dict get [filter::ac_figures [filter::input drift_$range.txt]] fp]
+        set nominal($range) [dict get [filter::ac_figures [filter::input nominal_$range.txt]] fp]
+        dict set drift $range [expr {100.0*($edge($range) - $nominal($range))/$nominal($range)}]
     }
+
+    # the range ratio at this supply and temperature, and at 1.8 V and 27 C
+    filter::emit edge_ratio [expr {$edge(hi)/$edge(lo)}]
+    filter::emit edge_ratio_nominal [expr {$nominal(hi)/$nominal(lo)}]
     set worst 0.0
     dict for {range value} $drift {
         filter::emit edge_drift_${range}_pct $value

@@ -659,3 +659,59 @@ proc filter::main {body} {
         exit 1
     }
 }
+
+# rail under a signal burst that starts at t0: the rail is averaged over one
+# signal period, so its ripple at the signal's harmonics drops out; step is the
+# largest excursion of that mean from its value before the burst, shift its
+# final change, and settle the time from t0 until it stays within band of its
+# final value
+proc filter::burst {time rail t0 period {band 1e-3}} {
+    set start [lindex $time 0]
+    set end [lindex $time end]
+    if {$t0 - $period < $start} {
+        error "burst at $t0 s leaves less than one period before it"
+    }
+    if {$end < $t0 + 5*$period} {
+        error "record ends at $end s, too short after the burst at $t0 s"
+    }
+    set before [filter::mean $time $rail [expr {$t0 - $period}] $t0]
+
+    set points 40
+    set step [expr {$period/$points}]
+    set uniform {}
+    set count [expr {int(floor(($end - $start)/$step + 1e-9))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend uniform [filter::linear $time $rail [expr {$start + $k*$step}]]
+    }
+    set times {}
+    set means {}
+    set sum 0.0
+    for {set k 0} {$k <= $count} {incr k} {
+        set sum [expr {$sum + [lindex $uniform $k]}]
+        if {$k >= $points} {
+            set sum [expr {$sum - [lindex $uniform $k-$points]}]
+            lappend times [expr {$start + $k*$step}]
+            lappend means [expr {$sum/$points}]
+        }
+    }
+    set final [lindex $means end]
+
+    set step_size 0.0
+    set last_out {}
+    foreach t $times mean $means {
+        if {$t < $t0} {
+            continue
+        }
+        if {abs($mean - $before) > abs($step_size)} {
+            set step_size [expr {$mean - $before}]
+        }
+        if {abs($mean - $final) > $band} {
+            set last_out $t
+        }
+    }
+    if {$last_out ne "" && $last_out > $end - 2*$period} {
+        error "rail still moves by more than $band V in the last two periods"
+    }
+    set settle [expr {$last_out eq "" ? 0.0 : $last_out - $t0}]
+    dict create before $before final $final step $step_size shift [expr {$final - $before}] settle $settle
+}

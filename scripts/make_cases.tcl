@@ -209,6 +209,39 @@ proc cases::startup {} {
     cases::write startup_noidd.txt {time vddi} [lmap row $clean {lrange $row 0 1}]
 }
 
+# rail under an input burst from t0 = 5 us: a 1.2 V rail with 2 mV of
+# ripple at 2 MHz, which a 1 us mean removes, and an excursion after t0
+proc cases::burst {} {
+    variable pi
+    set grid [cases::time_grid 45e-6 5e-8 {5e-6 5.000001e-6}]
+    set names {exp dip bumps_up bumps_dn shift never}
+    foreach name $names {
+        set rows($name) {}
+    }
+    foreach t $grid {
+        set x [expr {max(0.0, $t - 5e-6)}]
+        set base [expr {1.2 + 2e-3*sin(2*$pi*2e6*$t)}]
+        set decay [expr {$t > 5e-6 ? 10e-3*exp(-$x/2e-6) : 0.0}]
+        # triangles 2 us wide each side, 6 mV at 10 us and 9 mV at 20 us
+        set first [expr {max(0.0, 1.0 - abs($t - 10e-6)/2e-6)}]
+        set second [expr {max(0.0, 1.0 - abs($t - 20e-6)/2e-6)}]
+        lappend rows(exp) [list $t [expr {$base + $decay}]]
+        lappend rows(dip) [list $t [expr {$base - $decay}]]
+        lappend rows(bumps_up) [list $t [expr {$base + 6e-3*$first - 9e-3*$second}]]
+        lappend rows(bumps_dn) [list $t [expr {$base - 9e-3*$first + 6e-3*$second}]]
+        lappend rows(shift) [list $t [expr {$base + 5e-3*(1.0 - exp(-$x/2e-6))}]]
+        lappend rows(never) [list $t [expr {$base + 40e-3*$x/40e-6}]]
+    }
+    foreach name $names {
+        cases::write burst_$name.txt {time vddi} $rows($name)
+    }
+    set short [lmap row $rows(exp) {
+        if {[lindex $row 0] > 8e-6} break
+        set row
+    }]
+    cases::write burst_short.txt {time vddi} $short
+}
+
 proc cases::noise {} {
     set grid [cases::ac_grid 1e3 1e8 20]
     set flat [lmap f $grid {list $f 1e-8}]
@@ -287,6 +320,7 @@ proc cases::main {argv} {
     cases::hd3
     cases::tone
     cases::startup
+    cases::burst
     cases::noise
     cases::loop
 }

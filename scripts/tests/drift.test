@@ -25,6 +25,19 @@ test drift-1.4 {nominal above the run reads a negative drift} -body {
     format %.2f [figure $r edge_drift_hi_pct]
 } -result -4.76
 
+# the range ratio at the run's point and at the nominal point, never swapped
+test drift-1.5 {ratio of a 4.2 MHz to a 2 MHz edge, nominal 2} -body {
+    set r [post drift_post.tcl {drift_hi.txt proto_4p2mhz.txt nominal_hi.txt proto_4mhz.txt
+        drift_lo.txt proto_2mhz.txt nominal_lo.txt proto_2mhz.txt}]
+    list [format %.3f [figure $r edge_ratio]] [format %.3f [figure $r edge_ratio_nominal]]
+} -result {2.100 2.000}
+
+test drift-1.6 {ratio of a 4 MHz to a 1.84 MHz edge, nominal 2.1} -body {
+    set r [post drift_post.tcl {drift_hi.txt proto_4mhz.txt nominal_hi.txt proto_4p2mhz.txt
+        drift_lo.txt proto_1p84mhz.txt nominal_lo.txt proto_2mhz.txt}]
+    list [format %.3f [figure $r edge_ratio]] [format %.3f [figure $r edge_ratio_nominal]]
+} -result {2.174 2.100}
+
 # missing or garbled input
 test drift-2.1 {missing nominal file fails} -body {
     failure [post drift_post.tcl {drift_hi.txt proto_4mhz.txt nominal_hi.txt proto_4mhz.txt
