@@ -6,11 +6,27 @@ CONFIGS := $(wildcard signoff/*.toml)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all netlists prototype caps cases sim run test tcltest clean
+.PHONY: all netlists layout layout-png crossings crossings-report prototype caps cases sim run test tcltest clean
 
-all: netlists run
+all: netlists layout run
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/baregm_core.spice
+
+# the drawn core's schematic: spice/core.spice with its leaves, without their
+# estimated wire loads
+build/baregm_core.spice: spice/core.spice scripts/core_netlist.tcl $(NETLISTS)
+	tclsh scripts/core_netlist.tcl $@
+
+# the drawn core's GDS, from the Magic script and the leaves' sizes
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/baregm_core.gds
+
+build/layout/baregm_core.gds: layout/core.tcl layout/draw.tcl spice/core.spice $(NETLISTS)
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > core.log 2>&1 \
+		|| { tail -20 core.log; exit 1; }
+	@grep -q '^core: ' build/layout/core.log || { tail -20 build/layout/core.log; exit 1; }
+	@test -s $@
 
 # xschem runs in parallel need their own undo store and a ~/.xschem
 build/%.spice: cells/%.sch
@@ -18,6 +34,19 @@ build/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build --netlist_filename $*.spice $<
 	@test -s $@
+
+# the layout's picture in doc/img, generated from the GDS and committed
+layout-png: layout
+	klayout -b -r layout/png.py -rd gds=build/layout/baregm_core.gds -rd png=doc/img/core_layout.png
+
+# crossings and mismatch at the worst of them, outside CI (hours on 2 cores);
+# the report rewrites doc/crossings.md from the logs in build/crossings
+JOBS ?= 2
+crossings: netlists layout
+	tclsh scripts/crossings.tcl run -j $(JOBS)
+
+crossings-report:
+	tclsh scripts/crossings.tcl report
 
 # element values of the prototype; spice/prototype.spice is generated and committed
 prototype:
@@ -36,10 +65,10 @@ cases:
 	tclsh scripts/make_cases.tcl
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=tt
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/baregm.toml $(BENCH) --corner $(CORNER)
 
-run: netlists
+run: netlists layout
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \
@@ -48,7 +77,7 @@ run: netlists
 tcltest:
 	tclsh scripts/tests/all.tcl
 
-test: netlists tcltest run
+test: netlists layout tcltest run
 
 clean:
 	rm -rf build

@@ -1,8 +1,21 @@
-* baregm: ladder, tuning loop and range driver
-* eaout and pgate of the loop are one net here; only the loop bench opens them
+* baregm: the drawn core (master, error amplifier, pass device, OTA2 and OTA7),
+* its bias mirrors and vcm buffer, the range driver and the rest of the ladder
 
+* the filter with its tuning loop closed: eaout and pgate are one net
 .subckt baregm inp inn outp outn vcm iref range_lo vdd vss
-xtune vdd vss iref vddi vcm pgate pgate tune
+xmirrors iref vdd vss rtop rbot mop mon taila tailb pgate su mirrors
+xvcm vcm vddi vss vcmgen
+xcore vdd vss vddi vcm rtop rbot mop mon taila tailb pgate pgate su v1p v1n outp outn baregm_core
 xrange range_lo conn connb park parkb vdd vss rangedrv
-xladder inp inn outp outn vddi vcm conn connb park parkb vdd vss ladder
+xladder inp inn outp outn v1p v1n vddi vcm conn connb park parkb vdd vss ladder
+.ends
+
+* the same filter with the loop opened between the error amplifier's output
+* (eaout) and the pass gate (pgate), for the loop bench only
+.subckt baregm_open inp inn outp outn vcm iref range_lo vdd vss eaout pgate
+xmirrors iref vdd vss rtop rbot mop mon taila tailb eaout su mirrors
+xvcm vcm vddi vss vcmgen
+xcore vdd vss vddi vcm rtop rbot mop mon taila tailb eaout pgate su v1p v1n outp outn baregm_core
+xrange range_lo conn connb park parkb vdd vss rangedrv
+xladder inp inn outp outn v1p v1n vddi vcm conn connb park parkb vdd vss ladder
 .ends

@@ -1,14 +1,13 @@
 * fifth-order elliptic gm-c ladder: eleven cells, a cmquad a node, switched banks
 * element sizes come from caps.spice, written by scripts/caps.tcl
 
-.subckt ladder inp inn outp outn vddi vcm conn connb park parkb vdd vss
+.subckt ladder inp inn outp outn v1p v1n vddi vcm conn connb park parkb vdd vss
 
 * input termination and input cell
 xterm inp inn vddi vss cmterm
 xota1 inp inn v1p v1n vddi vss gmin
 
-* source termination
-xota2 v1p v1n v1n v1p vddi vss gmcell
+* source termination: OTA2 is drawn in the core, beside the master
 
 * first gyrator, L2
 xota3a v1p v1n x2p x2n vddi vss gmcell
@@ -22,8 +21,7 @@ xota5b outp outn x4n x4p vddi vss gmcell
 xota6a x4p x4n v3n v3p vddi vss gmcell
 xota6b x4p x4n outp outn vddi vss gmcell
 
-* load termination
-xota7 outp outn outn outp vddi vss gmcell
+* load termination: OTA7 is drawn in the core, beside the master
 
 * output common mode, one quad a node
 xcm1 v1p v1n vddi vss cmquad

@@ -1,4 +1,5 @@
-* test fixture of the whole filter: mixer model, reference, range pin, sampling load
+* test fixture of the whole filter: mixer model, reference, range pin, sampling load;
+* each deck places the filter (xdut) between inp, inn and outp, outn
 * each bench drives vsig, the mixer's differential signal against ground
 
 .param rlo=0 cmstep=0
@@ -23,4 +24,3 @@ rsn srcn inn 10k
 clp outp 0 1p
 cln outn 0 1p
 
-xdut inp inn outp outn vcm iref range_lo vdd 0 baregm

@@ -1,15 +1,15 @@
 latch: recovery from a common mode latched towards the rails, then passband gain
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
-.include $ROOT/spice/tune.spice
 .include $ROOT/spice/baregm.spice
 .include $ROOT/tb/fixture.spice
+xdut inp inn outp outn vcm iref range_lo vdd 0 baregm
 
 vsup vdd 0 {vdd}
 vsig vsig 0 dc 0 ac 1 sin(0 0.01 500k)
 
 * both sides of V1, V3 and V5 near the rail, X2 and X4 near ground
-.ic v(xdut.xladder.v1p)=1.05 v(xdut.xladder.v1n)=1.05 v(xdut.xladder.v3p)=1.05 v(xdut.xladder.v3n)=1.05
+.ic v(xdut.v1p)=1.05 v(xdut.v1n)=1.05 v(xdut.xladder.v3p)=1.05 v(xdut.xladder.v3n)=1.05
 + v(outp)=1.05 v(outn)=1.05
 + v(xdut.xladder.x2p)=0.1 v(xdut.xladder.x2n)=0.1 v(xdut.xladder.x4p)=0.1 v(xdut.xladder.x4n)=0.1
 
@@ -23,7 +23,7 @@ let saved[0] = mean(g)
 tran 5n 20u 0 5n
 let vd = v(outp)-v(outn)
 let worst = 0
-let cm = (v(xdut.xladder.v1p)+v(xdut.xladder.v1n))/2 - v(vcm)
+let cm = (v(xdut.v1p)+v(xdut.v1n))/2 - v(vcm)
 let dev = abs(cm[length(cm)-1])
 if dev > worst
   let worst = dev

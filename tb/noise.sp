@@ -1,9 +1,9 @@
 noise: output noise from .noise, and a check that the poly resistors make noise
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
-.include $ROOT/spice/tune.spice
 .include $ROOT/spice/baregm.spice
 .include $ROOT/tb/fixture.spice
+xdut inp inn outp outn vcm iref range_lo vdd 0 baregm
 
 vsup vdd 0 {vdd}
 vsig vsig 0 dc 0 ac 1

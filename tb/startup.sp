@@ -1,9 +1,9 @@
 startup: rail and supply current after a 10 us supply ramp from 0 V
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
-.include $ROOT/spice/tune.spice
 .include $ROOT/spice/baregm.spice
 .include $ROOT/tb/fixture.spice
+xdut inp inn outp outn vcm iref range_lo vdd 0 baregm
 
 * the supply ramps from 0 V at 1 us through its source resistance
 vramp vdd_src 0 pwl(0 0 1u 0 11u {vdd})

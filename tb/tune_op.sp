@@ -4,20 +4,23 @@ tune_op: tuned operating point of the loop
 * +-50 mV instead. a_pre is the gain from vddi to the amplifier's differential
 * input, gm_err_pct_per_mv the gm error for 1 mV of amplifier offset, and
 * i_loop_ua the supply current less the ladder stand-in and the slaves, with
-* iref included.
-.include $ROOT/spice/tune.spice
+* iref, OTA2 and OTA7 included.
 
 vsup vdd 0 {vdd}
 iref vdd iref 10u
 riref vdd iref 10meg
-xtune vdd 0 iref vddi vcm eaout pgate tune
+* the tuning loop: the core (with OTA2 and OTA7, here on vcm), its mirrors and
+* the vcm buffer
+xmirrors iref vdd 0 rtop rbot mop mon taila tailb eaout su mirrors
+xvcm vcm vddi 0 vcmgen
+xcore vdd 0 vddi vcm rtop rbot mop mon taila tailb eaout pgate su vcm vcm vcm vcm baregm_core
 vbreak pgate eaout dc 0 ac 1
 
 * the stand-in and the slaves draw through vload
 vload vddi vddil 0
 
-* stand-in for the ladder on vddi: ten gmcells, the input cell and five cmquads
-* with every port on vcm, and the 1 pF a side of output load
+* stand-in for the rest of the ladder on vddi: eight gmcells, the input cell and
+* five cmquads with every port on vcm, and the 1 pF a side of output load
 xcell1 vcm vcm vcm vcm vddil 0 gmcell
 xcell2 vcm vcm vcm vcm vddil 0 gmcell
 xcell3 vcm vcm vcm vcm vddil 0 gmcell
@@ -26,8 +29,6 @@ xcell5 vcm vcm vcm vcm vddil 0 gmcell
 xcell6 vcm vcm vcm vcm vddil 0 gmcell
 xcell7 vcm vcm vcm vcm vddil 0 gmcell
 xcell8 vcm vcm vcm vcm vddil 0 gmcell
-xcell9 vcm vcm vcm vcm vddil 0 gmcell
-xcell10 vcm vcm vcm vcm vddil 0 gmcell
 xinput vcm vcm vcm vcm vddil 0 gmcell
 xquad1 vcm vcm vddil 0 cmquad
 xquad2 vcm vcm vddil 0 cmquad
@@ -56,9 +57,13 @@ op
 let vddi_v = v(vddi)
 let pgate_v = v(pgate)
 let dropout_v = v(vdd) - v(vddi)
-let ea_input_mv = 1e3*(v(xtune.outp) - v(xtune.outn))
-let rtop = abs((v(xtune.rtop) - v(vcm))/@r.xtune.xrref.xr1.rbody[i])
-let rbot = abs((v(vcm) - v(xtune.rbot))/@r.xtune.xrref.xr2.rbody[i])
+let ea_input_mv = 1e3*(v(mop) - v(mon))
+* R_ref's halves from their voltages and the mirror currents that feed them
+* (the master's gates draw none)
+let i_top = @m.xmirrors.xmp2a.msky130_fd_pr__pfet_01v8[id] + @m.xmirrors.xmp2b.msky130_fd_pr__pfet_01v8[id]
+let i_bot = @m.xmirrors.xmn2a.msky130_fd_pr__nfet_01v8[id] + @m.xmirrors.xmn2b.msky130_fd_pr__nfet_01v8[id]
+let rtop = abs((v(rtop) - v(vcm))/i_top)
+let rbot = abs((v(vcm) - v(rbot))/i_bot)
 let rref_kohm = (rtop + rbot)/1e3
 let ichord = i(vchop) - i(vchon)
 let chord_error_pct = 100*(ichord/0.1*1e3*rref_kohm - 1)
@@ -67,7 +72,7 @@ let i_loop_ua = i_vdd_ua - 1e6*i(vload)
 
 * the rail's response to the injection at the pass gate
 ac lin 1 100 100
-let a_pre = abs(v(xtune.outp) - v(xtune.outn))/abs(v(vddi))
+let a_pre = abs(v(mop) - v(mon))/abs(v(vddi))
 let gm_slope = abs(i(vchop) - i(vchon))/abs(v(vddi))/abs(op1.ichord)
 let gm_err_pct_per_mv = 0.1*gm_slope/a_pre
 

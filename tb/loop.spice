@@ -1,0 +1,48 @@
+* loop bench body, shared by tb/loop.sp (signoff/baregm.toml) and
+* tb/core_loop.sp (signoff/core.toml)
+* loop.txt, for scripts/loop_post.tcl, has a header row and one row a frequency:
+*   frequency
+*   vv_re vv_im   v(pgate)  voltage injection (vprobe ac 1, iprobe ac 0)
+*   yv_re yv_im   v(eaout)  voltage injection
+*   iv_re iv_im   i(vprobe) voltage injection
+*   vi_re vi_im   v(pgate)  current injection (vprobe ac 0, iprobe ac 1)
+*   yi_re yi_im   v(eaout)  current injection
+*   ii_re ii_im   i(vprobe) current injection
+* vprobe runs from pgate (+, the loop input) to eaout (the driver) and
+* iprobe drives its current into pgate, so T/(1 + T) = ii - vv.
+
+.include $ROOT/spice/caps.spice
+.include $ROOT/spice/ladder.spice
+.include $ROOT/spice/baregm.spice
+.include $ROOT/tb/fixture.spice
+
+* the whole filter, quiet, loaded by the fixture; the loop is opened between
+* the error amplifier's output and the pass gate inside the filter (R13)
+xdut inp inn outp outn vcm iref range_lo vdd 0 eaout pgate baregm_open
+vsup vdd 0 {vdd}
+vsig vsig 0 0
+vprobe pgate eaout dc 0 ac 1
+iprobe 0 pgate dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1 1g
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 20 1 1g
+let vv_re = real(ac1.v(pgate))
+let vv_im = imag(ac1.v(pgate))
+let yv_re = real(ac1.v(eaout))
+let yv_im = imag(ac1.v(eaout))
+let iv_re = real(ac1.i(vprobe))
+let iv_im = imag(ac1.i(vprobe))
+let vi_re = real(v(pgate))
+let vi_im = imag(v(pgate))
+let yi_re = real(v(eaout))
+let yi_im = imag(v(eaout))
+let ii_re = real(i(vprobe))
+let ii_im = imag(i(vprobe))
+wrdata loop.txt vv_re vv_im yv_re yv_im iv_re iv_im vi_re vi_im yi_re yi_im ii_re ii_im
+.endc
+.end
