@@ -51,9 +51,10 @@ signoff/baregm.toml`` on the schematic, at tt unless a corner is named.
      - Input pole at 9 to 18 MHz against a 5.4 MHz edge at ss_cold; 33 mV of a 100 mV common-mode
        step reaches OTA1.
      - serious
-     - gmin at L = 1 um; cmterm at L = 0.5 um with 400 uS of common mode a side.
-     - Row input_pole (tb/inpole.sp): pole 34 times the edge at tt; row cm_step (tb/cm.sp):
-       0.026 dB at tt.
+     - gmin at L = 1 um; cmterm senses the common mode with res_high_po and drives it back with
+       880 uS a side of gmin's units, gates off the inputs (R9, doc/notes/cm-step-mismatch.md).
+     - Row input_pole (tb/inpole.sp): pole 40 times the edge at tt; row cm_step (tb/cm.sp):
+       0.022 dB at tt.
    * - R6
      - Node loss counted as one inverter; a fixed cross-pair excess as large as the quad's mismatch.
      - serious
