@@ -27,9 +27,9 @@ signoff/baregm.toml`` on the schematic, at tt unless a corner is named.
      - A bank that doubles only the MIM capacitor leaves the 2 MHz nodes 7 to 38% short.
      - serious
      - Each bank equals its node's whole 4 MHz value less its own switches' connected excess
-       (scripts/caps.tcl), trimmed 3.4% to centre the edge ratio over the corners
-       (doc/notes/bank-switches.md).
-     - Rows range_ratio, edge_lo and stopband_lo (tb/ac.sp): ratio 1.996 at tt, 1.973 to 2.025
+       (scripts/caps.tcl), trimmed 1.7% to centre the edge ratio over the corners
+       (doc/notes/bank-switches.md; 3.4% before the cancel cells of R8, doc/notes/lo-range-cancel.md).
+     - Rows range_ratio, edge_lo and stopband_lo (tb/ac.sp): ratio 2.000 at tt, 1.977 to 2.023
        over the corners, limit 2.00 +- 2%.
    * - R3
      - Gain ahead of the error amplifier about 50 V/V with the master's output pole near 0.45 MHz;
@@ -45,7 +45,7 @@ signoff/baregm.toml`` on the schematic, at tt unless a corner is named.
      - serious
      - rangedrv, a static break-before-make driver on VDD with one DC solution.
      - Rows range_overlap, range_gap and range_rails (tb/range.sp): no overlap, 2.2 ns gap, gates
-       on their rails, into the ladder's 20 bank units. The AC run with clk low and rst_n at both levels is not run yet: the clk and
+       on their rails, into the ladder's 20 bank units and 3 cancel cells. The AC run with clk low and rst_n at both levels is not run yet: the clk and
        rst_n pins come with the control logic.
    * - R5
      - Input pole at 9 to 18 MHz against a 5.4 MHz edge at ss_cold; 33 mV of a 100 mV common-mode
@@ -83,3 +83,15 @@ signoff/baregm.toml`` on the schematic, at tt unless a corner is named.
        1.03 dB at ss_cold in the 4 MHz range; L_main is 2.25 um. The cell bench prints gm's phase.
      - tb/gmcell.sp: -0.94 deg at 4 MHz at tt; rows ripple_hi and ripple_lo: at most 0.60 and
        0.92 dB over the corners.
+   * - R8
+     - The 2 MHz ripple has no room for mismatch at ff_hot: 0.915 dB nominal, 0.894 to 1.051 dB in
+       eight samples. The nodes' loss is highest there (G/gm 0.035) and the lag that cancels it
+       halves in the 2 MHz range.
+     - serious
+     - A cancel cell on X2, V3 and X4 (cells/cancel.sch): a cross-coupled inverter pair at L = 20 um
+       whose sources the bank gates switch, -0.01 gm in the 2 MHz range only. Its capacitance
+       enters scripts/caps.tcl, and the bank trim falls to 1.7% (doc/notes/lo-range-cancel.md).
+     - Row ripple_lo_mismatch (tb/ac.sp, 8 samples): 0.24 to 0.37 dB at tt, 0.23 to 0.32 dB at
+       ss_cold, 0.59 to 0.77 dB at ff_hot. Rows node_loss_positive and node_loss_positive_mismatch
+       (tb/nodeg.sp, both ranges, 8 samples at every corner): 2 MHz range G/gm 0.015 at tt, 0.012
+       at ss_cold, 0.025 at ff_hot, smallest sample 0.0073 (ss_cold).

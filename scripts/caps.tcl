@@ -40,7 +40,7 @@ if {[catch {
     set proto [read_values $proto_path {proto_(\w+)\s*=\s*(\S+)}]
     need $proto {c1 l2 c2 c3 l4 c4 c5} $proto_path
     set cells [read_values $listing_path {(\w+)\s*=\s*(\S+)}]
-    need $cells {gmcell_in_ff gmcell_out_ff gmin_out_ff cmquad_ff capsw_off_ff capsw_on_extra_ff} $listing_path
+    need $cells {gmcell_in_ff gmcell_out_ff gmin_out_ff cmquad_ff cancel_off_ff cancel_on_extra_ff capsw_off_ff capsw_on_extra_ff} $listing_path
 } message]} {
     puts stderr "caps.tcl: $message"
     exit 1
@@ -51,25 +51,32 @@ set c0 [expr {1.0 / (2 * acos(-1) * 4e6 * 1e4)}]
 set load 1e-12
 
 # the 2 MHz range droops more under the cells' loss, since the phase lag that
-# offsets it halves; banks 3.4% small centre the ratio of the edges over the corners
-set bank_trim 0.966
+# offsets it halves; its cancel cells take back about 0.01 gm of that loss, and
+# banks 1.7% small centre the ratio of the edges over the corners
+set bank_trim 0.983
 
 dict with cells {
     set cin [expr {$gmcell_in_ff * 1e-15}]
     set cout [expr {$gmcell_out_ff * 1e-15}]
     set cmin [expr {$gmin_out_ff * 1e-15}]
     set cquad [expr {$cmquad_ff * 1e-15}]
+    set cx [expr {$cancel_off_ff * 1e-15}]
+    set cxon [expr {$cancel_on_extra_ff * 1e-15}]
     set csw [expr {$capsw_off_ff * 1e-15}]
     set cswon [expr {$capsw_on_extra_ff * 1e-15}]
 }
 
-# fixed capacitance of each node, per side: inputs, outputs, quad, switch units
+# fixed capacitance of each node, per side: inputs, outputs, quad, cancel cell
+# with its sources open, switch units
 set fixed [dict create \
     c1  [expr {2*$cin + 2*$cout + $cmin + $cquad + 4*$csw}] \
-    cl2 [expr {2*$cin + 2*$cout + $cquad + 3*$csw}] \
-    c3  [expr {2*$cin + 2*$cout + $cquad + 7*$csw}] \
-    cl4 [expr {2*$cin + 2*$cout + $cquad + 2*$csw}] \
+    cl2 [expr {2*$cin + 2*$cout + $cquad + $cx + 3*$csw}] \
+    c3  [expr {2*$cin + 2*$cout + $cquad + $cx + 7*$csw}] \
+    cl4 [expr {2*$cin + 2*$cout + $cquad + $cx + 2*$csw}] \
     c5  [expr {2*$cin + 2*$cout + $cquad + 4*$csw + $load}]]
+# a cancel cell switched in with the banks adds its channels to X2, V3 and X4;
+# each of those banks' units gives up its share
+set cancel_extra [dict create c1 0 cl2 $cxon c3 $cxon cl4 $cxon c5 0]
 set units [dict create c1 3 cl2 3 c3 4 cl4 2 c5 2 c2 1 c4 2]
 set proto_name [dict create c1 c1 cl2 l2 c3 c3 cl4 l4 c5 c5 c2 c2 c4 c4]
 set bank_name [dict create c1 b1 cl2 bl2 c3 b3 cl4 bl4 c5 b5 c2 b2 c4 b4]
@@ -86,7 +93,9 @@ foreach node {c1 cl2 c3 cl4 c5} {
         exit 1
     }
     # a connected unit also brings its switches' channel and plate junctions
-    set bank [expr {($bank_trim * $total / [dict get $units $node] - $cswon + $csw) / 4}]
+    set n_units [dict get $units $node]
+    set bank [expr {($bank_trim * $total / $n_units - $cswon + $csw \
+        - [dict get $cancel_extra $node] / $n_units) / 4}]
     lappend params "w_[dict get $bank_name $node]=[format %.3f [mim_width $bank]]"
 }
 foreach node {c2 c4} {

@@ -1,4 +1,5 @@
-* fifth-order elliptic gm-c ladder: eleven cells, a cmquad a node, switched banks
+* fifth-order elliptic gm-c ladder: eleven cells, a cmquad a node, switched banks,
+* switched loss cancellation at x2, v3 and x4
 * element sizes come from caps.spice, written by scripts/caps.tcl
 
 .subckt ladder inp inn outp outn vddi vcm conn connb park parkb vdd vss
@@ -31,6 +32,12 @@ xcm2 x2p x2n vddi vss cmquadx
 xcm3 v3p v3n vddi vss cmquadx
 xcm4 x4p x4n vddi vss cmquadx
 xcm5 outp outn vddi vss cmquad
+
+* 2 mhz range only, switched with the banks: -0.01 gm a node takes back part of
+* the loss that the halved lag leaves; the net conductance stays positive (nodeg)
+xcx2 x2p x2n conn connb vddi vss cancel
+xcx3 v3p v3n conn connb vddi vss cancel
+xcx4 x4p x4n conn connb vddi vss cancel
 
 * base capacitors, split in two with plates swapped
 xc1a v1p v1n sky130_fd_pr__cap_mim_m3_1 w={w_c1} l={w_c1}

@@ -33,6 +33,18 @@ vq1 q1 cm dc 0 ac 0.5
 vq2 q2 cm dc 0 ac -0.5
 xquad q1 q2 vddi 0 cmquad
 
+* cancel cell with its sources open (4 MHz range) and connected (2 MHz range)
+vx1 x1 cm dc 0 ac 0.5
+vx2 x2 cm dc 0 ac -0.5
+vxoff xoff 0 0
+vxoffb xoffb 0 {vdd}
+xcxoff x1 x2 xoff xoffb vddi 0 cancel
+vx3 x3 cm dc 0 ac 0.5
+vx4 x4 cm dc 0 ac -0.5
+vxon xon 0 {vdd}
+vxonb xonb 0 0
+xcxon x3 x4 xon xonb vddi 0 cancel
+
 * parked bank unit, mim pair of 0.5 pF
 vs1 s1 cm dc 0 ac 0.5
 vs2 s2 cm dc 0 ac -0.5
@@ -59,6 +71,8 @@ let cin = -2*imag(i(vgi1))/w
 let cout = -2*imag(i(vho1))/w
 let cmin = -2*imag(i(vmo1))/w
 let cq = -2*imag(i(vq1))/w
+let cxoff = -2*imag(i(vx1))/w
+let cxon = -2*imag(i(vx3))/w
 let csw = -2*imag(i(vs1))/w
 * the pair alone gives 4 x 2 fF/um2 x (15.66 + 0.15 um)^2 a side
 let con = -2*imag(i(vs3))/w - 4*2e-15*15.81^2
@@ -66,12 +80,16 @@ let cin_ff = 1e15*mean(cin)
 let cout_ff = 1e15*mean(cout)
 let cmin_ff = 1e15*mean(cmin)
 let cq_ff = 1e15*mean(cq)
+let cxoff_ff = 1e15*mean(cxoff)
+let cxon_ff = 1e15*mean(cxon - cxoff)
 let csw_ff = 1e15*mean(csw)
 let con_ff = 1e15*mean(con)
 echo "gmcell_in_ff = $&cin_ff"
 echo "gmcell_out_ff = $&cout_ff"
 echo "gmin_out_ff = $&cmin_ff"
 echo "cmquad_ff = $&cq_ff"
+echo "cancel_off_ff = $&cxoff_ff"
+echo "cancel_on_extra_ff = $&cxon_ff"
 echo "capsw_off_ff = $&csw_ff"
 echo "capsw_on_extra_ff = $&con_ff"
 .endc

@@ -1,4 +1,4 @@
-nodeg: net differential conductance of X2, V3 and X4 over gm (R6)
+nodeg: net differential conductance of X2, V3 and X4 over gm, both ranges (R6, R8)
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
 .include $ROOT/spice/tune.spice
@@ -8,150 +8,130 @@ nodeg: net differential conductance of X2, V3 and X4 over gm (R6)
 vsup vdd 0 {vdd}
 vsig vsig 0 0
 
-* sums the device conductances at each node's p side at the tuned operating point;
-* a cmquad's diode adds its gm and its cross pair takes the same away
+* sums the device conductances at each node's p side at the tuned operating point,
+* in the 4 MHz range (hi), then in the 2 MHz range (lo):
+* - the drains of the two cells that drive the node: main and injection inverters
+*   (2, 6) of the cell whose outp is the node, (1, 7) of the cell whose outn is;
+* - its cmquadx: the diode adds its gm, the wider cross inverter takes its gm away;
+* - its cancel cell: the cross inverter from the n side takes its gm away (nil in
+*   the hi range, where the cell's sources are open).
+* node_loss_min is the smallest of the six figures. A device that is not found
+* leaves its value at 0: any gm or gds that is not positive withholds every
+* figure, so the rows fail rather than pass on a partial sum.
 .control
-op
+set lad = m.xdut.xladder
+set n = sky130_fd_pr__nfet_01v8_lvt
+set p = sky130_fd_pr__pfet_01v8_lvt
+let missing = 0
+let worst = 1
+let loss = vector(6)
+
+foreach rlo 0 1
+  if $rlo = 1
+    alterparam rlo=1
+    reset
+  end
+  op
+
 * the tuned gm: one main inverter of a slave, four unit pairs
-let gref = 0
-let gref = gref + @m.xdut.xladder.xota3a.xmn2a.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gref = gref + @m.xdut.xladder.xota3a.xmn2b.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gref = gref + @m.xdut.xladder.xota3a.xmn2c.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gref = gref + @m.xdut.xladder.xota3a.xmn2d.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gref = gref + @m.xdut.xladder.xota3a.xmp2a.msky130_fd_pr__pfet_01v8_lvt[gm]
-let gref = gref + @m.xdut.xladder.xota3a.xmp2b.msky130_fd_pr__pfet_01v8_lvt[gm]
-let gref = gref + @m.xdut.xladder.xota3a.xmp2c.msky130_fd_pr__pfet_01v8_lvt[gm]
-let gref = gref + @m.xdut.xladder.xota3a.xmp2d.msky130_fd_pr__pfet_01v8_lvt[gm]
-* x2, p side: xota3a drives it from outp, xota3b from outn
-let g = 0
-let g = g + @m.xdut.xladder.xota3a.xmn2a.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3a.xmn2b.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3a.xmn2c.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3a.xmn2d.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3a.xmn6a.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3a.xmn6b.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3a.xmn6c.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3a.xmn6d.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3a.xmp2a.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3a.xmp2b.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3a.xmp2c.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3a.xmp2d.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3a.xmp6a.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3a.xmp6b.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3a.xmp6c.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3a.xmp6d.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3b.xmn1a.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3b.xmn1b.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3b.xmn1c.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3b.xmn1d.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3b.xmn7a.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3b.xmn7b.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3b.xmn7c.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3b.xmn7d.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3b.xmp1a.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3b.xmp1b.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3b.xmp1c.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3b.xmp1d.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3b.xmp7a.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3b.xmp7b.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3b.xmp7c.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota3b.xmp7d.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xcm2.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xladder.xcm2.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]
-let g = g + @m.xdut.xladder.xcm2.xmn1.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xladder.xcm2.xmp1.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g - @m.xdut.xladder.xcm2.xmn4.msky130_fd_pr__nfet_01v8_lvt[gm] - @m.xdut.xladder.xcm2.xmp4.msky130_fd_pr__pfet_01v8_lvt[gm]
-let g = g + @m.xdut.xladder.xcm2.xmn4.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xladder.xcm2.xmp4.msky130_fd_pr__pfet_01v8_lvt[gds]
-let loss_x2 = g/gref
-echo "node_loss_x2 = $&loss_x2"
+  let gref = 0
+  foreach u a b c d
+    set dn = "{$lad}.xota3a.xmn2{$u}.m{$n}"
+    set dp = "{$lad}.xota3a.xmp2{$u}.m{$p}"
+    let gn = 0
+    let gp = 0
+    let gn = @{$dn}[gm]
+    let gp = @{$dp}[gm]
+    if gn <= 0 | gp <= 0
+      let missing = missing + 1
+    end
+    let gref = gref + gn + gp
+  end
 
-* v3, p side: xota4b drives it from outp, xota6a from outn
-let g = 0
-let g = g + @m.xdut.xladder.xota4b.xmn2a.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota4b.xmn2b.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota4b.xmn2c.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota4b.xmn2d.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota4b.xmn6a.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota4b.xmn6b.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota4b.xmn6c.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota4b.xmn6d.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota4b.xmp2a.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota4b.xmp2b.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota4b.xmp2c.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota4b.xmp2d.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota4b.xmp6a.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota4b.xmp6b.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota4b.xmp6c.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota4b.xmp6d.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota6a.xmn1a.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota6a.xmn1b.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota6a.xmn1c.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota6a.xmn1d.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota6a.xmn7a.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota6a.xmn7b.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota6a.xmn7c.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota6a.xmn7d.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota6a.xmp1a.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota6a.xmp1b.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota6a.xmp1c.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota6a.xmp1d.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota6a.xmp7a.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota6a.xmp7b.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota6a.xmp7c.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota6a.xmp7d.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xcm3.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xladder.xcm3.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]
-let g = g + @m.xdut.xladder.xcm3.xmn1.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xladder.xcm3.xmp1.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g - @m.xdut.xladder.xcm3.xmn4.msky130_fd_pr__nfet_01v8_lvt[gm] - @m.xdut.xladder.xcm3.xmp4.msky130_fd_pr__pfet_01v8_lvt[gm]
-let g = g + @m.xdut.xladder.xcm3.xmn4.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xladder.xcm3.xmp4.msky130_fd_pr__pfet_01v8_lvt[gds]
-let loss_v3 = g/gref
-echo "node_loss_v3 = $&loss_v3"
-
-* x4, p side: xota5a drives it from outp, xota5b from outn
-let g = 0
-let g = g + @m.xdut.xladder.xota5a.xmn2a.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5a.xmn2b.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5a.xmn2c.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5a.xmn2d.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5a.xmn6a.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5a.xmn6b.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5a.xmn6c.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5a.xmn6d.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5a.xmp2a.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5a.xmp2b.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5a.xmp2c.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5a.xmp2d.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5a.xmp6a.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5a.xmp6b.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5a.xmp6c.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5a.xmp6d.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5b.xmn1a.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5b.xmn1b.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5b.xmn1c.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5b.xmn1d.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5b.xmn7a.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5b.xmn7b.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5b.xmn7c.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5b.xmn7d.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5b.xmp1a.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5b.xmp1b.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5b.xmp1c.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5b.xmp1d.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5b.xmp7a.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5b.xmp7b.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5b.xmp7c.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xota5b.xmp7d.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g + @m.xdut.xladder.xcm4.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xladder.xcm4.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]
-let g = g + @m.xdut.xladder.xcm4.xmn1.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xladder.xcm4.xmp1.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g = g - @m.xdut.xladder.xcm4.xmn4.msky130_fd_pr__nfet_01v8_lvt[gm] - @m.xdut.xladder.xcm4.xmp4.msky130_fd_pr__pfet_01v8_lvt[gm]
-let g = g + @m.xdut.xladder.xcm4.xmn4.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xladder.xcm4.xmp4.msky130_fd_pr__pfet_01v8_lvt[gds]
-let loss_x4 = g/gref
-echo "node_loss_x4 = $&loss_x4"
-
-let worst = loss_x2
-if loss_v3 < worst
-  let worst = loss_v3
+  foreach node 2 3 4
+    if $node = 2
+      set out = xota3a
+      set in = xota3b
+    end
+    if $node = 3
+      set out = xota4b
+      set in = xota6a
+    end
+    if $node = 4
+      set out = xota5a
+      set in = xota5b
+    end
+    let g = 0
+    foreach k 2 6 1 7
+      set cell = $out
+      if $k = 1 | $k = 7
+        set cell = $in
+      end
+      foreach u a b c d
+        set dn = "{$lad}.{$cell}.xmn{$k}{$u}.m{$n}"
+        set dp = "{$lad}.{$cell}.xmp{$k}{$u}.m{$p}"
+        let gdn = 0
+        let gdp = 0
+        let gdn = @{$dn}[gds]
+        let gdp = @{$dp}[gds]
+        if gdn <= 0 | gdp <= 0
+          let missing = missing + 1
+        end
+        let g = g + gdn + gdp
+      end
+    end
+* cmquadx: diode mn1/mp1 on p, cross mn4/mp4 from n into p
+    set qn1 = "{$lad}.xcm{$node}.xmn1.m{$n}"
+    set qp1 = "{$lad}.xcm{$node}.xmp1.m{$p}"
+    set qn4 = "{$lad}.xcm{$node}.xmn4.m{$n}"
+    set qp4 = "{$lad}.xcm{$node}.xmp4.m{$p}"
+    let qn1 = 0
+    let qp1 = 0
+    let qn4 = 0
+    let qp4 = 0
+    let qn1 = @{$qn1}[gm]
+    let qp1 = @{$qp1}[gm]
+    let qn4 = @{$qn4}[gm]
+    let qp4 = @{$qp4}[gm]
+    if qn1 <= 0 | qp1 <= 0 | qn4 <= 0 | qp4 <= 0
+      let missing = missing + 1
+    end
+    let g = g + qn1 + qp1 + @{$qn1}[gds] + @{$qp1}[gds]
+    let g = g - qn4 - qp4 + @{$qn4}[gds] + @{$qp4}[gds]
+* cancel cell: cross mn1/mp1 from n into p
+    set cn1 = "{$lad}.xcx{$node}.xmn1.m{$n}"
+    set cp1 = "{$lad}.xcx{$node}.xmp1.m{$p}"
+    let cn1 = 0
+    let cp1 = 0
+    let cn1 = @{$cn1}[gds]
+    let cp1 = @{$cp1}[gds]
+    if cn1 <= 0 | cp1 <= 0
+      let missing = missing + 1
+    end
+    let g = g - @{$cn1}[gm] - @{$cp1}[gm] + cn1 + cp1
+    let loss[3*$rlo + $node - 2] = g/gref
+    if g/gref < worst
+      let worst = g/gref
+    end
+  end
 end
-if loss_x4 < worst
-  let worst = loss_x4
+
+if missing = 0
+  let lhx2 = loss[0]
+  let lhv3 = loss[1]
+  let lhx4 = loss[2]
+  let llx2 = loss[3]
+  let llv3 = loss[4]
+  let llx4 = loss[5]
+  echo "node_loss_hi_x2 = $&lhx2"
+  echo "node_loss_hi_v3 = $&lhv3"
+  echo "node_loss_hi_x4 = $&lhx4"
+  echo "node_loss_lo_x2 = $&llx2"
+  echo "node_loss_lo_v3 = $&llv3"
+  echo "node_loss_lo_x4 = $&llx4"
+  echo "node_loss_min = $&worst"
+else
+  echo "nodeg: $&missing device values not found, no figures"
 end
-echo "node_loss_min = $&worst"
 .endc
 .end

@@ -1,4 +1,4 @@
-range driver: break-before-make into the ladder's 20 bank units, no clock
+range driver: break-before-make into the ladder's 20 bank units and 3 cancel cells, no clock
 .csparam vdd_level = {vdd}
 vsup vdd 0 {vdd}
 vcm vcm 0 0.55
@@ -109,6 +109,12 @@ xbank20a tp20 tn20 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xbank20b tn20 tp20 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xbiasp20 p20 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
 xbiasn20 n20 vcm 0 sky130_fd_pr__res_high_po w=1 l=60
+
+* cancel cells of X2, V3 and X4, their nodes at vcm, on a rail as the loop sets it
+vddi vddi 0 1.18
+xcx2 vcm vcm conn connb vddi 0 cancel
+xcx3 vcm vcm conn connb vddi 0 cancel
+xcx4 vcm vcm conn connb vddi 0 cancel
 
 .control
 set wr_singlescale

@@ -8,7 +8,8 @@ baregm-ladder is a fifth-order elliptic Gm-C low-pass channel filter for the low
  ---/\/\----------+|cmterm|->| OTA1 |->|  V1  |<>|  X2   |<>|  V3  |<>|  X4   |<>|  V5  |-- 1 pF/side
                    +------+  | gmin |  | OTA2 |  |OTA3ab |  |      |  |OTA5ab |  | OTA7 |
                              +------+  +------+  |OTA4ab |  +------+  |OTA6ab |  +------+
-          a cmquad on every node; a base MIM pair on every node and a bank that range_lo adds
+          a cmquad on every node; a base MIM pair on every node and a bank that range_lo adds;
+          a cancel cell on X2, V3 and X4 that range_lo switches in
  range_lo --> rangedrv (static, break-before-make, on VDD) --> capsw units of the banks
  iref --> mirrors --> R_ref --> master gmcell + cmquad + R_L --> erramp (two-stage Miller)
           --> passdev (PMOS pass, 51 pF, start-up) --> VDDI          vcmgen --> vcm
@@ -25,7 +26,7 @@ Figures come from `signoff run signoff/baregm.toml` on the schematic (no layout 
 | Passband edge, mismatch | 3.92 to 4.09 MHz, 1.96 to 2.05 MHz | as above | tt, 8 samples | ac | schematic |
 | Edge drift over supply and temperature | 4.2% | 10% | ss_cold, -40 C, 1.62 V | drift | schematic |
 | Passband ripple, 4 MHz range | 0.60 dB | 1.0 dB | ss_cold | ac | schematic |
-| Passband ripple, 2 MHz range | 0.92 dB | 1.0 dB | ff_hot | ac | schematic |
+| Passband ripple, 2 MHz range | 0.62 dB (0.77 dB in 8 samples) | 1.0 dB | ff_hot | ac | schematic |
 | Stopband, 1.6 to 10 times the edge | 44.6 dB | 40 dB | ff_hot, 4 MHz range | ac | schematic |
 | Gain change for a 100 mV common-mode step | 0.17 dB | 0.3 dB | ff_hot | cm | schematic |
 | HD3, 200 mVpp at 1 MHz | -51.4 dBc | -40 dBc | ff_hot | hd3 | schematic |
@@ -57,7 +58,7 @@ While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells: gmcell, gmin, cmquad, cmquadx, cmterm, capsw, rangedrv, mirrors, rref, rl, erramp, passdev, vcmgen |
+| cells/ | xschem leaf cells: gmcell, gmin, cmquad, cmquadx, cancel, cmterm, capsw, rangedrv, mirrors, rref, rl, erramp, passdev, vcmgen |
 | spice/ | the ladder, the tuning loop and the top level (baregm), with the generated element values |
 | tb/ | one ngspice deck a bench, and the fixture that they share |
 | scripts/ | Tcl synthesis and measurements, with their tcltest cases in scripts/tests/ |
