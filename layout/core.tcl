@@ -217,7 +217,7 @@ foreach column $columns {
     }
 }
 # the blocks to the right: R_ref, R_L, error amplifier, pass device
-foreach net {vddi vcm rtop rbot mop mon ea_d1 ea_s1 ea_s2 ea_o1 ea_cz eaout taila tailb pgate su} {
+foreach net {vddi vcm rtop rbot mop mon rl_c ea_d1 ea_s1 ea_s2 ea_o1 ea_cz eaout taila tailb pgate su} {
     use_net $net
 }
 set tracks [llength $nets]
@@ -369,44 +369,79 @@ proc res_segment {name w l xc} {
 }
 
 # ----------------------------------------------------------------- R_ref
+# resistors of a leaf cell in netlist order: name, its two nets, W, L
+proc leaf_resistors {cell} {
+    global root
+    set channel [open [file join $root build $cell.spice]]
+    set text [read $channel]
+    close $channel
+    set list {}
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^x(r\S*)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_high_po\s+W=([0-9.]+)\s+L=([0-9.]+)} \
+                $line -> name a b w l]} {
+            lappend list [list [string tolower $name] $a $b $w $l]
+        }
+    }
+    if {$list eq ""} {
+        error "build/$cell.spice: no resistors"
+    }
+    return $list
+}
+
+# segments in the netlist's order (the cell interleaves its two halves), the
+# dummies at the ends shorted and on VSS; every foot on mid (vcm), each head on
+# top (rtop) or bot (rbot)
 set x [expr {$row_end + 4.0}]
-set rref [leaf_passives rref]
-set rref_l [lindex [dict get $rref r1] 1]
-set seg {}
-foreach name {rd1 r1 r2 rd2} {
-    dict set seg $name [res_segment rref_$name 1.41 $rref_l [expr {$x + 0.705}]]
-    set x [expr {$x + 3.5}]
+set rref_ports {top rtop mid vcm bot rbot}
+set feet {}
+foreach r [leaf_resistors rref] {
+    lassign $r name a b w l
+    set seg [res_segment rref_$name $w $l [expr {$x + $w/2.0}]]
+    set xc [dict get $seg xc]
+    if {$a eq "vss" && $b eq "vss"} {
+        if {$feet ne ""} {
+            set last_dummy 1
+        }
+        draw::rect metal1 [expr {$xc - $w/2.0 + 0.05}] 0.9 [expr {$xc + $w/2.0 - 0.05}] [expr {[dict get $seg top] + 1.0}]
+    } else {
+        if {[info exists last_dummy]} {
+            error "rref: a dummy between active segments"
+        }
+        if {$a eq "mid"} {
+            set head $b
+        } elseif {$b eq "mid"} {
+            set head $a
+        } else {
+            error "rref: $name does not end on mid"
+        }
+        lappend feet $xc [dict get $seg bottom]
+        terminal [dict get $rref_ports $head] $xc [dict get $seg top]
+    }
+    set x [expr {$x + $w + 2.1}]
 }
-# dummies: both heads on VSS, shorted over their body
-foreach name {rd1 rd2} {
-    set r [dict get $seg $name]
-    set xc [dict get $r xc]
-    draw::rect metal1 [expr {$xc - 0.655}] 0.9 [expr {$xc + 0.655}] [expr {[dict get $r top] + 1.0}]
-}
-# R1 from vcm (foot) to rtop (head), R2 from vcm (foot) to rbot (head)
-set r1 [dict get $seg r1]
-set r2 [dict get $seg r2]
-draw::hwire metal1 [dict get $r1 xc] [dict get $r2 xc] [dict get $r1 bottom] 0.6
-terminal vcm [expr {([dict get $r1 xc] + [dict get $r2 xc])/2.0}] [dict get $r1 bottom]
-terminal rtop [dict get $r1 xc] [dict get $r1 top]
-terminal rbot [dict get $r2 xc] [dict get $r2 top]
+lassign $feet foot0 foot_y
+set foot1 [lindex $feet end-1]
+draw::hwire metal1 $foot0 $foot1 $foot_y 0.6
+terminal vcm [expr {$foot0 + ($w + 2.1)/2.0}] $foot_y
 
 # ------------------------------------------------------------------- R_L
-# each of its two resistors in segments of at most 30 um, in one snake from
-# mop through the centre tap to mon
-proc snake {prefix total_l count x net_a net_b} {
+# a snake of count segments of width 0.35 from net_a to net_b, its joins
+# alternating between feet and heads; tap names the net of its middle join
+proc snake {prefix total_l count x net_a net_b {tap ""}} {
     set l [expr {$total_l/$count}]
     set segments {}
     for {set k 0} {$k < $count} {incr k} {
         lappend segments [res_segment ${prefix}$k 0.35 $l [expr {$x + 0.175}]]
         set x [expr {$x + 2.0}]
     }
-    # joins alternate between the feet and the heads; the ends are heads
     for {set k 0} {$k < $count - 1} {incr k} {
         set a [lindex $segments $k]
         set b [lindex $segments $k+1]
         set y [expr {$k % 2 ? [dict get $a top] : [dict get $a bottom]}]
         draw::hwire metal1 [expr {[dict get $a xc] - 0.125}] [expr {[dict get $b xc] + 0.125}] $y 0.3
+        if {$tap ne "" && $k == $count/2 - 1} {
+            terminal $tap [expr {([dict get $a xc] + [dict get $b xc])/2.0}] $y
+        }
     }
     set first [lindex $segments 0]
     set last [lindex $segments end]
@@ -415,13 +450,24 @@ proc snake {prefix total_l count x net_a net_b} {
     terminal $net_b [dict get $last xc] $end_y
     return $x
 }
-set rl [leaf_passives rl]
-set rl_total 0.0
-foreach {name size} $rl {
-    set rl_total [expr {$rl_total + [lindex $size 1]}]
+# R_L: strings from a (mop) through their common centre c to b (mon), each
+# resistor in segments of at most 30 um
+set strings {}
+foreach r [leaf_resistors rl] {
+    lassign $r name n1 n2 w l
+    dict lappend strings [string range $name 2 end] $l
 }
 set x [expr {$x + 2.0}]
-set x [snake rl_ $rl_total [expr {2*int(ceil($rl_total/2/30.0))}] $x mop mon]
+set tap [expr {[dict size $strings] > 1 ? "rl_c" : ""}]
+dict for {suffix lengths} $strings {
+    if {[llength $lengths] != 2} {
+        error "rl: string $suffix has [llength $lengths] resistors"
+    }
+    set half [lindex $lengths 0]
+    set count [expr {int(ceil($half/30.0))}]
+    set x [snake rl_${suffix}_ [expr {2*$half}] [expr {2*$count}] $x mop mon $tap]
+    set x [expr {$x + 1.0}]
+}
 set vddi_rail_end [expr {$x + 2.0}]
 draw::rect metal1 [expr {$row_end + 8.0}] $yt $vddi_rail_end [expr {$yt + 1.0}]
 
@@ -702,6 +748,10 @@ foreach r $risers {
 }
 set left_ports {v1p v1n outp outn}
 foreach net $nets {
+    if {![dict exists $spans $net]} {
+        # a net with one place only in this core (R_L's tap with one string)
+        continue
+    }
     lassign [dict get $spans $net] lo hi
     if {$net in $left_ports} {
         set lo -4.0
