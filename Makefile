@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all netlists prototype caps cases sim run test tcltest clean
+.PHONY: all netlists prototype caps cases sim spread run test tcltest clean
 
 all: netlists run
 
@@ -38,6 +38,23 @@ cases:
 # one bench at one corner while designing: make sim BENCH=ac CORNER=tt
 sim: netlists
 	signoff sim signoff/baregm.toml $(BENCH) --corner $(CORNER)
+
+# edge spread over 30 fixed-seed mismatch samples at tt and ss_cold, outside CI
+# (design review R12); the figures go to doc/notes/master-offset.md.
+# signoff sim exits non-zero when it judges a row missed, and at ss_cold it
+# judges the tt-only edge rows, so its status is not the test: each corner's
+# run folder is emptied first, and scripts/spread.tcl fails unless every one
+# of the samples left its figures, so the figures can only come from this run
+SPREAD_SAMPLES := 30
+SPREAD_DIR := build/signoff/baregm.sim.ac/spec/ac
+spread: netlists
+	@for corner in tt ss_cold; do \
+		rm -rf build/signoff/baregm.sim.ac; \
+		signoff sim signoff/baregm.toml ac --corner $$corner --samples $(SPREAD_SAMPLES) -j 2 \
+			> build/spread_$$corner.log 2>&1; \
+		grep -q '^Not a sign-off' build/spread_$$corner.log || { cat build/spread_$$corner.log; exit 1; }; \
+		tclsh scripts/spread.tcl $(SPREAD_DIR) $$corner $(SPREAD_SAMPLES) || exit 1; \
+	done
 
 run: netlists
 	@for config in $(CONFIGS); do \

@@ -1,6 +1,6 @@
 tune_op: tuned operating point of the loop
 * gm is a slave gmcell's small-signal gm at vcm on the tuned rail, against
-* R_ref read in place; chord_error_pct takes the slave's gm over the master's
+* R_ref read in place, per master unit; chord_error_pct takes the slave's gm over the master's
 * +-50 mV instead. a_pre is the gain from vddi to the amplifier's differential
 * input, gm_err_pct_per_mv the gm error for 1 mV of amplifier offset, and
 * i_loop_ua the supply current less the ladder stand-in and the slaves, with
@@ -57,9 +57,13 @@ let vddi_v = v(vddi)
 let pgate_v = v(pgate)
 let dropout_v = v(vdd) - v(vddi)
 let ea_input_mv = 1e3*(v(xtune.outp) - v(xtune.outn))
-let rtop = abs((v(xtune.rtop) - v(vcm))/@r.xtune.xrref.xr1.rbody[i])
-let rbot = abs((v(vcm) - v(xtune.rbot))/@r.xtune.xrref.xr2.rbody[i])
-let rref_kohm = (rtop + rbot)/1e3
+* R_ref is 12 units of 5 kOhm a half in parallel, and one master unit's gm
+* is forced to 1/(12 R_ref), so rref_kohm is 12 times R_ref as read
+let itop = @r.xtune.xrref.xr1a.rbody[i] + @r.xtune.xrref.xr1b.rbody[i] + @r.xtune.xrref.xr1c.rbody[i] + @r.xtune.xrref.xr1d.rbody[i] + @r.xtune.xrref.xr1e.rbody[i] + @r.xtune.xrref.xr1f.rbody[i] + @r.xtune.xrref.xr1g.rbody[i] + @r.xtune.xrref.xr1h.rbody[i] + @r.xtune.xrref.xr1i.rbody[i] + @r.xtune.xrref.xr1j.rbody[i] + @r.xtune.xrref.xr1k.rbody[i] + @r.xtune.xrref.xr1l.rbody[i]
+let ibot = @r.xtune.xrref.xr2a.rbody[i] + @r.xtune.xrref.xr2b.rbody[i] + @r.xtune.xrref.xr2c.rbody[i] + @r.xtune.xrref.xr2d.rbody[i] + @r.xtune.xrref.xr2e.rbody[i] + @r.xtune.xrref.xr2f.rbody[i] + @r.xtune.xrref.xr2g.rbody[i] + @r.xtune.xrref.xr2h.rbody[i] + @r.xtune.xrref.xr2i.rbody[i] + @r.xtune.xrref.xr2j.rbody[i] + @r.xtune.xrref.xr2k.rbody[i] + @r.xtune.xrref.xr2l.rbody[i]
+let rtop = abs((v(xtune.rtop) - v(vcm))/itop)
+let rbot = abs((v(vcm) - v(xtune.rbot))/ibot)
+let rref_kohm = 12*(rtop + rbot)/1e3
 let ichord = i(vchop) - i(vchon)
 let chord_error_pct = 100*(ichord/0.1*1e3*rref_kohm - 1)
 let i_vdd_ua = -1e6*i(vsup)

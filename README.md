@@ -10,7 +10,7 @@ baregm-ladder is a fifth-order elliptic Gm-C low-pass channel filter for the low
                              +------+  +------+  |OTA4ab |  +------+  |OTA6ab |  +------+
           a cmquad on every node; a base MIM pair on every node and a bank that range_lo adds
  range_lo --> rangedrv (static, break-before-make, on VDD) --> capsw units of the banks
- iref --> mirrors --> R_ref --> master gmcell + cmquad + R_L --> erramp (two-stage Miller)
+ iref --> mirrors --> R_ref --> master (12 gmcells + 12 cmquads) + R_L --> erramp (two-stage Miller)
           --> passdev (PMOS pass, 51 pF, start-up) --> VDDI          vcmgen --> vcm
 ```
 
@@ -22,17 +22,18 @@ Figures come from `signoff run signoff/baregm.toml` on the schematic (no layout 
 |---|---|---|---|---|---|
 | Passband edge, 4 MHz range | 3.99 MHz | 3.80 to 4.20 MHz | tt | ac | schematic |
 | Passband edge, 2 MHz range | 2.00 MHz | 1.90 to 2.10 MHz | tt | ac | schematic |
-| Passband edge, mismatch | 3.92 to 4.09 MHz, 1.96 to 2.05 MHz | as above | tt, 8 samples | ac | schematic |
-| Edge drift over supply and temperature | 4.2% | 10% | ss_cold, -40 C, 1.62 V | drift | schematic |
+| Passband edge, mismatch | 3.93 to 4.05 MHz, 1.97 to 2.03 MHz | as above | tt, 8 samples | ac | schematic |
+| Passband edge spread, one sigma (`make spread`) | 0.96% (4 MHz), 0.95% (2 MHz) | goal 1% | tt, 30 samples | ac | schematic |
+| Edge drift over supply and temperature | 4.8% | 10% | ff_hot, 85 C, 1.98 V | drift | schematic |
 | Passband ripple, 4 MHz range | 0.60 dB | 1.0 dB | ss_cold | ac | schematic |
 | Passband ripple, 2 MHz range | 0.92 dB | 1.0 dB | ff_hot | ac | schematic |
 | Stopband, 1.6 to 10 times the edge | 44.6 dB | 40 dB | ff_hot, 4 MHz range | ac | schematic |
 | Gain change for a 100 mV common-mode step | 0.17 dB | 0.3 dB | ff_hot | cm | schematic |
 | HD3, 200 mVpp at 1 MHz | -51.4 dBc | -40 dBc | ff_hot | hd3 | schematic |
-| Supply current | 0.38 mA | 1.8 mA | tt | startup | schematic |
+| Supply current | 0.86 mA | 1.8 mA | tt | startup | schematic |
 | Rejection of a tone at twice the edge | 47.0 dB (48.5 dB at tt) | 40 dB | ff_hot | tone | schematic |
-| Tuning loop phase and gain margin | 76.5 deg, 32.5 dB | 45 deg, 10 dB | tt | loop | schematic |
-| Start-up after a 10 us supply ramp | 19.0 us | 50 us | ff_hot | startup | schematic |
+| Tuning loop phase and gain margin | 80.4 deg, 34.4 dB | 45 deg, 10 dB | tt, ff_hot | loop | schematic |
+| Start-up after a 10 us supply ramp | 20.6 us | 50 us | ff_hot | startup | schematic |
 | Output noise, 10 kHz to 4 MHz (stretch) | 155 uVrms | 150 uVrms | ff_hot | noise | schematic, estimated from .noise |
 | Model edge against the transistors | not built | 3% | | model | |
 | Control logic, its bench and flow | not built | | | logic, flow | |
@@ -51,7 +52,7 @@ Run the tests (the Tcl cases of the measurement scripts, then the sign-off):
 
     make test
 
-While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make caps` sizes the MIM capacitors from the prototype (`make prototype`) and the cells' capacitance at tt, and `make cases` writes the measurement test inputs; their outputs are committed.
+While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make caps` sizes the MIM capacitors from the prototype (`make prototype`) and the cells' capacitance at tt, and `make cases` writes the measurement test inputs; their outputs are committed. `make spread` (outside CI) runs the ac bench with 30 mismatch samples at tt and at ss_cold and prints the edges' mean, one sigma and extremes (doc/notes/master-offset.md).
 
 ## Layout of the project
 
