@@ -96,3 +96,42 @@ signoff/baregm.toml`` on the schematic, at tt unless a corner is named.
        ss_cold, 0.59 to 0.77 dB at ff_hot. Rows node_loss_positive and node_loss_positive_mismatch
        (tb/nodeg.sp, both ranges, 8 samples at every corner): 2 MHz range G/gm 0.015 at tt, 0.012
        at ss_cold, 0.025 at ff_hot, smallest sample 0.0073 (ss_cold).
+   * - R9
+     - The common-mode step under mismatch at ss_cold: 0.137 dB nominal but up to 0.341 dB in 16
+       samples; at ss, -40 C, 1.62 V with passives high 0.267 dB nominal and up to 0.641 dB.
+     - serious
+     - Split by block over 30 samples at the crossing: OTA1's gm against its input common mode
+       set the nominal figure (+0.30 dB), cmterm's mismatch the spread (-0.38 to +0.28 dB), the
+       ladder's CMFF 0.06 dB or less. cmterm now senses the input common mode on two 400 kOhm
+       res_high_po and pushes it back with eight of gmin's units a side, so its mismatch makes
+       only an input offset and the input sits at gmin's trip point (doc/notes/cm-step-mismatch.md).
+     - Row cm_step_mismatch (tb/cm.sp, 8 samples at every corner); 30 samples (schematic): 0.036
+       to 0.045 dB at ss_cold, 0.042 to 0.073 dB at the crossing. Row input_pole: 40 times the
+       edge at tt, 32 at ss_cold. The crossings record (doc/crossings.md) holds the extracted runs.
+   * - R10
+     - HD3 at the cold crossings with high passives (hand estimate -38.6 dBc).
+     - did not hold
+     - None needed: simulated -60.1 dBc at ff, -40 C, 1.98 V and -46.4 dBc at ss, -40 C, 1.62 V,
+       passives high, in the first cut.
+     - The crossings record (doc/crossings.md, hd3 at every crossing).
+   * - R11
+     - The edge ratio at the ends of supply and temperature: 1.951 at ss_cold, 85 C and 2.040 at
+       ff_hot, -40 C, 1.62 V against the project's 1.96 to 2.04.
+     - moderate
+     - Not mended: the banks are pure MIM while 1.5 to 2.5 pF of each node is MOS capacitance, so
+       the ratio moves with the MOS share (doc/notes/range-ratio-drift.md).
+     - Row range_ratio_drift (tb/drift.sp prints the ratio at every supply and temperature end);
+       listed in signoff/pending with its figures.
+   * - R12
+     - The master's offset spreads the edge: one sigma 1.6% at tt and 2.8% at ss_cold.
+     - serious
+     - (see below)
+     - (see below)
+   * - R13
+     - The loop bench loaded the rail with a stand-in for the ladder.
+     - minor
+     - tb/loop.sp opens the loop between the error amplifier and the pass gate inside the whole
+       filter (baregm_open in spice/baregm.spice), with the fixture's source and load.
+     - Rows loop_phase_margin and loop_gain_margin (signoff/baregm.toml) and
+       core_loop_phase_margin (signoff/core.toml, tb/core_loop.sp) on the extracted core: 77.4 deg
+       and 32.6 dB at tt with the one-unit master.

@@ -9,12 +9,14 @@
 #   pfets under the upper rail (VDDI over the inverters, with the nwell tap;
 #   VDD over the pass device),
 # and the MIMs above the channel, over the pass device and the error amplifier.
-# The row of inverter units holds the master's gmcells and cmquads and the
-# ladder's OTA2 and OTA7 cell by cell interleaved (unit k of every cell side by
-# side, in alternating order), so that each cell's centroid is the row's
-# centre; two dummy units close each end. R_ref's two segments lie between two
-# dummy segments, the error amplifier's input pair is A B B A in four wells and
-# its load MN1 MN2 MN2 MN1, and the 28 decoupling MIMs lie over the pass device.
+# The row of inverter units is slave, master, slave: OTA2 at the left end,
+# the master's gmcells and cmquads unit by unit interleaved (unit k of every
+# master cell side by side, in alternating order) so that each cell's centroid
+# is the master's centre, and OTA7 at the right end, so that the ladder's V1
+# and V5 tracks never run side by side; two dummy units close each end. R_ref's
+# segments lie between two dummy segments, the error amplifier's input pair is
+# A B B A in four wells and its load MN1 MN2 MN2 MN1, and the 28 decoupling
+# MIMs lie over the pass device.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -156,21 +158,32 @@ proc map_net {net ports nets inst} {
 set columns {}
 set gm_pairs [unit_pairs $gmcell]
 set gm_ports {inp inn outp outn vddi vss}
-set order [dict keys $cells]
+proc gm_column {inst pair} {
+    global cells gm_ports
+    set nets [dict get $cells $inst]
+    lassign $pair p n
+    foreach key {g d} {
+        dict set p $key [map_net [dict get $p $key] $gm_ports $nets $inst]
+        dict set n $key [map_net [dict get $n $key] $gm_ports $nets $inst]
+    }
+    list $inst.[dict get $p name] $p $n
+}
+# slave, master, slave: OTA2 at the left end and OTA7 at the right end, so
+# that the ladder's V1 and V5 tracks never run side by side; the master's
+# units between them, unit k of every master cell side by side in alternating
+# order, so that each cell's centroid is the master's centre, with the
+# cmquads' units at the centre
+set masters [lsearch -all -inline -not -regexp [dict keys $cells] {^xota}]
+foreach pair $gm_pairs {
+    lappend columns [gm_column xota2 $pair]
+}
 set k 0
 foreach pair $gm_pairs {
-    set sequence [expr {$k % 2 ? [lreverse $order] : $order}]
+    set sequence [expr {$k % 2 ? [lreverse $masters] : $masters}]
     foreach inst $sequence {
-        set nets [dict get $cells $inst]
-        lassign $pair p n
-        foreach key {g d} {
-            dict set p $key [map_net [dict get $p $key] $gm_ports $nets $inst]
-            dict set n $key [map_net [dict get $n $key] $gm_ports $nets $inst]
-        }
-        lappend columns [list $inst.[dict get $p name] $p $n]
+        lappend columns [gm_column $inst $pair]
     }
     incr k
-    # the cmquads' units at the row's centre
     if {$k == [llength $gm_pairs]/2} {
         foreach pairq [unit_pairs $cmquad] {
             dict for {inst nets} $quads {
@@ -183,6 +196,9 @@ foreach pair $gm_pairs {
             }
         }
     }
+}
+foreach pair $gm_pairs {
+    lappend columns [gm_column xota7 $pair]
 }
 
 # band heights from the tallest devices; the channel height is set after the
@@ -746,16 +762,12 @@ foreach r $risers {
         dict set spans $net [list $x $x]
     }
 }
-set left_ports {v1p v1n outp outn}
 foreach net $nets {
     if {![dict exists $spans $net]} {
         # a net with one place only in this core (R_L's tap with one string)
         continue
     }
     lassign [dict get $spans $net] lo hi
-    if {$net in $left_ports} {
-        set lo -4.0
-    }
     set ty [track_y $net]
     draw::hwire metal3 [expr {$lo - 0.3}] [expr {$hi + 0.3}] $ty 0.4
 }
@@ -780,9 +792,6 @@ draw::pin vss metal1 -2.0 0.0 -1.0 1.0
 draw::pin vddi metal1 -2.0 $yt -1.0 [expr {$yt + 1.0}]
 foreach net {vcm rtop rbot mop mon taila tailb eaout pgate su v1p v1n outp outn} {
     lassign [dict get $spans $net] lo hi
-    if {$net in $left_ports} {
-        set lo -4.0
-    }
     set ty [track_y $net]
     draw::pin $net metal3 [expr {$lo - 0.3}] [expr {$ty - 0.2}] [expr {$lo + 0.3}] [expr {$ty + 0.2}]
 }

@@ -1,6 +1,6 @@
 tune_op: tuned operating point of the loop
 * gm is a slave gmcell's small-signal gm at vcm on the tuned rail, against
-* R_ref read in place; chord_error_pct takes the slave's gm over the master's
+* R_ref read in place, per master unit; chord_error_pct takes the slave's gm over the master's
 * +-50 mV instead. a_pre is the gain from vddi to the amplifier's differential
 * input, gm_err_pct_per_mv the gm error for 1 mV of amplifier offset, and
 * i_loop_ua the supply current less the ladder stand-in and the slaves, with
@@ -59,12 +59,33 @@ let pgate_v = v(pgate)
 let dropout_v = v(vdd) - v(vddi)
 let ea_input_mv = 1e3*(v(mop) - v(mon))
 * R_ref's halves from their voltages and the mirror currents that feed them
-* (the master's gates draw none)
-let i_top = @m.xmirrors.xmp2a.msky130_fd_pr__pfet_01v8[id] + @m.xmirrors.xmp2b.msky130_fd_pr__pfet_01v8[id]
-let i_bot = @m.xmirrors.xmn2a.msky130_fd_pr__nfet_01v8[id] + @m.xmirrors.xmn2b.msky130_fd_pr__nfet_01v8[id]
+* (the master's gates draw none); R_ref is 12 units of 5 kOhm a half in
+* parallel, and one master unit's gm is forced to 1/(12 R_ref), so rref_kohm
+* is 12 times R_ref as read
+let i_top = 0
+let i_bot = 0
+let missing = 0
+foreach u a b c d e f g h i j k l m n o p q r s t u v w x
+  set dp = "m.xmirrors.xmp2{$u}.msky130_fd_pr__pfet_01v8"
+  set dn = "m.xmirrors.xmn2{$u}.msky130_fd_pr__nfet_01v8"
+  let ip = 0
+  let in = 0
+  let ip = @{$dp}[id]
+  let in = @{$dn}[id]
+  if ip = 0 | in = 0
+    let missing = missing + 1
+  end
+  let i_top = i_top + abs(ip)
+  let i_bot = i_bot + abs(in)
+end
+* a unit that could not be read leaves R_ref unknown
+if missing > 0
+  let i_top = 0
+  let i_bot = 0
+end
 let rtop = abs((v(rtop) - v(vcm))/i_top)
 let rbot = abs((v(vcm) - v(rbot))/i_bot)
-let rref_kohm = (rtop + rbot)/1e3
+let rref_kohm = 12*(rtop + rbot)/1e3
 let ichord = i(vchop) - i(vchon)
 let chord_error_pct = 100*(ichord/0.1*1e3*rref_kohm - 1)
 let i_vdd_ua = -1e6*i(vsup)

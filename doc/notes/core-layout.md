@@ -37,3 +37,17 @@ extraction and netgen for LVS; KLayout's deck and Magic's full rules for DRC).
   met2 spacing.
 - Fix: the jog goes 0.9 um past the strip. The riser check in
   layout/core.tcl still judges only risers of different nets.
+
+## Stopband lost to coupling between V1 and V5 tracks
+- Failure: with the twelve-unit master, stopband_hi read 34.6 dB at tt on the
+  extracted core (tb/ac.sp, signoff sim), against 40 dB; the schematic gave
+  about 45 dB.
+- Cause: OTA2's and OTA7's units were interleaved with the master's over the
+  whole 1.3 mm row, so the met3 tracks of V1 (v1p, v1n) and V5 (outp, outn)
+  ran side by side over its length, and the port labels stretched the V5
+  tracks to the row's left end as well. Their coupling passes the input
+  node's signal straight to the output.
+- Fix: slave, master, slave: OTA2 at the left end, the master's units
+  interleaved among themselves in the middle, OTA7 at the right end; each
+  track stops at its last riser and its port label sits on it. stopband_hi is
+  then 45.5 dB and stopband_lo 46.0 dB at tt on the extracted core.
