@@ -125,8 +125,15 @@ signoff/baregm.toml`` on the schematic, at tt unless a corner is named.
    * - R12
      - The master's offset spreads the edge: one sigma 1.6% at tt and 2.8% at ss_cold.
      - serious
-     - (see below)
-     - (see below)
+     - The master is twelve gmcell units in parallel, each with its cmquad, with R_ref (twelve
+       5 kOhm units a half between dummies), R_L (twelve strings of 2 x 100 kOhm) and the mirrors
+       scaled, so A_pre and the loop are unchanged and the master's offset share falls by
+       sqrt(12); what remains is the error amplifier and the ladder's own cells
+       (doc/notes/master-offset.md). In the drawn core the master's units are interleaved
+       between OTA2 and OTA7.
+     - make spread (tb/ac.sp, 30 samples, schematic): edge_hi one sigma 0.96% at tt and 1.00% at
+       ss_cold (3.925 to 4.090 MHz at tt). Row edge_hi_mismatch (8 samples, extracted core) in CI.
+       Supply current 0.86 mA at tt against 1.8 mA.
    * - R13
      - The loop bench loaded the rail with a stand-in for the ladder.
      - minor

@@ -46,7 +46,10 @@ caption.fmt = text
 caption.style = lay.Annotation.StyleLine
 caption.outline = lay.Annotation.OutlineDiag
 view.insert_annotation(caption)
-view.save_image(png, 1600, 480)
+extent = layout.top_cell().dbbox()
+width = 1600
+height = max(200, int(width * extent.height() / extent.width() * 1.25))
+view.save_image(png, width, height)
 
 # a tEXt chunk after IHDR says the same to any reader of the file
 with open(png, "rb") as handle:

@@ -43,9 +43,9 @@ The rows of the design review (R1 to R7 and the later cases) are rows of the sam
 
 ## Use
 
-The project needs ngspice, xschem, tclsh 8.6 with tcltest and tcllib, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool, which runs every bench at every corner and judges each figure against the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs ngspice, xschem, Magic, Netgen, KLayout, tclsh 8.6 with tcltest and tcllib, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool, which runs every bench at every corner and judges each figure against the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-Build every netlist and run the sign-off of each configuration in signoff/:
+Build every netlist and the core's layout, and run the sign-off of each configuration in signoff/ (baregm.toml, the filter on its benches; core.toml, the drawn core's DRC, LVS and loop):
 
     make
 
@@ -53,14 +53,15 @@ Run the tests (the Tcl cases of the measurement scripts, then the sign-off):
 
     make test
 
-While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make caps` sizes the MIM capacitors from the prototype (`make prototype`) and the cells' capacitance at tt, and `make cases` writes the measurement test inputs; their outputs are committed. `make spread` (outside CI) runs the ac bench with 30 mismatch samples at tt and at ss_cold and prints the edges' mean, one sigma and extremes (doc/notes/master-offset.md).
+While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make caps` sizes the MIM capacitors from the prototype (`make prototype`) and the cells' capacitance at tt, and `make cases` writes the measurement test inputs; their outputs are committed. `make layout` draws the core into build/layout (layout/core.tcl in Magic) and `make layout-png` redraws doc/img/core_layout.png from it. Outside CI, `make spread` runs the ac bench with 30 mismatch samples at tt and at ss_cold and prints the edges' mean, one sigma and extremes (doc/notes/master-offset.md), and `make crossings JOBS=4` then `make crossings-report` run the shortest benches at the crossings and rewrite doc/crossings.md.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells: gmcell, gmin, cmquad, cmquadx, cancel, cmterm, capsw, rangedrv, mirrors, rref, rl, erramp, passdev, vcmgen |
-| spice/ | the ladder, the tuning loop and the top level (baregm), with the generated element values |
+| spice/ | the drawn core (baregm_core: master, R_ref, R_L, error amplifier, pass device, OTA2 and OTA7), the ladder and the top level (baregm), with the generated element values |
+| layout/ | the Magic script that draws the core with the kit's generators, and the script of its picture |
 | tb/ | one ngspice deck a bench, and the fixture that they share |
 | scripts/ | Tcl synthesis and measurements, with their tcltest cases in scripts/tests/ |
 | tests/cases/, tests/faults/ | generated test inputs, and the planted faults |
