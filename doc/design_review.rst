@@ -27,9 +27,10 @@ signoff/baregm.toml`` on the schematic, at tt unless a corner is named.
      - A bank that doubles only the MIM capacitor leaves the 2 MHz nodes 7 to 38% short.
      - serious
      - Each bank equals its node's whole 4 MHz value less its own switches' connected excess
-       (scripts/caps.tcl), trimmed 1.7% to centre the edge ratio over the corners
-       (doc/notes/bank-switches.md; 3.4% before the cancel cells of R8, doc/notes/lo-range-cancel.md).
-     - Rows range_ratio, edge_lo and stopband_lo (tb/ac.sp): ratio 2.000 at tt, 1.977 to 2.023
+       (scripts/caps.tcl), trimmed 2.4% to centre the edge ratio over the corners and the ends of
+       supply and temperature (doc/notes/bank-switches.md; 3.4% before the cancel cells of R8,
+       doc/notes/lo-range-cancel.md; 1.7% before the bank gates of R11).
+     - Rows range_ratio, edge_lo and stopband_lo (tb/ac.sp): ratio 2.001 at tt, 1.995 to 2.001
        over the corners, limit 2.00 +- 2%.
    * - R3
      - Gain ahead of the error amplifier about 50 V/V with the master's output pole near 0.45 MHz;
@@ -96,3 +97,14 @@ signoff/baregm.toml`` on the schematic, at tt unless a corner is named.
        ss_cold, 0.59 to 0.77 dB at ff_hot. Rows node_loss_positive and node_loss_positive_mismatch
        (tb/nodeg.sp, both ranges, 8 samples at every corner): 2 MHz range G/gm 0.015 at tt, 0.012
        at ss_cold, 0.025 at ff_hot, smallest sample 0.0073 (ss_cold).
+   * - R11
+     - The edge ratio spreads 1.951 to 2.040 over the corners and the ends of supply and
+       temperature (0.078 after R8 and R9, against a window of 0.08): each bank is pure MIM while
+       1.5 to 2.5 pF of each node is MOS, which follows neither the MIM corner nor temperature.
+     - moderate
+     - Each bank unit of V1 to V5 carries lvt gates on its plates behind its switch (n 1 : p 4,
+       L = 1 um, at vcm against vss and vddi, tracking the cells' inputs within 1%), sized by
+       scripts/caps.tcl so that the bank's MOS is the trim times its node's; C2 and C4 stay pure
+       MIM (doc/notes/range-ratio-drift.md).
+     - Row range_ratio_drift (tb/drift.sp, 12 ends at tt, ss_cold, ff_hot): 1.995 to 2.006, limit
+       1.96 to 2.04; 1.990 to 2.010 at four crossings (16 ends).

@@ -40,7 +40,7 @@ if {[catch {
     set proto [read_values $proto_path {proto_(\w+)\s*=\s*(\S+)}]
     need $proto {c1 l2 c2 c3 l4 c4 c5} $proto_path
     set cells [read_values $listing_path {(\w+)\s*=\s*(\S+)}]
-    need $cells {gmcell_in_ff gmcell_out_ff gmin_out_ff cmquad_ff cancel_off_ff cancel_on_extra_ff capsw_off_ff capsw_on_extra_ff} $listing_path
+    need $cells {gmcell_in_ff gmcell_out_ff gmin_out_ff cmquad_ff cancel_off_ff cancel_on_extra_ff gateload_ff capsw_off_ff capsw_on_extra_ff} $listing_path
 } message]} {
     puts stderr "caps.tcl: $message"
     exit 1
@@ -52,8 +52,9 @@ set load 1e-12
 
 # the 2 MHz range droops more under the cells' loss, since the phase lag that
 # offsets it halves; its cancel cells take back about 0.01 gm of that loss, and
-# banks 1.7% small centre the ratio of the edges over the corners
-set bank_trim 0.983
+# banks 2.4% small centre the ratio of the edges over the corners and the ends
+# of supply and temperature (doc/notes/range-ratio-drift.md)
+set bank_trim 0.976
 
 dict with cells {
     set cin [expr {$gmcell_in_ff * 1e-15}]
@@ -64,7 +65,22 @@ dict with cells {
     set cxon [expr {$cancel_on_extra_ff * 1e-15}]
     set csw [expr {$capsw_off_ff * 1e-15}]
     set cswon [expr {$capsw_on_extra_ff * 1e-15}]
+    # gate load per um of its n device's width (p device 4 times as wide, L = 1 um)
+    set cgate [expr {$gateload_ff * 1e-15 / 2.0}]
 }
+
+# A bank that is pure mim doubles only the mim share of its node: the ratio
+# C_lo/C_hi = 1 + C_bank/(C_mim + C_mos) then moves with the mim corner (+-12%)
+# and with the gates' capacitance (-7% at -40 C, +3 to +6% at 85 C). A bank
+# whose mim and mos shares are those of its node holds the ratio at 1 + trim.
+# Each bank unit therefore carries lvt gates behind its switch (n 1 : p 4 at
+# L = 1 um, biased at vcm against vss and vddi like the cells' inputs, which
+# they track within 1% over process and temperature), sized so that the
+# bank's mos (gates, switch channels, cancel cell) is the trim times the
+# node's. The 1 pF load at V5 follows neither the mim nor the gates: counting
+# half of it as mos balances its error at the two ends of the mim corner and
+# temperature.
+set load_share 0.5
 
 # fixed capacitance of each node, per side: inputs, outputs, quad, cancel cell
 # with its sources open, switch units
@@ -77,6 +93,11 @@ set fixed [dict create \
 # a cancel cell switched in with the banks adds its channels to X2, V3 and X4;
 # each of those banks' units gives up its share
 set cancel_extra [dict create c1 0 cl2 $cxon c3 $cxon cl4 $cxon c5 0]
+# the share of each node that the bank's mos tracks
+set tracked [dict create c1 [dict get $fixed c1] cl2 [dict get $fixed cl2] \
+    c3 [dict get $fixed c3] cl4 [dict get $fixed cl4] \
+    c5 [expr {[dict get $fixed c5] - (1 - $load_share) * $load}]]
+set gate_name [dict create c1 g1 cl2 gl2 c3 g3 cl4 gl4 c5 g5]
 set units [dict create c1 3 cl2 3 c3 4 cl4 2 c5 2 c2 1 c4 2]
 set proto_name [dict create c1 c1 cl2 l2 c3 c3 cl4 l4 c5 c5 c2 c2 c4 c4]
 set bank_name [dict create c1 b1 cl2 bl2 c3 b3 cl4 bl4 c5 b5 c2 b2 c4 b4]
@@ -94,9 +115,19 @@ foreach node {c1 cl2 c3 cl4 c5} {
     }
     # a connected unit also brings its switches' channel and plate junctions
     set n_units [dict get $units $node]
+    # gates of one unit, per side: the trim times the tracked share, less the
+    # switches' and the cancel cell's connected channels
+    set gate [expr {($bank_trim * [dict get $tracked $node] \
+        - $n_units * ($cswon - $csw) - [dict get $cancel_extra $node]) / $n_units}]
+    if {$gate <= 0} {
+        puts stderr "caps.tcl: node $node: no room for bank gates"
+        exit 1
+    }
     set bank [expr {($bank_trim * $total / $n_units - $cswon + $csw \
-        - [dict get $cancel_extra $node] / $n_units) / 4}]
+        - [dict get $cancel_extra $node] / $n_units - $gate) / 4}]
+    puts [format "*     bank unit: gates %6.3f pF, mim %6.3f pF a side" [expr {$gate*1e12}] [expr {4*$bank*1e12}]]
     lappend params "w_[dict get $bank_name $node]=[format %.3f [mim_width $bank]]"
+    lappend params "w_[dict get $gate_name $node]=[format %.3f [expr {$gate / $cgate}]]"
 }
 foreach node {c2 c4} {
     set total [expr {[dict get $proto $node] * $c0}]

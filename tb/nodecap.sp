@@ -45,6 +45,12 @@ vxon xon 0 {vdd}
 vxonb xonb 0 0
 xcxon x3 x4 xon xonb vddi 0 cancel
 
+* gate load of a bank unit, per side: lvt n W = 2 um and p W = 8 um at L = 1 um,
+* sources, drains and bodies on their rails, gate at vcm like the cells' inputs
+vga ga cm dc 0 ac 1
+xgan 0 ga 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgap vddi ga vddi vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * parked bank unit, mim pair of 0.5 pF
 vs1 s1 cm dc 0 ac 0.5
 vs2 s2 cm dc 0 ac -0.5
@@ -73,6 +79,7 @@ let cmin = -2*imag(i(vmo1))/w
 let cq = -2*imag(i(vq1))/w
 let cxoff = -2*imag(i(vx1))/w
 let cxon = -2*imag(i(vx3))/w
+let cga = -imag(i(vga))/w
 let csw = -2*imag(i(vs1))/w
 * the pair alone gives 4 x 2 fF/um2 x (15.66 + 0.15 um)^2 a side
 let con = -2*imag(i(vs3))/w - 4*2e-15*15.81^2
@@ -82,6 +89,7 @@ let cmin_ff = 1e15*mean(cmin)
 let cq_ff = 1e15*mean(cq)
 let cxoff_ff = 1e15*mean(cxoff)
 let cxon_ff = 1e15*mean(cxon - cxoff)
+let cga_ff = 1e15*mean(cga)
 let csw_ff = 1e15*mean(csw)
 let con_ff = 1e15*mean(con)
 echo "gmcell_in_ff = $&cin_ff"
@@ -90,6 +98,7 @@ echo "gmin_out_ff = $&cmin_ff"
 echo "cmquad_ff = $&cq_ff"
 echo "cancel_off_ff = $&cxoff_ff"
 echo "cancel_on_extra_ff = $&cxon_ff"
+echo "gateload_ff = $&cga_ff"
 echo "capsw_off_ff = $&csw_ff"
 echo "capsw_on_extra_ff = $&con_ff"
 .endc
