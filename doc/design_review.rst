@@ -1,9 +1,12 @@
 Design review
 =============
 
-The table keeps each fault found in the plan before design (R1 to R7) and in a second reading of it
-(cases 1 and 2), with its fix and the run that covers it. Figures are from ``signoff run
-signoff/baregm.toml`` on the schematic, at tt unless a corner is named.
+The table keeps each fault found in the plan before design (R1 to R7), in a second reading of it
+(cases 1 and 2) and in the review of the first cut over corners, mismatch and crossings (R8 to R13),
+with its fix and the run that covers it. R1 to R7 and cases 1 and 2 give figures from ``signoff run
+signoff/baregm.toml`` on the schematic, before the core was drawn; R8 to R13 name their runs, and
+from R11 on the benches simulate the extracted core with the rest of the filter on its schematic.
+Figures are at tt unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +99,9 @@ signoff/baregm.toml`` on the schematic, at tt unless a corner is named.
      - Row ripple_lo_mismatch (tb/ac.sp, 8 samples): 0.24 to 0.37 dB at tt, 0.23 to 0.32 dB at
        ss_cold, 0.59 to 0.77 dB at ff_hot. Rows node_loss_positive and node_loss_positive_mismatch
        (tb/nodeg.sp, both ranges, 8 samples at every corner): 2 MHz range G/gm 0.015 at tt, 0.012
-       at ss_cold, 0.025 at ff_hot, smallest sample 0.0073 (ss_cold).
+       at ss_cold, 0.025 at ff_hot, smallest sample 0.0073 (ss_cold); schematic runs. CI run of
+       commit 2d93e59 (extracted core, banks with gate load, R11): ripple_lo_mismatch 0.27 to 0.35,
+       0.24 to 0.32 and 0.65 to 0.75 dB; smallest node conductance sample 0.0041 (ss_cold).
    * - R9
      - The common-mode step under mismatch at ss_cold: 0.137 dB nominal but up to 0.341 dB in 16
        samples; at ss, -40 C, 1.62 V with passives high 0.267 dB nominal and up to 0.641 dB.
@@ -106,8 +111,10 @@ signoff/baregm.toml`` on the schematic, at tt unless a corner is named.
        ladder's CMFF 0.06 dB or less. cmterm now senses the input common mode on two 400 kOhm
        res_high_po and pushes it back with eight of gmin's units a side, so its mismatch makes
        only an input offset and the input sits at gmin's trip point (doc/notes/cm-step-mismatch.md).
-     - Row cm_step_mismatch (tb/cm.sp, 8 samples at every corner); 30 samples (schematic): 0.036
-       to 0.045 dB at ss_cold, 0.042 to 0.073 dB at the crossing. Row input_pole: 40 times the
+     - Row cm_step_mismatch (tb/cm.sp, 8 samples at every corner, CI run of commit 2d93e59,
+       extracted core): 0.037 to 0.043 dB at ss_cold, 0.113 dB worst (ff_hot). 30 samples on the
+       schematic: 0.036 to 0.045 dB at ss_cold, 0.042 to 0.073 dB at the crossing; on the
+       extracted core 0.045 to 0.069 dB at the crossing (doc/crossings.md). Row input_pole: 40 times the
        edge at tt, 32 at ss_cold. The crossings record (doc/crossings.md) holds the extracted runs.
    * - R10
      - HD3 at the cold crossings with high passives (hand estimate -38.6 dBc).
@@ -135,14 +142,16 @@ signoff/baregm.toml`` on the schematic, at tt unless a corner is named.
        sqrt(12); what remains is the error amplifier and the ladder's own cells
        (doc/notes/master-offset.md). In the drawn core the master's units are interleaved
        between OTA2 and OTA7.
-     - make spread (tb/ac.sp, 30 samples, schematic): edge_hi one sigma 0.96% at tt and 1.00% at
-       ss_cold (3.925 to 4.090 MHz at tt). Row edge_hi_mismatch (8 samples, extracted core) in CI.
-       Supply current 0.86 mA at tt against 1.8 mA.
+     - make spread (tb/ac.sp, 30 samples): edge_hi one sigma 0.96% at tt and 1.00% at ss_cold on
+       the schematic; 0.92% at tt on the extracted core (doc/crossings.md). Row edge_hi_mismatch
+       (8 samples, extracted core, CI run of commit 2d93e59): 3.90 to 4.02 MHz. Supply current
+       0.89 mA at tt against 1.8 mA.
    * - R13
      - The loop bench loaded the rail with a stand-in for the ladder.
      - minor
      - tb/loop.sp opens the loop between the error amplifier and the pass gate inside the whole
        filter (baregm_open in spice/baregm.spice), with the fixture's source and load.
      - Rows loop_phase_margin and loop_gain_margin (signoff/baregm.toml) and
-       core_loop_phase_margin (signoff/core.toml, tb/core_loop.sp) on the extracted core: 77.4 deg
-       and 32.6 dB at tt with the one-unit master.
+       core_loop_phase_margin (signoff/core.toml, tb/core_loop.sp), CI run of commit 2d93e59 on the
+       extracted core: 81.4, 84.3 and 84.3 deg at tt, ss_cold and ff_hot, gain margin 33.8 dB or
+       more; 79.9 deg or more at the six crossings (doc/crossings.md).

@@ -98,7 +98,7 @@ proc spread::main {dir corner samples} {
             dict lappend values $name [dict get $figures $name]
         }
     }
-    puts "ac $corner, $samples mismatch samples, schematic"
+    puts "ac $corner, $samples mismatch samples, drawn core extracted, the rest on its schematic"
     foreach name $spread::figures {
         lassign [spread::stats [dict get $values $name]] mean sigma lo hi
         puts [format "%s: mean %.4f MHz, sigma %.2f %%, min %.4f, max %.4f" \

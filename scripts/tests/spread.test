@@ -74,9 +74,9 @@ test spread-1.3 {the nominal run's folder and other corners are not samples} -bo
     list [dict get $r code] [near [figure $r edge_hi_mhz_mean] 4.0 1e-9]
 } -result {0 1}
 
-test spread-1.4 {the printed line names the corner, the count and the schematic} -body {
+test spread-1.4 {the printed line names the corner, the count and the netlists} -body {
     set r [spread [spread_run tt $three] tt 3]
-    string match "ac tt, 3 mismatch samples, schematic*" [dict get $r out]
+    string match "ac tt, 3 mismatch samples, drawn core extracted*" [dict get $r out]
 } -result 1
 
 # missing or garbled input fails

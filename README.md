@@ -17,29 +17,37 @@ baregm-ladder is a fifth-order elliptic Gm-C low-pass channel filter for the low
 
 ## Results
 
-Figures come from `signoff run signoff/baregm.toml` on the schematic (no layout is drawn yet), with the tuning loop closed. The worst corner of tt, ss_cold (ss, 1.62 V, -40 C, passives low) and ff_hot (ff, 1.98 V, 85 C, passives high) is given, and the mismatch rows take eight fixed-seed samples at tt.
+Every figure below comes from the CI run of commit 2d93e59 (`.ci/run` in a fresh clone: `signoff run signoff/baregm.toml` and `signoff run signoff/core.toml`), unless the row names another run. baregm.toml simulates the drawn core (baregm_core: master, R_ref, R_L, error amplifier, pass device, OTA2 and OTA7) as its extracted netlist (Magic, capacitance only) and the rest of the filter on its schematic, with the tuning loop closed; signoff calls such a mixed run "on the schematic". The worst of tt, ss_cold (ss, 1.62 V, -40 C, passives low) and ff_hot (ff, 1.98 V, 85 C, passives high) is given; mismatch rows take eight fixed-seed samples at each corner named. baregm.toml ends SIGNOFF OPEN (every open row is on signoff/pending) and core.toml SIGNOFF PASS.
 
-| Figure | Result | Limit | Worst at | Bench | Source |
+| Figure | Result | Limit | Worst at | Bench | Source and run |
 |---|---|---|---|---|---|
-| Passband edge, 4 MHz range | 3.99 MHz | 3.80 to 4.20 MHz | tt | ac | schematic |
-| Passband edge, 2 MHz range | 2.00 MHz | 1.90 to 2.10 MHz | tt | ac | schematic |
-| Passband edge, mismatch | 3.93 to 4.05 MHz, 1.97 to 2.03 MHz | as above | tt, 8 samples | ac | schematic |
-| Passband edge spread, one sigma (`make spread`) | 0.96% (4 MHz), 0.95% (2 MHz) | goal 1% | tt, 30 samples | ac | schematic |
-| Edge drift over supply and temperature | 4.8% | 10% | ff_hot, 85 C, 1.98 V | drift | schematic |
-| Passband ripple, 4 MHz range | 0.60 dB | 1.0 dB | ss_cold | ac | schematic |
-| Passband ripple, 2 MHz range | 0.62 dB (0.77 dB in 8 samples) | 1.0 dB | ff_hot | ac | schematic |
-| Stopband, 1.6 to 10 times the edge | 44.6 dB | 40 dB | ff_hot, 4 MHz range | ac | schematic |
-| Gain change for a 100 mV common-mode step | 0.17 dB | 0.3 dB | ff_hot | cm | schematic |
-| HD3, 200 mVpp at 1 MHz | -51.4 dBc | -40 dBc | ff_hot | hd3 | schematic |
-| Supply current | 0.86 mA | 1.8 mA | tt | startup | schematic |
-| Rejection of a tone at twice the edge | 47.0 dB (48.5 dB at tt) | 40 dB | ff_hot | tone | schematic |
-| Tuning loop phase and gain margin | 80.4 deg, 34.4 dB | 45 deg, 10 dB | tt, ff_hot | loop | schematic |
-| Start-up after a 10 us supply ramp | 20.6 us | 50 us | ff_hot | startup | schematic |
-| Output noise, 10 kHz to 4 MHz (stretch) | 155 uVrms | 150 uVrms | ff_hot | noise | schematic, estimated from .noise |
+| Passband edge, 4 MHz range | 3.98 MHz | 3.80 to 4.20 MHz | tt | ac | extracted core, CI |
+| Passband edge, 2 MHz range | 1.99 MHz | 1.90 to 2.10 MHz | tt | ac | extracted core, CI |
+| Passband edge, mismatch | 3.90 to 4.02 MHz, 1.95 to 2.01 MHz | as above | tt, 8 samples | ac | extracted core, CI |
+| Passband edge spread, one sigma | 0.92% (4 MHz), 0.93% (2 MHz) | goal 1% | tt, 30 samples | ac | extracted core, `make spread` (doc/crossings.md) |
+| Edge drift over supply and temperature | 5.0% | 10% | ff_hot, -40 C, 1.62 V | drift | extracted core, CI |
+| Edge ratio of the two ranges | 1.994 to 2.005 | 1.96 to 2.04 | every corner and end of supply and temperature | ac, drift | extracted core, CI |
+| Passband ripple, 4 MHz range | 0.60 dB (0.64 dB in 8 samples) | 1.0 dB | ss_cold | ac | extracted core, CI |
+| Passband ripple, 2 MHz range | 0.63 dB (0.75 dB in 8 samples) | 1.0 dB | ff_hot | ac | extracted core, CI |
+| Stopband, 1.6 to 10 times the edge | 44.6 dB | 40 dB | ff_hot, 4 MHz range | ac | extracted core, CI |
+| Gain change for a 100 mV common-mode step | 0.11 dB (0.11 dB in 8 samples) | 0.3 dB | ff_hot | cm | extracted core, CI |
+| HD3, 200 mVpp at 1 MHz | -57.0 dBc | -40 dBc | ss_cold | hd3 | extracted core, CI |
+| Supply current | 0.89 mA | 1.8 mA | tt | startup | extracted core, CI |
+| Rejection of a tone at twice the edge | 48.4 dB | 40 dB | ff_hot | tone | extracted core, CI |
+| Tuning loop phase and gain margin | 81.4 deg, 33.8 dB | 45 deg, 10 dB | tt, ff_hot | loop | extracted core, CI (baregm.toml and core.toml) |
+| Start-up after a 10 us supply ramp | 21.4 us | 50 us | ff_hot | startup | extracted core, CI |
+| VDDI under a 1 MHz, 400 mVpp input burst | 1.7 mV step, settled in 2.0 us | 10 mV, 5 us | tt, ff_hot | burst | extracted core, CI |
+| Input pole over the edge | 32 | 10 | ss_cold | inpole | extracted core, CI |
+| Smallest node conductance over gm, both ranges | 0.0124 (0.0041 in 8 samples) | above 0 | ss_cold | nodeg | extracted core, CI |
+| Output noise, 10 kHz to 4 MHz (stretch) | 159 uVrms | 150 uVrms | ff_hot | noise | extracted core, CI, from .noise |
+| Core: DRC, LVS, extraction | clean, match, 3.47e5 um2 | | | | layout, CI (core.toml) |
+| Crossings (six, with mismatch at the worst) | every binding row met | | | ac, cm, hd3, startup, loop, latch, nodeg, burst, tune_op | extracted core, `make crossings` (doc/crossings.md) |
 | Model edge against the transistors | not built | 3% | | model | |
 | Control logic, its bench and flow | not built | | | logic, flow | |
 
-The rows of the design review (R1 to R7 and the later cases) are rows of the same configuration, listed in doc/design_review.rst. Every figure that is not met yet, and every part not built yet, stands in signoff/pending, which CI prints.
+The rows of the design review (R1 to R13 and the later cases) are rows of the same configurations, listed in doc/design_review.rst. Every figure that is not met yet, and every part not built yet, stands in signoff/pending, which CI prints.
+
+![The drawn core: OTA2, the twelve-unit master and OTA7 in one row, then R_ref, R_L, the error amplifier and the pass device under its decoupling (picture generated by layout/png.py)](doc/img/core_layout.png)
 
 ## Use
 

@@ -225,4 +225,27 @@ row cm_step_mismatch, met on the schematic: 0.0778906 dB (at most 0.3) at ss_col
 
 ## Edge spread, 30 samples at tt and ss_cold (make spread)
 
-Not run: no log at build/crossings/spread.log.
+```
+ac tt, 30 mismatch samples, drawn core extracted, the rest on its schematic
+edge_hi_mhz: mean 3.9613 MHz, sigma 0.92 %, min 3.8818, max 4.0261
+edge_hi_mhz_mean = 3.96128
+edge_hi_mhz_sigma_pct = 0.92099
+edge_hi_mhz_min = 3.8818
+edge_hi_mhz_max = 4.02607
+edge_lo_mhz: mean 1.9805 MHz, sigma 0.93 %, min 1.9408, max 2.0133
+edge_lo_mhz_mean = 1.98046
+edge_lo_mhz_sigma_pct = 0.925909
+edge_lo_mhz_min = 1.94083
+edge_lo_mhz_max = 2.01335
+ac ss_cold, 30 mismatch samples, drawn core extracted, the rest on its schematic
+edge_hi_mhz: mean 5.3391 MHz, sigma 0.94 %, min 5.2328, max 5.4247
+edge_hi_mhz_mean = 5.33914
+edge_hi_mhz_sigma_pct = 0.937433
+edge_hi_mhz_min = 5.23279
+edge_hi_mhz_max = 5.42474
+edge_lo_mhz: mean 2.6771 MHz, sigma 0.94 %, min 2.6239, max 2.7213
+edge_lo_mhz_mean = 2.67706
+edge_lo_mhz_sigma_pct = 0.93967
+edge_lo_mhz_min = 2.62394
+edge_lo_mhz_max = 2.72128
+```

@@ -39,3 +39,5 @@ At ss_cold the edge sits near 5.4 MHz by design (passives low; the edge rows hol
 The loop keeps its operating point at every corner (tb/tune_op.sp, nominal): VDDI 1.1727 V at tt, 1.4211 V at ss_cold and 0.9314 V at ff_hot, A_pre 3.23, 3.06 and 3.42, as with one unit. At ss_cold the rail's headroom at the pass device, VDD - VDDI, is 0.199 V, as before, and the pass gate sits at 0.62 V (0.74 V with one unit), so the pass device has room left for the larger current. The supply current (tb/startup.sp) is 0.855 mA at tt, 0.890 mA at ss_cold and 0.783 mA at ff_hot, against 0.38 mA at tt for the first cut and a limit of 1.8 mA. Loop margins (tb/loop.sp) are 80.4 deg and 35.5 dB at tt, 83.8 deg and 40.2 dB at ss_cold and 83.0 deg and 34.4 dB at ff_hot; start-up (tb/startup.sp) takes 15.1, 11.9 and 20.6 us.
 
 Open: the edge drift at ff_hot grew from 3.69% (first cut) to 4.80% at 85 C and 1.98 V, and from 3.02% to 4.77% at -40 C and 1.62 V, inside the 10% row. tt and ss_cold stay at 4.34% and 4.27%. A likely cause is R_ref's midpoint: its top and bottom mirrors now carry 120 uA each, and any systematic difference between the p and n mirrors over temperature and supply flows into vcm twelve times larger, which moves vcm off the ladder's trip point. Keeping R_ref at 10 kOhm and 10 uA, with only the output mirrors scaled, would remove it; it is not yet simulated.
+
+With the core drawn (the twelve units interleaved between OTA2 and OTA7) and every bench on its extracted netlist, `make spread` after the CI run of commit 2d93e59 reads edge_hi 3.961 MHz mean, 0.92% one sigma, 3.882 to 4.026 MHz at tt, and 0.94% at ss_cold (doc/crossings.md).
