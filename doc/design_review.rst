@@ -121,7 +121,8 @@ Figures are at tt unless a corner is named.
      - did not hold
      - None needed: simulated -60.1 dBc at ff, -40 C, 1.98 V and -46.4 dBc at ss, -40 C, 1.62 V,
        passives high, in the first cut.
-     - The crossings record (doc/crossings.md, hd3 at every crossing).
+     - The crossings record (doc/crossings.md, make crossings on the extracted core): -48.9 dBc
+       at ss, -40 C, 1.62 V, passives high, the worst of the six crossings, against -40 dBc.
    * - R11
      - The edge ratio spreads 1.951 to 2.040 over the corners and the ends of supply and
        temperature (0.078 after R8 and R9, against a window of 0.08): each bank is pure MIM while
