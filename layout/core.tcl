@@ -23,15 +23,19 @@ set root [file dirname $here]
 source [file join $here draw.tcl]
 
 # ---------------------------------------------------------------- netlists
-# devices of a leaf cell: name, drain gate source body, model, W, L, nf
-proc leaf_devices {cell} {
+# a leaf cell's netlist from build/, its continuation lines joined
+proc leaf_text {cell} {
     global root
     set channel [open [file join $root build $cell.spice]]
     set text [read $channel]
     close $channel
-    set text [string map {"\n+" " "} $text]
+    string map {"\n+" " "} $text
+}
+
+# devices of a leaf cell: name, drain gate source body, model, W, L, nf
+proc leaf_devices {cell} {
     set devices {}
-    foreach line [split $text "\n"] {
+    foreach line [split [leaf_text $cell] "\n"] {
         if {![regexp -nocase {^x(m\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$} \
                 $line -> name d g s b model params]} {
             continue
@@ -50,12 +54,8 @@ proc leaf_devices {cell} {
 
 # resistor and capacitor sizes of a leaf cell: name -> {W L}
 proc leaf_passives {cell} {
-    global root
-    set channel [open [file join $root build $cell.spice]]
-    set text [read $channel]
-    close $channel
     set sizes {}
-    foreach line [split $text "\n"] {
+    foreach line [split [leaf_text $cell] "\n"] {
         if {[regexp -nocase {^x(\S+)\s.*sky130_fd_pr__(res_high_po|cap_mim_m3_1)\S*\s+W=([0-9.]+)\s+L=([0-9.]+)} \
                 $line -> name kind w l]} {
             dict set sizes [string tolower $name] [list $w $l]
@@ -261,9 +261,10 @@ proc mos_terminals {g kind d s gnet rails} {
     } else {
         set y [expr {$lo + min(0.5, ($hi - $lo)/2.0)}]
     }
-    set strips [dict get $g strips]
-    foreach x $strips k [lrange {0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1} 0 [llength $strips]-1] {
-        set net [expr {$k ? $d : $s}]
+    set k 0
+    foreach x [dict get $g strips] {
+        set net [expr {$k % 2 ? $d : $s}]
+        incr k
         if {$net in $rails} {
             if {$kind eq "n"} {
                 draw::vwire metal1 $x 0.9 [expr {$lo + 0.1}] 0.23
@@ -387,12 +388,8 @@ proc res_segment {name w l xc} {
 # ----------------------------------------------------------------- R_ref
 # resistors of a leaf cell in netlist order: name, its two nets, W, L
 proc leaf_resistors {cell} {
-    global root
-    set channel [open [file join $root build $cell.spice]]
-    set text [read $channel]
-    close $channel
     set list {}
-    foreach line [split $text "\n"] {
+    foreach line [split [leaf_text $cell] "\n"] {
         if {[regexp -nocase {^x(r\S*)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_high_po\s+W=([0-9.]+)\s+L=([0-9.]+)} \
                 $line -> name a b w l]} {
             lappend list [list [string tolower $name] $a $b $w $l]
@@ -488,40 +485,55 @@ set vddi_rail_end [expr {$x + 2.0}]
 draw::rect metal1 [expr {$row_end + 8.0}] $yt $vddi_rail_end [expr {$yt + 1.0}]
 
 # ------------------------------------------------------ error amplifier
+# a device of a leaf cell by its name
+proc find_device {devices cell name} {
+    foreach dev $devices {
+        if {[dict get $dev name] eq $name} {
+            return $dev
+        }
+    }
+    error "$cell: no device $name"
+}
+
+# a net of a leaf cell inside the core: a port's net, or its own under prefix
+proc port_net {ports prefix net} {
+    if {[dict exists $ports $net]} {
+        return [dict get $ports $net]
+    }
+    return $prefix$net
+}
+
+# nfets of a leaf cell side by side in the nfet band from x, sources on VSS
+# drawn to the rail; returns the x after them
+proc nfet_row {devices cell prefix names ports x} {
+    global dn0
+    foreach name $names {
+        set dev [find_device $devices $cell $name]
+        set l [dict get $dev l]
+        set xc [expr {$x + ($l + 1.2)/2.0}]
+        set g [draw::mos n $prefix$name [dict get $dev w] $l $xc $dn0 top]
+        set nets [lmap key {d s g} {port_net $ports $prefix [dict get $dev $key]}]
+        mos_terminals $g n {*}$nets {vss}
+        set x [expr {$x + $l + 1.2}]
+    }
+    return $x
+}
+
 set x [expr {$vddi_rail_end + 4.0}]
 set ea_start $x
 set ea_ports {inp mop inn mon out eaout taila taila tailb tailb vss vss}
 proc ea_net {net} {
     global ea_ports
-    if {[dict exists $ea_ports $net]} {
-        return [dict get $ea_ports $net]
-    }
-    return ea_$net
-}
-proc ea_device {name} {
-    global erramp
-    foreach dev $erramp {
-        if {[dict get $dev name] eq $name} {
-            return $dev
-        }
-    }
-    error "erramp: no device $name"
+    port_net $ea_ports ea_ $net
 }
 # load and output stage in the nfet band: MN1 MN2 MN2 MN1 around the centre
-foreach name {mn1a mn2a mn2b mn1b mn3} {
-    set dev [ea_device $name]
-    set l [dict get $dev l]
-    set xc [expr {$x + ($l + 1.2)/2.0}]
-    set g [draw::mos n ea_$name [dict get $dev w] $l $xc $dn0 top]
-    mos_terminals $g n [ea_net [dict get $dev d]] [ea_net [dict get $dev s]] [ea_net [dict get $dev g]] {vss}
-    set x [expr {$x + $l + 1.2}]
-}
+set x [nfet_row $erramp erramp ea_ {mn1a mn2a mn2b mn1b mn3} $ea_ports $x]
 set ea_n_end $x
 # input pair in the pfet band, halves A B B A, each half in its own well with
 # its tap tied to its source (the well is the tail)
 set x [expr {$ea_start + 1.0}]
 foreach {name half} {mp1 a mp2 a mp2 b mp1 b} {
-    set dev [ea_device $name]
+    set dev [find_device $erramp erramp $name]
     set l [dict get $dev l]
     set w [expr {[dict get $dev w]/2.0}]
     set tap0 [expr {$x + 0.3}]
@@ -556,28 +568,11 @@ set ea_end $x
 # ----------------------------------------------------------- pass device
 set x [expr {$ea_end + 6.0}]
 set pass_start $x
-proc pd_device {name} {
-    global passdev
-    foreach dev $passdev {
-        if {[dict get $dev name] eq $name} {
-            return $dev
-        }
-    }
-    error "passdev: no device $name"
-}
 set pd_ports {gate pgate vddi vddi vdd vdd vss vss su su}
 # start-up branch in the nfet band
-foreach name {mn1 mn2} {
-    set dev [pd_device $name]
-    set l [dict get $dev l]
-    set xc [expr {$x + ($l + 1.2)/2.0}]
-    set g [draw::mos n pd_$name [dict get $dev w] $l $xc $dn0 top]
-    mos_terminals $g n [dict get $pd_ports [dict get $dev d]] [dict get $pd_ports [dict get $dev s]] \
-        [dict get $pd_ports [dict get $dev g]] {vss}
-    set x [expr {$x + $l + 1.2}]
-}
+set x [nfet_row $passdev passdev pd_ {mn1 mn2} $pd_ports $x]
 # pass device in the pfet band, in a well of its own on VDD
-set dev [pd_device mp1]
+set dev [find_device $passdev passdev mp1]
 set nf [dict get $dev nf]
 set l [dict get $dev l]
 set wf [expr {[dict get $dev w]/$nf}]
@@ -585,8 +580,9 @@ set half [expr {$nf*($l + 0.29)/2.0 + 0.325}]
 set xc [expr {$x + 2.0 + $half}]
 set g [draw::mos p pd_mp1 $wf $l $xc $dp0 bottom $nf]
 set bar_y [expr {$yt + 1.9}]
-foreach xs [dict get $g strips] k [lrange [string repeat "0 1 " $nf] 0 $nf] {
-    if {$k == 0} {
+set k 0
+foreach xs [dict get $g strips] {
+    if {[incr k] % 2} {
         # sources to the VDD rail
         draw::vwire metal1 $xs [expr {[dict get $g hi] - 0.1}] [expr {$yt + 0.1}] 0.23
     } else {
