@@ -49,6 +49,18 @@ proc crossings::config {} {
     return $path
 }
 
+# one signoff sim run into build/crossings: its log NAME.log, its folder
+# run_NAME; args are further options (--samples N)
+proc crossings::sim {config jobs bench name corners label args} {
+    global out
+    set log [file join $out $name.log]
+    puts "crossings: $label"
+    if {[catch {exec signoff sim $config $bench --corner [join $corners ,] {*}$args -j $jobs \
+            --out [file join $out run_$name] > $log 2>@1}]} {
+        puts "crossings: $name ended with an error; see $log"
+    }
+}
+
 proc crossings::run {jobs} {
     variable corners
     variable benches
@@ -61,30 +73,17 @@ proc crossings::run {jobs} {
     set channel [open [file join $out commit.txt] w]
     puts $channel [exec git -C [file dirname $out] rev-parse --short HEAD]
     close $channel
-    set names [join [lmap {n p v t r c} $corners {set n}] ,]
+    set names [lmap {n p v t r c} $corners {set n}]
     foreach bench $benches {
-        set log [file join $out $bench.log]
-        puts "crossings: $bench at $names"
-        if {[catch {exec signoff sim $config $bench --corner $names -j $jobs \
-                --out [file join $out run_$bench] > $log 2>@1}]} {
-            puts "crossings: $bench ended with an error; see $log"
-        }
+        sim $config $jobs $bench $bench $names "$bench at [join $names ,]"
     }
     foreach {bench list} $main {
-        set log [file join $out ${bench}_corners.log]
-        puts "crossings: $bench at [join $list ,]"
-        if {[catch {exec signoff sim $config $bench --corner [join [concat $list [split $names ,]] ,] -j $jobs \
-                --out [file join $out run_${bench}_corners] > $log 2>@1}]} {
-            puts "crossings: $bench ended with an error; see $log"
-        }
+        set all [concat $list $names]
+        sim $config $jobs $bench ${bench}_corners $all "$bench at [join $all ,]"
     }
     foreach {bench samples} $sampled {
-        set log [file join $out ${bench}_mismatch.log]
-        puts "crossings: $bench, $samples samples at $worst"
-        if {[catch {exec signoff sim $config $bench --corner $worst --samples $samples -j $jobs \
-                --out [file join $out run_${bench}_mismatch] > $log 2>@1}]} {
-            puts "crossings: $bench mismatch ended with an error; see $log"
-        }
+        sim $config $jobs $bench ${bench}_mismatch [list $worst] "$bench, $samples samples at $worst" \
+            --samples $samples
     }
 }
 
