@@ -6,11 +6,39 @@ CONFIGS := $(wildcard signoff/*.toml)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all netlists layout layout-png crossings crossings-report prototype caps cases sim spread run test tcltest clean
+.PHONY: all netlists cosim cosim-verilator logic flow layout layout-png crossings crossings-report prototype caps cases sim spread run test tcltest clean
 
 all: netlists layout run
 
-netlists: $(NETLISTS) build/baregm_core.spice
+netlists: $(NETLISTS) build/baregm_core.spice cosim
+
+# the control logic as ngspice's d_cosim runs it in Icarus (spice/ctrl.spice)
+COSIM := build/cosim/baregm_ctrl.vvp
+cosim: $(COSIM)
+
+$(COSIM): rtl/baregm_ctrl.sv rtl/baregm_ctrl_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -o $@ -s baregm_ctrl_cosim $^
+
+# the same logic as a Verilator library for d_cosim, which a deck of several
+# analyses needs (doc/notes/ctrl-cosim.md); vlnggen names it after its .v file
+cosim-verilator: build/cosim/baregm_ctrl.so
+
+build/cosim/baregm_ctrl.so: rtl/baregm_ctrl_cosim.sv rtl/baregm_ctrl.sv
+	@mkdir -p build/cosim
+	rm -rf build/cosim/baregm_ctrl_obj_dir
+	cat $^ > build/cosim/baregm_ctrl.v
+	cd build/cosim && ngspice vlnggen -- -sv --top-module baregm_ctrl_cosim baregm_ctrl.v \
+		> vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	@test -s $@
+
+# the control logic's bench and reset test in Icarus
+logic:
+	tclsh scripts/logic.tcl
+
+# the control logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	tclsh scripts/flow.tcl
 
 # the drawn core's schematic: spice/core.spice with its leaves, without their
 # estimated wire loads

@@ -27,7 +27,9 @@ module baregm_ctrl (
 
     // range_lo edges, caught on range_lo itself so that a pulse shorter than
     // a clock is not lost between two samples; each catcher holds until the
-    // clk side has seen it and cleared it (clear, the third stage below)
+    // clk side has seen it and cleared it (clear, the third stage below).
+    // not caught: an edge while clear is high (the count then starts after
+    // it), and a pulse narrower than the flops' minimum clock pulse width
     logic clear;
     logic rose, fell;
     always_ff @(posedge range_lo or posedge clear) begin
