@@ -43,7 +43,9 @@ Every figure below comes from the CI run of commit 2d93e59 (`.ci/run` in a fresh
 | Core: DRC, LVS, extraction | clean, match, 3.47e5 um2 | | | | layout, CI (core.toml) |
 | Crossings (six, with mismatch at the worst) | every binding row met | | | ac, cm, hd3, startup, loop, latch, nodeg, burst, tune_op | extracted core, `make crossings` (doc/crossings.md) |
 | Model edge against the transistors | not built | 3% | | model | |
-| Control logic, its bench and flow | not built | | | logic, flow | |
+| Control logic: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | logic | register level in Icarus, `signoff sim ... logic` |
+| Control logic: routing violations, setup and hold slack with 5% derates | 0; 8.07 and 0.63 ns (slow), 9.39 and 0.16 ns (fast) | 0; 0 ns | fast (hold) | flow | stock OpenROAD flow, final layout, `signoff sim ... flow` |
+| ready after rst_n, after a range_lo edge | 1027th and 1030th clk edge (62.7, 62.9 us) | 1024 cycles or more | | logic, tb/ctrl.sp | register level; d_cosim view in ngspice at tt, ss_cold, ff_hot |
 
 The rows of the design review (R1 to R13 and the later cases) are rows of the same configurations, listed in doc/design_review.rst. Every figure that is not met yet, and every part not built yet, stands in signoff/pending, which CI prints.
 
@@ -51,7 +53,7 @@ The rows of the design review (R1 to R13 and the later cases) are rows of the sa
 
 ## Use
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout, tclsh 8.6 with tcltest and tcllib, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool, which runs every bench at every corner and judges each figure against the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs ngspice (with d_cosim and Icarus's libvvp), xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog, vvp), OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh 8.6 with tcltest and tcllib, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool, which runs every bench at every corner and judges each figure against the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 Build every netlist and the core's layout, and run the sign-off of each configuration in signoff/ (baregm.toml, the filter on its benches; core.toml, the drawn core's DRC, LVS and loop):
 
@@ -61,16 +63,18 @@ Run the tests (the Tcl cases of the measurement scripts, then the sign-off):
 
     make test
 
-While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make caps` sizes the MIM capacitors from the prototype (`make prototype`) and the cells' capacitance at tt, and `make cases` writes the measurement test inputs; their outputs are committed. `make layout` draws the core into build/layout (layout/core.tcl in Magic) and `make layout-png` redraws doc/img/core_layout.png from it. Outside CI, `make spread` runs the ac bench with 30 mismatch samples at tt and at ss_cold and prints the edges' mean, one sigma and extremes (doc/notes/master-offset.md), and `make crossings JOBS=4` then `make crossings-report` run the shortest benches at the crossings and rewrite doc/crossings.md.
+While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make caps` sizes the MIM capacitors from the prototype (`make prototype`) and the cells' capacitance at tt, and `make cases` writes the measurement test inputs; their outputs are committed. `make layout` draws the core into build/layout (layout/core.tcl in Magic) and `make layout-png` redraws doc/img/core_layout.png from it. `make logic` runs the control logic's bench and reset test in Icarus, `make flow` takes it through the stock OpenROAD flow into build/flow (about 90 s) and times the final layout at the slow and fast corners, and `make cosim` (reached from `make netlists`) compiles the d_cosim view that spice/ctrl.spice loads; `make cosim-verilator` builds the same logic for Verilator, which a deck of several analyses needs (doc/notes/ctrl-cosim.md). Outside CI, `make spread` runs the ac bench with 30 mismatch samples at tt and at ss_cold and prints the edges' mean, one sigma and extremes (doc/notes/master-offset.md), and `make crossings JOBS=4` then `make crossings-report` run the shortest benches at the crossings and rewrite doc/crossings.md.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells: gmcell, gmin, cmquad, cmquadx, cancel, cmterm, capsw, rangedrv, mirrors, rref, rl, erramp, passdev, vcmgen |
-| spice/ | the drawn core (baregm_core: master, R_ref, R_L, error amplifier, pass device, OTA2 and OTA7), the ladder and the top level (baregm), with the generated element values |
+| rtl/ | baregm_ctrl, the control logic, and its wrapper for d_cosim |
+| flow/ | the OpenROAD flow's configuration, constraints and per-corner timing script for baregm_ctrl |
+| spice/ | the control logic's d_cosim view (ctrl.spice), the drawn core (baregm_core: master, R_ref, R_L, error amplifier, pass device, OTA2 and OTA7), the ladder and the top level (baregm), with the generated element values |
 | layout/ | the Magic script that draws the core with the kit's generators, and the script of its picture |
-| tb/ | one ngspice deck a bench, and the fixture that they share |
+| tb/ | one ngspice deck a bench, and the fixture that they share; tb/ctrl/ holds the control logic's SystemVerilog bench and reset test |
 | scripts/ | Tcl synthesis and measurements, with their tcltest cases in scripts/tests/ |
 | tests/cases/, tests/faults/ | generated test inputs, and the planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
