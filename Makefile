@@ -5,8 +5,10 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
+COMMA := ,
 
-.PHONY: all netlists layout layout-png crossings crossings-report prototype caps cases sim spread run test tcltest clean
+.PHONY: all netlists layout layout-png crossings crossings-report prototype caps cases sim spread \
+	datasheet datasheet-sims datasheet-plots datasheet-table run test tcltest clean
 
 all: netlists layout run
 
@@ -84,6 +86,56 @@ spread: netlists layout
 		grep -q '^Not a sign-off' build/spread_$$corner.log || { cat build/spread_$$corner.log; exit 1; }; \
 		tclsh scripts/spread.tcl $(SPREAD_DIR) $$corner $(SPREAD_SAMPLES) || exit 1; \
 	done
+
+# the datasheet's plots and results table, outside CI (about 25 minutes on 2
+# cores). datasheet-sims runs the benches that the plots need and keeps each
+# run's outputs in build/datasheet/runs with its command and commit in run.txt;
+# signoff sim exits non-zero when it judges a row missed (the tt-only edge rows
+# at other corners and conditions), so each run folder is emptied first and the
+# run counts when signoff reports it, and scripts/plots.py fails on any output
+# that is missing. datasheet-plots draws doc/img/*.png with matplotlib, which
+# it installs from PyPI into the venv build/venv, and needs the model's
+# build/model/hd3_amplitude.csv for the HD3 plot. datasheet-table rewrites the
+# results section of doc/datasheet.md from the last `make run`; name that run
+# with RESULTS_RUN. Both steps run, and the target fails if either does.
+DATASHEET_RUNS := build/datasheet/runs
+DATASHEET_TEMPS := -40,-20,0,27,45,65,85
+COMMIT = $(shell git describe --always --dirty)
+RESULTS_RUN ?= signoff run (make run) of commit $(COMMIT)
+MATPLOTLIB := matplotlib==3.11.2
+
+define datasheet_sim
+	@rm -rf build/signoff/baregm.sim.$(2) $(DATASHEET_RUNS)/$(1)
+	@mkdir -p $(DATASHEET_RUNS)
+	signoff sim signoff/baregm.toml $(2) $(3) -j $(JOBS) > $(DATASHEET_RUNS)/$(1).log 2>&1; \
+		grep -q '^Not a sign-off' $(DATASHEET_RUNS)/$(1).log || { cat $(DATASHEET_RUNS)/$(1).log; exit 1; }
+	cp -r build/signoff/baregm.sim.$(2)/spec $(DATASHEET_RUNS)/$(1)
+	echo "signoff sim signoff/baregm.toml $(2) $(3), commit $(COMMIT)" > $(DATASHEET_RUNS)/$(1)/run.txt
+endef
+
+datasheet: datasheet-sims
+	@status=0; \
+	$(MAKE) --no-print-directory datasheet-plots || status=1; \
+	$(MAKE) --no-print-directory datasheet-table || status=1; \
+	exit $$status
+
+datasheet-sims: netlists layout
+	$(call datasheet_sim,ac_corners,ac,--corner tt$(COMMA)ss_cold$(COMMA)ff_hot --samples 0)
+	$(call datasheet_sim,ac_temp,ac,--corner tt --samples 0 --at temp=$(DATASHEET_TEMPS) --at vdd=1.62$(COMMA)1.8$(COMMA)1.98)
+	$(call datasheet_sim,startup,startup,--corner tt --samples 0)
+
+build/venv/.matplotlib:
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet $(MATPLOTLIB)
+	touch $@
+
+datasheet-plots: build/venv/.matplotlib
+	build/venv/bin/python scripts/plots.py --runs $(DATASHEET_RUNS) --model build/model --out doc/img
+
+datasheet-table:
+	tclsh scripts/datasheet.tcl -doc doc/datasheet.md -pending signoff/pending \
+		-run signoff/baregm.toml build/signoff/baregm/spec/values.csv "$(RESULTS_RUN)" \
+		-run signoff/core.toml build/signoff/core/spec/values.csv "$(RESULTS_RUN)"
 
 run: netlists layout
 	@for config in $(CONFIGS); do \

@@ -1,0 +1,4 @@
+include = "ds_limits.toml"
+
+[[spec]]
+name "unit_gain"
