@@ -100,7 +100,7 @@ spread: netlists layout
 # with RESULTS_RUN. Both steps run, and the target fails if either does.
 DATASHEET_RUNS := build/datasheet/runs
 DATASHEET_TEMPS := -40,-20,0,27,45,65,85
-COMMIT = $(shell git describe --always --dirty)
+COMMIT := $(shell git describe --always --dirty)
 RESULTS_RUN ?= signoff run (make run) of commit $(COMMIT)
 MATPLOTLIB := matplotlib==3.11.2
 

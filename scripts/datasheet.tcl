@@ -373,13 +373,17 @@ proc datasheet::belongs {where corners conditions} {
     return 1
 }
 
-# runs: a list of {config values label}; one table row a spec row
+# runs: a list of {config values label}, where a configuration with no run
+# has no values; one table row a spec row
 proc datasheet::table {runs root pending} {
     set configs {}
     foreach run $runs {
         lassign $run path values label
         if {![dict exists $configs $path]} {
             dict set configs $path [dict create config [datasheet::read_config [file join $root $path] $root] entries {}]
+        }
+        if {$values eq ""} {
+            continue
         }
         set known [dict get $configs $path config specs]
         dict for {row list} [datasheet::read_values [file join $root $values]] {
@@ -465,17 +469,21 @@ proc datasheet::main {argv} {
                 set argv [lassign $argv config values label]
                 lappend runs [list $config $values $label]
             }
+            -config {
+                set argv [lassign $argv config]
+                lappend runs [list $config "" ""]
+            }
             -doc {set argv [lassign $argv doc]}
             -pending {set argv [lassign $argv pending]}
             -root {set argv [lassign $argv root]}
-            default {error "unknown option $option (known: -run -doc -pending -root)"}
+            default {error "unknown option $option (known: -run -config -doc -pending -root)"}
         }
     }
-    if {![llength $runs]} {
+    if {![llength [lsearch -all -inline -index 1 -not $runs ""]]} {
         error "no -run CONFIG VALUES LABEL given"
     }
     set table [datasheet::table $runs $root [datasheet::read_pending [expr {$pending eq "" ? "" : [file join $root $pending]}]]]
-    set sources [join [lmap run $runs {
+    set sources [join [lmap run [lsearch -all -inline -index 1 -not $runs ""] {
         lassign $run config values label
         string cat "$label ($values, of $config)"
     }] "; "]

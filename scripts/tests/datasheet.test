@@ -106,6 +106,15 @@ test datasheet-4.3 {a later run with a worse value takes the row} -setup {
     ds_row $table ripple
 } -result {{0.95 dB} {at most 1.0 dB} ff_hot 5 {extracted core, rest schematic} {run B}}
 
+test datasheet-4.4 {a configuration with no run lists its rows} -body {
+    set table [datasheet::table [list [list ds_config.toml "" ""]] $cases_dir {}]
+    list [ds_row $table ripple] [ds_row $table unit_gain]
+} -result {{{not in these runs} {at most 1.0 dB} {} 0 {extracted core, rest schematic} {}} {{not in these runs} {at most 2%} {} 0 schematic {}}}
+
+test datasheet-4.5 {configurations alone, with no run, fail} -body {
+    ds_run -config ds_config.toml
+} -result {1 {datasheet.tcl: no -run CONFIG VALUES LABEL given}}
+
 # the document
 test datasheet-5.1 {only the marked section is rewritten} -setup {
     set doc [file join $scratch_dir doc.md]
