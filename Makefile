@@ -97,11 +97,12 @@ spread: netlists layout
 # it installs from PyPI into the venv build/venv, and needs the model's
 # build/model/hd3_amplitude.csv for the HD3 plot. datasheet-table rewrites the
 # results section of doc/datasheet.md from the last `make run`; name that run
-# with RESULTS_RUN. Both steps run, and the target fails if either does.
+# and its commit with RESULTS_RUN. Both steps run, and the target fails if
+# either does.
 DATASHEET_RUNS := build/datasheet/runs
 DATASHEET_TEMPS := -40,-20,0,27,45,65,85
 COMMIT := $(shell git describe --always --dirty)
-RESULTS_RUN ?= signoff run (make run) of commit $(COMMIT)
+RESULTS_RUN ?= the last make run
 MATPLOTLIB := matplotlib==3.11.2
 
 define datasheet_sim

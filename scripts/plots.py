@@ -12,7 +12,7 @@ COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red",
 SOURCE = "schematic, drawn core extracted"
 
 
-class Missing(Exception):
+class InputError(Exception):
     pass
 
 
@@ -20,15 +20,15 @@ def number(text, where):
     try:
         value = float(text)
     except ValueError:
-        raise Missing(f"{where}: non-numeric value '{text}'") from None
+        raise InputError(f"{where}: non-numeric value '{text}'") from None
     if not math.isfinite(value):
-        raise Missing(f"{where}: non-numeric value '{text}'")
+        raise InputError(f"{where}: non-numeric value '{text}'")
     return value
 
 
 def need(path):
     if not os.path.isfile(path):
-        raise Missing(f"{path}: missing file")
+        raise InputError(f"{path}: missing file")
     return path
 
 
@@ -37,17 +37,17 @@ def read_table(path, columns, least=2):
     with open(need(path)) as stream:
         lines = [line.split() for line in stream if line.strip()]
     if len(lines) < least + 1:
-        raise Missing(f"{path}: fewer than {least} data rows")
+        raise InputError(f"{path}: fewer than {least} data rows")
     names = lines[0]
     if any(re.fullmatch(r"[-+.\d][-+.\deE]*", name) for name in names):
-        raise Missing(f"{path}: no header row of vector names")
+        raise InputError(f"{path}: no header row of vector names")
     for column in columns:
         if column not in names:
-            raise Missing(f"{path}: no column {column} (has {' '.join(names)})")
+            raise InputError(f"{path}: no column {column} (has {' '.join(names)})")
     table = {name: [] for name in names}
     for count, fields in enumerate(lines[1:], 2):
         if len(fields) != len(names):
-            raise Missing(f"{path}: line {count} has {len(fields)} fields, the header {len(names)}")
+            raise InputError(f"{path}: line {count} has {len(fields)} fields, the header {len(names)}")
         for name, field in zip(names, fields):
             table[name].append(number(field, f"{path}: line {count}"))
     return names, table
@@ -55,19 +55,19 @@ def read_table(path, columns, least=2):
 
 def increasing(values, what):
     if any(b <= a for a, b in zip(values, values[1:])):
-        raise Missing(f"{what} is not increasing")
+        raise InputError(f"{what} is not increasing")
 
 
 def read_csv(path, header):
     with open(need(path), newline="") as stream:
         rows = [row for row in csv.reader(stream) if row]
     if not rows or rows[0] != header:
-        raise Missing(f"{path}: header is not {','.join(header)}")
+        raise InputError(f"{path}: header is not {','.join(header)}")
     if len(rows) < 2:
-        raise Missing(f"{path}: no data rows")
+        raise InputError(f"{path}: no data rows")
     for count, row in enumerate(rows[1:], 2):
         if len(row) != len(header):
-            raise Missing(f"{path}: line {count} has {len(row)} fields, the header {len(header)}")
+            raise InputError(f"{path}: line {count} has {len(row)} fields, the header {len(header)}")
     return rows[1:]
 
 
@@ -76,7 +76,7 @@ def run_name(folder):
     with open(need(os.path.join(folder, "run.txt"))) as stream:
         text = stream.read().strip()
     if not text:
-        raise Missing(f"{folder}/run.txt: empty")
+        raise InputError(f"{folder}/run.txt: empty")
     return text
 
 
@@ -88,7 +88,7 @@ def figures(folder, row):
         if name == row:
             found[where] = number(value, f"{folder}/values.csv: {row} at {where}")
     if not found:
-        raise Missing(f"{folder}/values.csv: no row {row}")
+        raise InputError(f"{folder}/values.csv: no row {row}")
     return found
 
 
@@ -102,7 +102,7 @@ def response_data(runs):
             _, table = read_table(path, ("frequency", "gdb"))
             increasing(table["frequency"], f"{path}: frequency")
             if corner not in edges[span]:
-                raise Missing(f"{folder}/values.csv: no edge_{span} at {corner}")
+                raise InputError(f"{folder}/values.csv: no edge_{span} at {corner}")
             data["curves"][corner, span] = (table["frequency"], table["gdb"], edges[span][corner])
     return data
 
@@ -126,19 +126,19 @@ def edge_temperature_data(runs):
         for where, value in figures(folder, f"edge_{span}").items():
             found = condition(where)
             if found is None:
-                raise Missing(f"{folder}/values.csv: edge_{span} at '{where}' is not a supply and temperature point")
+                raise InputError(f"{folder}/values.csv: edge_{span} at '{where}' is not a supply and temperature point")
             _, vdd, temp = found
             points.setdefault(vdd, []).append((temp, value))
         nominal = [value for vdd, line in points.items() for temp, value in line if vdd == 1.8 and temp == 27]
         if len(nominal) != 1:
-            raise Missing(f"{folder}/values.csv: edge_{span} has no single point at 1.8 V, 27 C")
+            raise InputError(f"{folder}/values.csv: edge_{span} has no single point at 1.8 V, 27 C")
         for vdd, line in points.items():
             temps = sorted(temp for temp, _ in line)
             if len(temps) < 3 or temps[0] > -40 or temps[-1] < 85:
-                raise Missing(f"{folder}/values.csv: edge_{span} at {vdd} V does not span -40 to 85 C in 3 points or more")
+                raise InputError(f"{folder}/values.csv: edge_{span} at {vdd} V does not span -40 to 85 C in 3 points or more")
             line.sort()
         if sorted(points) != [1.62, 1.8, 1.98]:
-            raise Missing(f"{folder}/values.csv: edge_{span} supplies are {sorted(points)}, not 1.62, 1.8 and 1.98 V")
+            raise InputError(f"{folder}/values.csv: edge_{span} supplies are {sorted(points)}, not 1.62, 1.8 and 1.98 V")
         data["spans"][span] = {"lines": points, "nominal": nominal[0],
                                "drift": {(vdd, temp): 100.0 * (value - nominal[0]) / nominal[0]
                                          for vdd, line in points.items() for temp, value in line}}
@@ -152,7 +152,7 @@ def hd3_data(model):
     hd3 = [number(h, f"{path}: hd3_dbc") for _, h in rows]
     increasing(amplitude, f"{path}: amplitude_mvpp")
     if not amplitude[0] <= 200 <= amplitude[-1]:
-        raise Missing(f"{path}: amplitude does not reach 200 mVpp")
+        raise InputError(f"{path}: amplitude does not reach 200 mVpp")
     k = min(max(i for i, a in enumerate(amplitude) if a <= 200), len(amplitude) - 2)
     a0, a1, h0, h1 = amplitude[k], amplitude[k + 1], hd3[k], hd3[k + 1]
     at200 = h0 + (h1 - h0) * (200 - a0) / (a1 - a0)
@@ -258,6 +258,19 @@ def draw_startup(data, plt):
     return figure
 
 
+# a 64-colour palette keeps the line plots small without visible loss
+def save(figure, path, comment):
+    import io
+    from PIL import Image, PngImagePlugin
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
+    buffer.seek(0)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Software", "scripts/plots.py")
+    info.add_text("Comment", comment)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True, pnginfo=info)
+
+
 def main():
     parser = argparse.ArgumentParser(prog="plots.py")
     parser.add_argument("plots", nargs="*", metavar="PLOT", help=f"one of {', '.join(PLOTS)}; default: every plot")
@@ -284,7 +297,7 @@ def main():
     for name in args.plots or PLOTS:
         try:
             data = readers[name]()
-        except (Missing, OSError) as error:
+        except (InputError, OSError) as error:
             print(f"plots.py: {name}: {error}", file=sys.stderr)
             failed.append(name)
             continue
@@ -299,9 +312,9 @@ def main():
         source = "the behavioural model" if name == "hd3_amplitude" else SOURCE
         if name == "startup" and data["ready"] is None:
             source += "; ready not drawn, the run has no ready column"
-        caption(figure, f"Generated by scripts/plots.py (make datasheet) from {data['run']}; {source}.")
+        caption(figure, f"Generated by scripts/plots.py from {data['run']}; {source}.")
         path = os.path.join(args.out, f"{name}.png")
-        figure.savefig(path, dpi=100, metadata={"Software": "scripts/plots.py", "Comment": f"generated from {data['run']}"})
+        save(figure, path, f"generated by scripts/plots.py from {data['run']}")
         plt.close(figure)
         print(f"plots.py: wrote {path}")
     if failed:

@@ -61,7 +61,7 @@ Run the tests (the Tcl cases of the measurement scripts, then the sign-off):
 
     make test
 
-While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make caps` sizes the MIM capacitors from the prototype (`make prototype`) and the cells' capacitance at tt, and `make cases` writes the measurement test inputs; their outputs are committed. `make layout` draws the core into build/layout (layout/core.tcl in Magic) and `make layout-png` redraws doc/img/core_layout.png from it. Outside CI, `make spread` runs the ac bench with 30 mismatch samples at tt and at ss_cold and prints the edges' mean, one sigma and extremes (doc/notes/master-offset.md), and `make crossings JOBS=4` then `make crossings-report` run the shortest benches at the crossings and rewrite doc/crossings.md.
+While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make caps` sizes the MIM capacitors from the prototype (`make prototype`) and the cells' capacitance at tt, and `make cases` writes the measurement test inputs; their outputs are committed. `make layout` draws the core into build/layout (layout/core.tcl in Magic) and `make layout-png` redraws doc/img/core_layout.png from it. Outside CI, `make spread` runs the ac bench with 30 mismatch samples at tt and at ss_cold and prints the edges' mean, one sigma and extremes (doc/notes/master-offset.md), and `make crossings JOBS=4` then `make crossings-report` run the shortest benches at the crossings and rewrite doc/crossings.md. `make datasheet` runs the ac bench at the three corners and over supply and temperature at tt and the startup bench at tt, draws the datasheet's plots into doc/img with matplotlib (installed from PyPI into build/venv), and rewrites the results table of doc/datasheet.md from the last `make run`.
 
 ## Layout of the project
 
@@ -74,7 +74,7 @@ While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make
 | scripts/ | Tcl synthesis and measurements, with their tcltest cases in scripts/tests/ |
 | tests/cases/, tests/faults/ | generated test inputs, and the planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review and design notes |
 
 ## Pins
 

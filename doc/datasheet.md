@@ -1,0 +1,200 @@
+# baregm-ladder datasheet
+
+baregm-ladder is a fifth-order elliptic low-pass channel filter for the low-IF path of a GNSS receiver, built in Gm-C on the SKY130 kit (sky130A). Its passband edge is 4.00 MHz, or 2.00 MHz while `range_lo` is high. The filter simulates a doubly terminated LC ladder whose resistors and inductors are CMOS inverter transconductors after Nauta, each with common-mode feedforward (CMFF) that cancels its input common mode. A tuning loop forces a master transconductor to gm = 1/R against a res_high_po resistor and sets the rail VDDI of every inverter from it. The edge therefore follows 1/(R C) of the kit's passives and not the transistors, from 1.62 to 1.98 V and from -40 to 85 C.
+
+Every figure names its run. The runs are listed under Runs at the end. Figures from the transistor benches are on the schematic with the drawn core (master, R_ref, R_L, error amplifier, pass device, OTA2 and OTA7) as its extracted netlist, which signoff reports as "on the schematic".
+
+## Typical performance
+
+At tt (typical process, 1.8 V, 27 C), nominal, no mismatch.
+
+| Figure | 4 MHz range | 2 MHz range | Run |
+|---|---|---|---|
+| Passband edge | 3.976 MHz | 1.988 MHz | ac-corners |
+| Passband gain, outp - outn against the mixer's differential source, at 10 kHz | -7.13 dB | -6.99 dB | ac-corners |
+| Passband ripple, 10 kHz to the edge | 0.41 dB | 0.26 dB | ac-corners |
+| Stopband attenuation, 1.6 to 10 times the edge | 45.5 dB | 46.1 dB | ac-corners |
+| Edge ratio of the two ranges | 2.000 | | ac-corners |
+| Supply current, idle | 0.895 mA | | startup-tt |
+| Start-up, rail within 1% after a 10 us supply ramp | 15.4 us | | startup-tt |
+| VDDI | 1.171 V | | startup-tt |
+
+The edge f_p is the -3 dB frequency times 0.935, the prototype's ratio of its edge to its -3 dB frequency. Ripple is the spread of the gain from 10 kHz to f_p. Stopband attenuation is the gain at 10 kHz less the highest gain from 1.6 f_p to 10 f_p.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | in | Differential input from the mixer, 10 kOhm a side, common mode at vcm |
+| outp, outn | out | Differential output into 1 pF a side |
+| vcm | out | Trip point of the ladder's nodes, for the mixer's output common mode (high-impedance load only) |
+| iref | in | 10 uA reference current flowing into the pin |
+| range_lo | in | Static, high for the 2 MHz range |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply, vdd to vss | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Source | 10 kOhm a side, differential |
+| Input common mode | vcm, within 100 mV either way |
+| Input amplitude at which HD3 is specified | 200 mVpp differential at 1 MHz |
+| Load | 1 pF a side |
+| Reference current | 10 uA into iref |
+| range_lo | static, at vss or vdd |
+
+No fixed input common mode suits the inverters over the corners, since their trip point moves from about 0.49 V (fast, hot) to 0.62 V (slow, cold). The mixer must therefore take its output common mode from vcm.
+
+## Design
+
+### Ladder
+
+The prototype is a fifth-order elliptic low-pass in minimum-inductor form with equal terminations, for 0.2 dB of ripple and a stopband from 1.5 times the edge. Normalised to the edge its elements are C1 1.216, L2 1.190, C2 0.155, C3 1.793, L4 0.935, C4 0.441 and C5 1.000, from a synthesis after S. J. Orfanidis, "Lecture Notes on Elliptic Filter Design" (the sections on the degree equation and on zeros and poles). They give 0.205 dB of ripple and 46.45 dB from 1.6 to 10 times the edge.
+
+Every inverter has gm = 100 uS in the half circuit, so R = 10 kOhm. A capacitor of the prototype becomes Cn x 3.98 pF at 4 MHz, and an inductor a gyrator node of Ln x 3.98 pF. The node capacitors are floating MIM capacitors between the p and n sides, split into two halves with their plates swapped. Gates, junctions, wiring and the 1 pF load at V5 are part of each node's value.
+
+Seven slave transconductors make the ladder. OTA1 (gmin) converts the input to current, OTA2 is the source termination, OTA3 to OTA6 form the two gyrators and OTA7 is the load. OTA3 to OTA6 each sense or drive a floating inductor at both ends, so each is two cells that share an output or an input. The ladder has eleven cells, and the master is twelve more.
+
+### Transconductor
+
+Every inverter of a cell is built from one unit pair (nfet_01v8_lvt 1.125/2.25 um, pfet_01v8_lvt 4.5/2.25 um), repeated for its size, so that trip points and ratios agree over the corners. A cell has two main inverters of four units, two sense inverters of one unit into the CMFF node, a diode inverter of two units on that node, and two injection inverters of four units from that node into the outputs. The CMFF node follows the input common mode at a gain of -1, so the injection cancels the mains' common-mode current. One cmquad a node (L = 6 um) holds the output common mode. The quads of X2, V3 and X4 have cross inverters 4% wider than their diodes, which cancels about a third of those nodes' loss, and the transcapacitance lag of the 2.25 um devices cancels most of the rest in the 4 MHz range. OTA1 is the same circuit at L = 1 um, which keeps the input pole far above the edge.
+
+### Input termination
+
+cmterm senses the input common mode with two res_high_po resistors of 400 kOhm and drives it back with injection inverters of gmin's unit, 880 uS a side at tt, whose gates sit on the sensed node and not on the inputs. A 100 mV common-mode step reaches OTA1 as 9 to 12 mV. The inputs sit at gmin's own trip point, where OTA1's gm is flattest.
+
+### Ranges
+
+Each ladder node has a base MIM capacitor and a bank that `range_lo` connects. Each bank equals the node's whole 4 MHz value less its switches' connected channels, trimmed 2.4% to centre the edge ratio. A bank unit carries lvt gates behind its switch (n : p = 1 : 4 in width, L = 1 um), so that its share of MOS capacitance matches the node's and the ratio holds over the MIM corner and temperature. A cancel cell on X2, V3 and X4, switched in with the banks, removes about 0.01 gm of loss in the 2 MHz range. rangedrv is a static break-before-make driver on VDD with one DC solution and no clock. A connected bank has a transmission gate on each side, and a parked bank has both plates tied to vcm.
+
+### Tuning loop and rail
+
+`iref` is mirrored into R_ref, twelve parallel 5 kOhm units a half of res_high_po between dummies, at 120 uA, with its midpoint at vcm. The master, twelve gmcell units in parallel, therefore sees 100 mV differential, 50 mV a side. Mirrors feed its outputs with the current that gm = 1/R_ref must return, and a res_high_po load R_L across them sets the gain ahead of the error amplifier, A_pre, to about 3. The error amplifier is a two-stage Miller amplifier with a degenerated PMOS lvt input pair. It drives a PMOS pass device that feeds VDDI, decoupled by 28 MIM capacitors of 1.8 pF. vcmgen, eight cmquad inverters in parallel and diode connected, sets vcm to the trip point of the ladder's nodes. Twelve master units divide the share of the master's own offset in the edge's spread by the square root of twelve.
+
+## Start-up and tuning
+
+A start-up branch pulls the pass gate low while VDDI is below about 0.5 V and then lets go. The error amplifier's first stage slews its 9 pF Miller capacitor at about 0.13 V/us, and the error keeps its sign through the rail's dead zone, so the loop always starts towards its operating point. After a 10 us supply ramp from 0 V, VDDI rises with the supply, overshoots to 1.41 V as the ramp ends at 11 us, and is within 1% of its final 1.171 V after 15.4 us (startup-tt). The supply current peaks at 2.48 mA at the end of the ramp and settles at 0.895 mA.
+
+Once locked, the loop holds VDDI where the master's chord gm over +-50 mV equals 1/R_ref. VDDI is 1.172 V at tt, 1.420 V at ss_cold and 0.930 V at ff_hot, which leaves the pass device 0.20 V of headroom at ss_cold, the design's binding limit (crossings-b9307cc, tune_op). A_pre is 3.3 at tt, 3.2 at ss_cold and 3.5 at ff_hot, and the loop crosses over at 77 to 156 kHz at the six crossings (crossings-b9307cc). The loop's phase margin is 81.4 deg or more and its gain margin 33.8 dB or more on the extracted core at the three corners (ci-2d93e59).
+
+A 1 MHz, 400 mVpp differential burst at the input moves VDDI's one-period mean by 1.7 mV, and the rail settles within 1 mV in 2.0 us (ci-2d93e59). A start latched towards the rails recovers to within 16.1 mV of vcm in 20 us at every crossing (crossings-b9307cc).
+
+## Results
+
+The table lists every row of the specification and of the project, with its worst value over the runs named in its Run column. Only values at a row's own corners and conditions count. Sources: "extracted core, rest schematic" for a bench of the whole filter with the drawn core extracted, "schematic" for a bench of leaf cells, "model" for the behavioural model and "logic" for the control logic and its flow.
+
+<!-- results: generated by scripts/datasheet.tcl -->
+This section is generated by scripts/datasheet.tcl from ac-corners (build/datasheet/runs/ac_corners/values.csv, of signoff/baregm.toml); startup-tt (build/datasheet/runs/startup/values.csv, of signoff/baregm.toml), with each row's limit from its configuration. It is rewritten on every run, so edits here are lost. Worst is the value nearest its limit, or furthest outside it, over every value of the row; Values counts them.
+
+| Row | Worst | Limit | Worst at | Values | Source | Run |
+|---|---|---|---|---|---|---|
+| Passband edge, 4 MHz range, typical (`edge_hi`) | 3.976 MHz | 3.80 to 4.20 MHz | tt | 1 | extracted core, rest schematic | ac-corners |
+| Passband edge, 2 MHz range, typical (`edge_lo`) | 1.988 MHz | 1.90 to 2.10 MHz | tt | 1 | extracted core, rest schematic | ac-corners |
+| Passband edge, 4 MHz range, typical, mismatch samples (`edge_hi_mismatch`) | not in these runs | 3.80 to 4.20 MHz |  | 0 | extracted core, rest schematic |  |
+| Passband edge, 2 MHz range, typical, mismatch samples (`edge_lo_mismatch`) | not in these runs | 1.90 to 2.10 MHz |  | 0 | extracted core, rest schematic |  |
+| Passband edge drift over 1.62 to 1.98 V and -40 to 85 C, both ranges (`edge_drift`) | not in these runs | at most 10% |  | 0 | extracted core, rest schematic |  |
+| Passband ripple, 4 MHz range (`ripple_hi`) | 0.6 dB | at most 1.0 dB | ss_cold | 3 | extracted core, rest schematic | ac-corners |
+| Passband ripple, 2 MHz range (`ripple_lo`) | 0.6325 dB | at most 1.0 dB | ff_hot | 3 | extracted core, rest schematic | ac-corners |
+| Passband ripple, 4 MHz range, mismatch samples, at every corner (`ripple_hi_mismatch`) | not in these runs | at most 1.0 dB |  | 0 | extracted core, rest schematic |  |
+| Passband ripple, 2 MHz range, mismatch samples, at every corner (`ripple_lo_mismatch`) | not in these runs | at most 1.0 dB |  | 0 | extracted core, rest schematic |  |
+| Stopband attenuation from 1.6 to 10 times the edge, 4 MHz range (`stopband_hi`) | 44.64 dB | at least 40 dB | ff_hot | 3 | extracted core, rest schematic | ac-corners |
+| Stopband attenuation from 1.6 to 10 times the edge, 2 MHz range (`stopband_lo`) | 45.19 dB | at least 40 dB | ff_hot | 3 | extracted core, rest schematic | ac-corners |
+| Passband gain change for an input common-mode step of 100 mV either way, both ranges (`cm_step`) | not in these runs | at most 0.3 dB |  | 0 | extracted core, rest schematic |  |
+| Passband gain change for a 100 mV common-mode step, mismatch samples, at every corner (`cm_step_mismatch`) | not in these runs | at most 0.3 dB |  | 0 | extracted core, rest schematic |  |
+| HD3, 200 mVpp differential at 1 MHz, 4 MHz range (`hd3`) | not in these runs | at most -40 dBc |  | 0 | extracted core, rest schematic |  |
+| Supply current, idle, 4 MHz range, typical (`supply_current`) | 0.8949 mA | at most 1.8 mA | tt | 1 | extracted core, rest schematic | startup-tt |
+| Rejection of a tone at twice the edge against a 1 MHz tone, both ranges, typical (`function_tt`) | not in these runs | at least 40 dB |  | 0 | extracted core, rest schematic |  |
+| Rejection of a tone at twice the edge against a 1 MHz tone, both ranges (`function`) | not in these runs | at least 40 dB |  | 0 | extracted core, rest schematic |  |
+| Tuning loop phase margin (`loop_phase_margin`) | not in these runs | at least 45 deg |  | 0 | extracted core, rest schematic |  |
+| Tuning loop gain margin (`loop_gain_margin`) | not in these runs | at least 10 dB |  | 0 | extracted core, rest schematic |  |
+| Start-up, rail locked within 1% after a 10 us supply ramp from 0 V (`startup`) | 15.39 us | at most 50 us | tt | 1 | extracted core, rest schematic | startup-tt |
+| Model passband edge against the transistors, both ranges (`model_edge`) | open: the state-space model of the ladder and its comparison bench are not built yet | at most 3% |  | 0 | model |  |
+| Self-checking bench of the control logic around the model (`logic_bench`) | open: baregm_ctrl and its self-checking bench are not built yet | at most 0 |  | 0 | logic |  |
+| Outputs unknown after reset in Icarus (`logic_reset`) | open: baregm_ctrl and its reset test in Icarus are not built yet | at most 0 |  | 0 | logic |  |
+| Routing violations after the stock OpenROAD flow (`flow_violations`) | open: baregm_ctrl has not been through the stock OpenROAD flow yet | at most 0 |  | 0 | logic |  |
+| Setup slack at the slow corner with a 5% derate (`setup_slack_slow`) | open: baregm_ctrl has not been through the stock OpenROAD flow yet | at least 0 ns |  | 0 | logic |  |
+| Hold slack at the slow corner with a 5% derate (`hold_slack_slow`) | open: baregm_ctrl has not been through the stock OpenROAD flow yet | at least 0 ns |  | 0 | logic |  |
+| Setup slack at the fast corner with a 5% derate (`setup_slack_fast`) | open: baregm_ctrl has not been through the stock OpenROAD flow yet | at least 0 ns |  | 0 | logic |  |
+| Hold slack at the fast corner with a 5% derate (`hold_slack_fast`) | open: baregm_ctrl has not been through the stock OpenROAD flow yet | at least 0 ns |  | 0 | logic |  |
+| Integrated passband output noise, estimated from .noise (`noise`) | not in these runs | at most 150 uV, stretch |  | 0 | extracted core, rest schematic |  |
+| Passband ripple, 4 MHz range, stretch (`ripple_hi_tight`) | 0.6 dB | at most 0.5 dB, stretch | ss_cold | 3 | extracted core, rest schematic | ac-corners |
+| Passband ripple, 2 MHz range, stretch (`ripple_lo_tight`) | 0.6325 dB | at most 0.5 dB, stretch | ff_hot | 3 | extracted core, rest schematic | ac-corners |
+| gmcell common-mode output current for a 100 mV input step, over gm x 100 mV (R1) (`cmff_cancel`) | not in these runs | at most 2% |  | 0 | schematic |  |
+| Edge of the 4 MHz range over that of the 2 MHz range (R2) (`range_ratio`) | 1.994 | 1.96 to 2.04 | ss_cold | 3 | extracted core, rest schematic | ac-corners |
+| Edge of the 4 MHz range over that of the 2 MHz range at the ends of supply and temperature (R11) (`range_ratio_drift`) | not in these runs | 1.96 to 2.04 |  | 0 | extracted core, rest schematic |  |
+| Largest move of VDDI, averaged over one signal period, when a 1 MHz, 400 mVpp differential burst starts at the input; the project's own bound, under 1% of the rail (`regulator_burst_step`) | not in these runs | at most 10 mV |  | 0 | extracted core, rest schematic |  |
+| Time from the burst's start until VDDI's one-period mean stays within 1 mV of its final value; the project's own bound (`regulator_burst_settle`) | not in these runs | at most 5 us |  | 0 | extracted core, rest schematic |  |
+| Time with a connect and a park gate both on, range_lo toggled with no clock (R4) (`range_overlap`) | not in these runs | at most 0 ns |  | 0 | schematic |  |
+| Break-before-make gap of the bank gates (R4) (`range_gap`) | not in these runs | at least 0.5 ns |  | 0 | schematic |  |
+| Bank gates' distance from their rails at either range_lo level, no clock (R4) (`range_rails`) | not in these runs | at most 50 mV |  | 0 | schematic |  |
+| Q of a 1 pF bank unit through its switches at 3.4 MHz (`switch_q`) | not in these runs | at least 200 |  | 0 | schematic |  |
+| Input pole over the edge (R5) (`input_pole`) | not in these runs | at least 10 |  | 0 | extracted core, rest schematic |  |
+| Smallest net conductance over gm of X2, V3 and X4, both ranges, the 2 MHz range with its cancel cells (R6, R8) (`node_loss_positive`) | not in these runs | at least 0 |  | 0 | extracted core, rest schematic |  |
+| Smallest net conductance over gm of X2, V3 and X4, both ranges, mismatch samples, at every corner (R6, R8) (`node_loss_positive_mismatch`) | not in these runs | at least 0 |  | 0 | extracted core, rest schematic |  |
+| Noise density of a 10 kOhm res_high_po in .noise, which must not be silent (`poly_noise`) | not in these runs | at least 5 nV/rtHz |  | 0 | extracted core, rest schematic |  |
+| Largest node common mode off vcm 20 us after a start latched towards the rails (`latch_recovery`) | not in these runs | at most 50 mV |  | 0 | extracted core, rest schematic |  |
+| Passband gain after a start latched towards the rails, against the AC gain (`latch_gain`) | not in these runs | at most 0.1 dB |  | 0 | extracted core, rest schematic |  |
+| Tuning loop and rail regulator phase margin, opened at the pass gate, with the drawn core extracted (`core_loop_phase_margin`) | not in these runs | at least 45 deg |  | 0 | extracted core, rest schematic |  |
+<!-- end of results -->
+
+## Curves
+
+![Response of both ranges at tt, ss_cold and ff_hot, and the passband against its gain at 10 kHz (generated by scripts/plots.py from run ac-corners)](img/response.png)
+
+The edge follows 1/(R C) of the corner's passives. At ss_cold, with resistors and capacitors low, it sits at 5.355 MHz and 2.685 MHz, and at ff_hot, with both high, at 2.997 MHz and 1.499 MHz (ac-corners). The rows that hold the absolute edge do so at tt only. Ripple is at most 0.60 dB (4 MHz range, ss_cold) and 0.63 dB (2 MHz range, ff_hot), and the stopband at least 44.6 dB (4 MHz range, ff_hot) over the three corners (ac-corners).
+
+![Passband edge against temperature at 1.62, 1.8 and 1.98 V, tt, both ranges (generated by scripts/plots.py from run ac-temp)](img/edge_temperature.png)
+
+At tt the 4 MHz edge moves from 4.149 MHz at -40 C and 1.62 V to 3.808 MHz at 85 C and 1.98 V, which is +4.3% and -4.2% against 3.976 MHz at 1.8 V and 27 C. The 2 MHz edge moves by +4.7% and -4.3% at the same points (ac-temp). Most of this is the temperature coefficient of R_ref's res_high_po, since the MIM capacitors have none. The edge ratio stays within 1.994 to 2.003 over the 21 points (ac-temp). Over the three corners the worst drift is 5.0%, at ff_hot, -40 C, 1.62 V (ci-2d93e59).
+
+![Start-up at tt: VDDI and the supply current after a 10 us supply ramp (generated by scripts/plots.py from run startup-tt)](img/startup.png)
+
+## Corners, crossings and mismatch
+
+The three corners of the specification are tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors high). The low resistor corner asks for the highest gm, so it sits with the slow transistors. The shortest benches also ran once at six crossings, and every row that binds there held at each of them (crossings-b9307cc). The edge rows bind at tt only.
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_m40_198 | ss | 1.98 V | -40 C | nominal |
+| ff_85_162 | ff | 1.62 V | 85 C | nominal |
+| ss_85 | ss | 1.80 V | 85 C | nominal |
+| ff_m40 | ff | 1.80 V | -40 C | nominal |
+| ss_cold_phigh | ss | 1.62 V | -40 C | high |
+| ff_hot_plow | ff | 1.98 V | 85 C | low |
+
+| Figure at the crossings | Worst | At | Limit |
+|---|---|---|---|
+| Passband ripple, nominal and 8 samples | 0.54 dB, 0.64 dB in 8 samples | ff_85_162, 2 MHz range | 1.0 dB |
+| Stopband attenuation | 44.4 dB | ss_cold_phigh, 4 MHz range | 40 dB |
+| Edge ratio | 1.989 to 2.008 | ss_cold_phigh, ff_hot_plow | 1.96 to 2.04 |
+| Gain change for a 100 mV common-mode step | 0.103 dB, 0.108 dB in 8 samples | ff_m40 | 0.3 dB |
+| HD3, 200 mVpp at 1 MHz | -48.9 dBc | ss_cold_phigh | -40 dBc |
+| Start-up | 19.0 us | ff_hot_plow | 50 us |
+| Supply current | 1.16 mA | ff_hot_plow | 1.8 mA (binding at tt) |
+| Loop phase and gain margin | 79.9 deg, 32.1 dB | ss_85, ff_m40 | 45 deg, 10 dB |
+| Smallest node conductance over gm | 0.0128, 0.0020 in 8 samples | ss_m40_198, ss_cold_phigh | above 0 |
+
+The gm of the slaves tracks the master's within its 2% budget everywhere but at ss, -40 C, 1.62 V with passives high, where it is 3.0% low. The next largest errors are 1.85% low, at ss, -40 C, 1.98 V and at ff, -40 C. The cells approach weak inversion there, and the chord error of the master's 100 mV grows (crossings-b9307cc, tune_op). This stands as an open item.
+
+Mismatch takes fixed-seed samples. Over 30 samples the edge spreads 0.92% (4 MHz range) and 0.93% (2 MHz range), one sigma, at tt, with the 4 MHz edge from 3.882 to 4.026 MHz and a mean of 3.961 MHz. At ss_cold it spreads 0.94% in both ranges (spread-2d93e59). A single master unit spread it 1.6% at tt, so the master is twelve units. What remains is mostly the error amplifier's offset and the ladder's own cells and capacitors.
+
+## Layout
+
+![The drawn core: OTA2, the twelve-unit master and OTA7 in one row, then R_ref, R_L, the error amplifier and the pass device under its decoupling (generated by layout/png.py)](img/core_layout.png)
+
+The drawn core holds the master, R_ref, R_L, the error amplifier, the pass device with its start-up branch and decoupling, and OTA2 and OTA7 in one row beside the master (slave, master, slave). It is drawn by a Magic script with the kit's device generators, is DRC clean and matches its schematic in LVS, and covers 3.47e5 um2 (ci-2d93e59). Its extracted netlist (capacitance only) replaces its schematic in every bench of the filter.
+
+## Runs
+
+| Run | What ran | Netlist |
+|---|---|---|
+| ac-corners | `signoff sim signoff/baregm.toml ac --corner tt,ss_cold,ff_hot --samples 0` at commit f24a825, nominal | schematic, drawn core extracted |
+| ac-temp | `signoff sim signoff/baregm.toml ac --corner tt --samples 0 --at temp=-40,-20,0,27,45,65,85 --at vdd=1.62,1.8,1.98` at commit f24a825, nominal | schematic, drawn core extracted |
+| startup-tt | `signoff sim signoff/baregm.toml startup --corner tt --samples 0` at commit f24a825, nominal | schematic, drawn core extracted |
+| ci-2d93e59 | `signoff run` of signoff/baregm.toml and signoff/core.toml at commit 2d93e59, tt, ss_cold and ff_hot, 8 samples on the mismatch rows | schematic, drawn core extracted; core.toml on the extracted core |
+| crossings-b9307cc | `make crossings` at commit b9307cc: the shortest benches at the six crossings, 8 samples, 30 at ss_cold_phigh for the common-mode step (Crossings) | schematic, drawn core extracted |
+| spread-2d93e59 | `make spread` after ci-2d93e59: the ac bench with 30 samples at tt and at ss_cold (Crossings, section Edge spread) | schematic, drawn core extracted |
+
+Each plot's caption names its run and commit.
