@@ -87,7 +87,7 @@ spread: netlists layout
 		tclsh scripts/spread.tcl $(SPREAD_DIR) $$corner $(SPREAD_SAMPLES) || exit 1; \
 	done
 
-# the datasheet's plots and results table, outside CI (about 25 minutes on 2
+# the datasheet's plots and results table, outside CI (about 8 minutes on 2
 # cores). datasheet-sims runs the benches that the plots need and keeps each
 # run's outputs in build/datasheet/runs with its command and commit in run.txt;
 # signoff sim exits non-zero when it judges a row missed (the tt-only edge rows
