@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all netlists layout layout-png crossings crossings-report prototype caps cases sim spread run test tcltest clean
+.PHONY: all netlists layout layout-png crossings crossings-report prototype caps cases sim spread model-hd3 model-im model-blocker run test tcltest clean
 
 all: netlists layout run
 
@@ -84,6 +84,25 @@ spread: netlists layout
 		grep -q '^Not a sign-off' build/spread_$$corner.log || { cat build/spread_$$corner.log; exit 1; }; \
 		tclsh scripts/spread.tcl $(SPREAD_DIR) $$corner $(SPREAD_SAMPLES) || exit 1; \
 	done
+
+# long records of the behavioural model at tt, outside CI (a few minutes each);
+# the parameters come from the model bench at tt, and the figures go to
+# doc/notes/model-records.md
+MODEL_DIR := build/model
+MODEL_RUN := build/signoff/baregm.sim.model/spec/model/tt
+$(MODEL_DIR)/params_tt.txt: $(NETLISTS) build/layout/baregm_core.gds spice/*.spice tb/ac.sp tb/fixture.spice \
+		tb/model_blocks.sp scripts/model.tcl scripts/model_lib.tcl model/baregm_model.sv model/baregm_model_tb.sv
+	@mkdir -p $(MODEL_DIR)
+	rm -rf build/signoff/baregm.sim.model
+	signoff sim signoff/baregm.toml model --corner tt > $(MODEL_DIR)/model_tt.log 2>&1 || { cat $(MODEL_DIR)/model_tt.log; exit 1; }
+	cp $(MODEL_RUN)/model_params.txt $@
+
+$(MODEL_DIR)/model.vvp: model/baregm_model.sv model/baregm_model_tb.sv
+	@mkdir -p $(MODEL_DIR)
+	iverilog -g2012 -o $@ $^
+
+model-hd3 model-im model-blocker: model-%: $(MODEL_DIR)/params_tt.txt $(MODEL_DIR)/model.vvp
+	tclsh scripts/model_records.tcl $* -params $(MODEL_DIR)/params_tt.txt -vvp $(MODEL_DIR)/model.vvp -out $(MODEL_DIR)
 
 run: netlists layout
 	@for config in $(CONFIGS); do \

@@ -303,6 +303,83 @@ proc cases::loop {} {
     cases::write loop_noii.txt {frequency vv_re vv_im ii_re} [lmap row $one {lrange $row 0 3}]
 }
 
+# the model bench's inputs: pulse responses of a first-order low-pass with a
+# known edge, a large-signal table with known terms, and a block log and a
+# filter log with round values
+proc cases::first_order {edge step samples} {
+    variable pi
+    set w [expr {2*$pi*$edge/0.935*$step}]
+    set b [expr {2.0 - cos($w)}]
+    set a [expr {$b - sqrt($b*$b - 1.0)}]
+    set rows {}
+    set y 0.0
+    for {set n 0} {$n < $samples} {incr n} {
+        set t [expr {$n*$step}]
+        set u [expr {0.1*exp(-0.5*(($t - 20e-9)/3e-9)**2)}]
+        set y [expr {$a*$y + (1.0 - $a)*$u}]
+        lappend rows [list $t $u $y]
+    }
+    return $rows
+}
+
+proc cases::model {} {
+    variable out
+    set header {time vsig vout}
+    set rc [cases::first_order 4e6 2e-9 1500]
+    cases::write model_pulse_4mhz.txt $header $rc
+    cases::write model_pulse_2mhz.txt $header [cases::first_order 2e6 4e-9 1500]
+    cases::write model_pulse_cut.txt $header [lrange $rc 0 149]
+    set rows $rc
+    lset rows 500 0 [expr {[lindex $rows 500 0] + 0.5e-9}]
+    cases::write model_pulse_uneven.txt $header $rows
+    set rows $rc
+    lset rows 300 2 nan
+    cases::write model_pulse_nan.txt $header $rows
+
+    set rows {}
+    for {set k -30} {$k <= 30} {incr k} {
+        set v [expr {0.005*$k}]
+        lappend rows [list $v \
+            [expr {1e-4*$v + 2e-6*$v**2 + 3e-4*$v**3 + 1.2e-3*$v**5}] \
+            [expr {1.1e-4*$v + 2.4e-4*$v**3 + 1.6e-3*$v**5}]]
+    }
+    cases::write model_dc.txt {v-sweep gmcell_i gmin_i} $rows
+
+    set lines {
+        "y_gfi = 0 3e-13" "y_gfo = -1e-4 6e-14" "y_gri = 0 2e-15" "y_gro = 2e-06 3e-14"
+        "y_mfi = 0 7e-14" "y_mfo = -0.00011 1.2e-14" "y_mri = 0 1e-15" "y_mro = 2e-06 1.5e-14"
+        "y_q = 2e-07 8e-13" "y_x = -9e-07 8.3e-13" "y_cf = 0 8e-14" "y_cn = -1e-06 2.3e-13"
+        "y_td = 1.5e-05 4e-14" "y_mci = 0 7e-14" "y_tc = 0.0009 -1e-10"
+        "y_mxo_down = -0.000109 1.2e-14" "y_mxo_up = -0.0001112 1.2e-14"
+    }
+    set diagonal {1 4e-12 2 3.2e-12 3 8e-12 4 2.2e-12 5 3.3e-12}
+    set floating {13 6e-13 31 6e-13 35 1.75e-12 53 1.75e-12}
+    foreach range {0 1} {
+        set scale [expr {$range + 1.0}]
+        for {set k 1} {$k <= 5} {incr k} {
+            for {set j 1} {$j <= 5} {incr j} {
+                if {$j == $k} {
+                    set y [list [expr {$range*1e-8}] [expr {$scale*[dict get $diagonal $j]}]]
+                } elseif {[dict exists $floating $j$k]} {
+                    set y [list 0 [expr {-$scale*[dict get $floating $j$k]}]]
+                } else {
+                    set y {0 0}
+                }
+                lappend lines "y_net${range}_$j$k = [join $y]"
+            }
+        }
+    }
+    set channel [open [file join $out model_blocks_log.txt] w]
+    puts $channel "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
+    puts $channel [join $lines \n]
+    close $channel
+
+    set channel [open [file join $out model_filter_log.txt] w]
+    puts $channel "op1 = 0 1.17 0.56 0.6 0.561"
+    puts $channel "op2 = 1 1.172 0.562 0.602 0.563"
+    close $channel
+}
+
 proc cases::main {argv} {
     variable out
     set root [file dirname [file dirname [file normalize [info script]]]]
@@ -323,6 +400,7 @@ proc cases::main {argv} {
     cases::burst
     cases::noise
     cases::loop
+    cases::model
 }
 
 filter::main {cases::main $::argv}

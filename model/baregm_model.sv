@@ -1,0 +1,242 @@
+`timescale 1ns / 1ps
+
+// half-circuit state-space model of the ladder: each node voltage is half its
+// differential voltage and each current half the differential current, so a
+// cell of transconductance gm pushes gm v into the node that it drives
+module baregm_model (
+    input  real  vsig,      // mixer's differential source voltage
+    input  real  vcm_step,  // mixer's common mode against vcm
+    input  logic range_lo,
+    output real  vout       // outp - outn
+);
+    localparam int IN = 0, V1 = 1, X2 = 2, V3 = 3, X4 = 4, V5 = 5, N = 6;
+    localparam int COUNT = 40;
+
+    // source and input node
+    real rs, c_in, g_in, cm_div;
+    // OTA1 (gmin): gm, cubic and quintic terms, gm against input common mode,
+    // forward and reverse transcapacitance
+    real gm1, g3_1, g5_1, cm_a1, cm_a2, cf_1, cr_1;
+    // every other cell (gmcell)
+    real gm, g3, g5, cf, cr;
+    // each node's capacitance and net conductance in the 4 MHz range, and what
+    // range_lo adds: banks, and the cancel cells at x2, v3 and x4
+    real c_node [0:N-1];
+    real g_node [0:N-1];
+    real c_bank [0:N-1];
+    real g_bank [0:N-1];
+    // c2 and c4 float between v1, v3 and v5
+    real c_2, c_4, cb_2, cb_4;
+
+    real x [0:N-1];          // node voltages
+    real s [0:N-1];          // state at which the node equations are taken
+    real i [0:N-1];          // node currents there
+    real m [0:N-1][0:N-1];   // capacitance matrix
+    real jac [0:N-1][0:N-1];
+    real q [0:N-1][0:N-1];
+    real vic, h, step_ns;
+    logic built_lo;
+
+    // parameters: one "name value" pair a line, from the file named by +model_params
+    function automatic int slot(input logic [8*16-1:0] name);
+        case (name)
+            "rs": slot = 0;      "c_in": slot = 1;    "g_in": slot = 2;    "cm_div": slot = 3;
+            "gm1": slot = 4;     "g3_1": slot = 5;    "g5_1": slot = 6;    "cm_a1": slot = 7;
+            "cm_a2": slot = 8;   "cf_1": slot = 9;    "cr_1": slot = 10;   "gm": slot = 11;
+            "g3": slot = 12;     "g5": slot = 13;     "cf": slot = 14;     "cr": slot = 15;
+            "c_v1": slot = 16;   "c_x2": slot = 17;   "c_v3": slot = 18;   "c_x4": slot = 19;
+            "c_v5": slot = 20;   "g_v1": slot = 21;   "g_x2": slot = 22;   "g_v3": slot = 23;
+            "g_x4": slot = 24;   "g_v5": slot = 25;   "cb_v1": slot = 26;  "cb_x2": slot = 27;
+            "cb_v3": slot = 28;  "cb_x4": slot = 29;  "cb_v5": slot = 30;  "gb_v1": slot = 31;
+            "gb_x2": slot = 32;  "gb_v3": slot = 33;  "gb_x4": slot = 34;  "gb_v5": slot = 35;
+            "c_2": slot = 36;    "c_4": slot = 37;    "cb_2": slot = 38;   "cb_4": slot = 39;
+            default: slot = -1;
+        endcase
+    endfunction
+
+    task automatic load;
+        string path;
+        logic [8*16-1:0] name;
+        real value;
+        real p [0:COUNT-1];
+        bit got [0:COUNT-1];
+        int fd, code, n;
+        if (!$value$plusargs("model_params=%s", path))
+            $fatal(1, "baregm_model: no +model_params=FILE");
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "baregm_model: cannot open %s", path);
+        for (n = 0; n < COUNT; n++)
+            got[n] = 0;
+        while (!$feof(fd)) begin
+            code = $fscanf(fd, "%s %f\n", name, value);
+            if (code == 2) begin
+                n = slot(name);
+                if (n < 0)
+                    $fatal(1, "baregm_model: %s: unknown parameter %s", path, name);
+                if (got[n])
+                    $fatal(1, "baregm_model: %s: %s given twice", path, name);
+                p[n] = value;
+                got[n] = 1;
+            end else if (!$feof(fd)) begin
+                $fatal(1, "baregm_model: %s: unreadable line", path);
+            end
+        end
+        $fclose(fd);
+        for (n = 0; n < COUNT; n++)
+            if (!got[n])
+                $fatal(1, "baregm_model: %s: parameter %0d of %0d missing", path, n, COUNT);
+
+        rs = p[0];   c_in = p[1];   g_in = p[2];   cm_div = p[3];
+        gm1 = p[4];  g3_1 = p[5];   g5_1 = p[6];   cm_a1 = p[7];  cm_a2 = p[8];
+        cf_1 = p[9]; cr_1 = p[10];
+        gm = p[11];  g3 = p[12];    g5 = p[13];    cf = p[14];    cr = p[15];
+        c_node[IN] = c_in;
+        g_node[IN] = g_in;
+        c_bank[IN] = 0.0;
+        g_bank[IN] = 0.0;
+        for (n = V1; n < N; n++) begin
+            c_node[n] = p[16 + n - V1];
+            g_node[n] = p[21 + n - V1];
+            c_bank[n] = p[26 + n - V1];
+            g_bank[n] = p[31 + n - V1];
+        end
+        c_2 = p[36];  c_4 = p[37];  cb_2 = p[38];  cb_4 = p[39];
+    endtask
+
+    function real icell(input real g1, input real g3v, input real g5v, input real v);
+        icell = v*(g1 + v*v*(g3v + v*v*g5v));
+    endfunction
+
+    // transcapacitance of a cell sensing node a and driving node b with the given sign
+    task couple(input int a, input int b, input real sign, input real forward, input real reverse);
+        m[b][a] += sign*forward;
+        m[a][b] += sign*reverse;
+    endtask
+
+    // node equations: the current that the cells, the source and each node's
+    // own conductance push into the nodes at state s; the capacitors are in m
+    task currents(input real u);
+        real lo, gain1;
+        lo = range_lo ? 1.0 : 0.0;
+        gain1 = 1.0 + vic*(cm_a1 + vic*cm_a2);
+        i[IN] = (0.5*u - s[IN])/rs - g_in*s[IN];
+        i[V1] = gain1*icell(gm1, g3_1, g5_1, s[IN])   // ota1
+              - icell(gm, g3, g5, s[V1])               // ota2, source termination
+              - icell(gm, g3, g5, s[X2]);              // ota4a
+        i[X2] = icell(gm, g3, g5, s[V1])               // ota3a
+              - icell(gm, g3, g5, s[V3]);              // ota3b
+        i[V3] = icell(gm, g3, g5, s[X2])               // ota4b
+              - icell(gm, g3, g5, s[X4]);              // ota6a
+        i[X4] = icell(gm, g3, g5, s[V3])               // ota5a
+              - icell(gm, g3, g5, s[V5]);              // ota5b
+        i[V5] = icell(gm, g3, g5, s[X4])               // ota6b
+              - icell(gm, g3, g5, s[V5]);              // ota7, load termination
+        for (int n = V1; n < N; n++)
+            i[n] -= (g_node[n] + lo*g_bank[n])*s[n];
+    endtask
+
+    // capacitance matrix of the range, the node equations' jacobian at rest,
+    // and the step matrix q = (m/h - jac/2)^-1
+    task build;
+        real lo, pivot, factor, t, ip [0:N-1];
+        real a [0:N-1][0:2*N-1];
+        int best;
+        if (range_lo !== 1'b0 && range_lo !== 1'b1)
+            $fatal(1, "baregm_model: range_lo is %b", range_lo);
+        built_lo = range_lo;
+        lo = range_lo ? 1.0 : 0.0;
+        for (int r = 0; r < N; r++)
+            for (int c = 0; c < N; c++)
+                m[r][c] = 0.0;
+        for (int n = 0; n < N; n++)
+            m[n][n] = c_node[n] + lo*c_bank[n];
+        m[V1][V1] += c_2 + lo*cb_2;
+        m[V3][V3] += c_2 + lo*cb_2 + c_4 + lo*cb_4;
+        m[V5][V5] += c_4 + lo*cb_4;
+        m[V1][V3] -= c_2 + lo*cb_2;
+        m[V3][V1] -= c_2 + lo*cb_2;
+        m[V3][V5] -= c_4 + lo*cb_4;
+        m[V5][V3] -= c_4 + lo*cb_4;
+        couple(IN, V1, +1.0, cf_1, cr_1);  // ota1
+        couple(V1, X2, +1.0, cf, cr);      // ota3a
+        couple(V3, X2, -1.0, cf, cr);      // ota3b
+        couple(X2, V1, -1.0, cf, cr);      // ota4a
+        couple(X2, V3, +1.0, cf, cr);      // ota4b
+        couple(V3, X4, +1.0, cf, cr);      // ota5a
+        couple(V5, X4, -1.0, cf, cr);      // ota5b
+        couple(X4, V3, -1.0, cf, cr);      // ota6a
+        couple(X4, V5, +1.0, cf, cr);      // ota6b
+
+        // jacobian by central differences of 1 uV, where the cubic term is 1e-12 of gm
+        for (int c = 0; c < N; c++) begin
+            for (int n = 0; n < N; n++)
+                s[n] = n == c ? 1e-6 : 0.0;
+            currents(0.0);
+            for (int r = 0; r < N; r++)
+                ip[r] = i[r];
+            s[c] = -1e-6;
+            currents(0.0);
+            for (int r = 0; r < N; r++)
+                jac[r][c] = (ip[r] - i[r])/2e-6;
+        end
+
+        for (int r = 0; r < N; r++)
+            for (int c = 0; c < 2*N; c++)
+                a[r][c] = c < N ? m[r][c]/h - 0.5*jac[r][c] : (c - N == r ? 1.0 : 0.0);
+        for (int p = 0; p < N; p++) begin
+            best = p;
+            for (int r = p + 1; r < N; r++)
+                if ((a[r][p] < 0 ? -a[r][p] : a[r][p]) > (a[best][p] < 0 ? -a[best][p] : a[best][p]))
+                    best = r;
+            for (int c = 0; c < 2*N; c++) begin
+                t = a[p][c];
+                a[p][c] = a[best][c];
+                a[best][c] = t;
+            end
+            pivot = a[p][p];
+            if (pivot == 0.0)
+                $fatal(1, "baregm_model: singular step matrix");
+            for (int c = 0; c < 2*N; c++)
+                a[p][c] /= pivot;
+            for (int r = 0; r < N; r++)
+                if (r != p) begin
+                    factor = a[r][p];
+                    for (int c = 0; c < 2*N; c++)
+                        a[r][c] -= factor*a[p][c];
+                end
+        end
+        for (int r = 0; r < N; r++)
+            for (int c = 0; c < N; c++)
+                q[r][c] = a[r][c + N];
+    endtask
+
+    // one step of the trapezoidal rule, linearised at rest: the linear part is
+    // implicit and exact to second order, the cells' cubic and quintic terms
+    // and the common-mode gain are taken at the start of the step
+    task advance;
+        vic = cm_div*vcm_step;
+        if (range_lo !== built_lo)
+            build();
+        for (int n = 0; n < N; n++)
+            s[n] = x[n];
+        currents(vsig);
+        for (int r = 0; r < N; r++)
+            for (int c = 0; c < N; c++)
+                x[r] += q[r][c]*i[c];
+        vout = 2.0*x[V5];
+    endtask
+
+    initial begin
+        if (!$value$plusargs("model_step_ns=%f", step_ns))
+            step_ns = 1.0;
+        h = step_ns*1e-9;
+        load();
+        for (int n = 0; n < N; n++)
+            x[n] = 0.0;
+        vout = 0.0;
+        vic = 0.0;
+        built_lo = 1'bx;
+        forever #(step_ns) advance();
+    end
+endmodule

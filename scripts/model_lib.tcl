@@ -1,0 +1,519 @@
+source [file join [file dirname [info script]] filter.tcl]
+
+namespace eval model {
+    variable cells {gmcell gmin cmquad cmquadx cancel cmterm}
+    variable nodes {v1 x2 v3 x4 v5}
+    variable node_nets {v1 {v1p v1n} x2 {x2p x2n} v3 {v3p v3n} x4 {x4p x4n} v5 {outp outn} in {inp inn}}
+    variable ladder_ports {inp inn outp outn v1p v1n vddi vcm conn connb park parkb vdd vss}
+}
+
+proc model::read_text {path} {
+    if {![file isfile $path]} {
+        error "[file tail $path]: missing file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# spice lines with their continuations joined
+proc model::spice_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# instance lines of a subcircuit's body: {name nets subcircuit} for each x line
+# whose model is one of the cells
+proc model::subckt_body {text name} {
+    set body {}
+    set inside 0
+    set ports {}
+    foreach line [model::spice_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} {
+            continue
+        }
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+            set ports [lrange $words 2 end]
+            continue
+        }
+        if {$inside && $first eq ".ends"} {
+            return [list $ports $body]
+        }
+        if {$inside} {
+            lappend body $line
+        }
+    }
+    error "no subcircuit $name"
+}
+
+# the ladder with its cells left out: its capacitors, bank switches and their
+# gate loads, with the internal nodes brought out as ports
+proc model::capacitor_network {text} {
+    variable cells
+    variable ladder_ports
+    lassign [model::subckt_body $text ladder] ports body
+    if {$ports ne $ladder_ports} {
+        error "ladder ports are '$ports', the capacitor network expects '$ladder_ports'"
+    }
+    set kept {}
+    set dropped 0
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        if {[string tolower [string index [lindex $words 0] 0]] eq "x" && [lindex $words end] in $cells} {
+            incr dropped
+            continue
+        }
+        lappend kept $line
+    }
+    if {!$dropped} {
+        error "ladder has none of the cells $cells"
+    }
+    set inner {x2p x2n v3p v3n x4p x4n}
+    foreach net $inner {
+        if {![regexp "\\m$net\\M" [join $kept \n]]} {
+            error "ladder's capacitor network does not reach $net"
+        }
+    }
+    join [list ".subckt ladder_caps $ports $inner" {*}$kept ".ends" ""] \n
+}
+
+# "name = a b ..." lines of a log, as a dict of number lists
+proc model::read_log {path} {
+    set values {}
+    foreach line [split [model::read_text $path] \n] {
+        if {![regexp {^(\w+) = (.+)$} [string trim $line] -> name rest]} {
+            continue
+        }
+        set numbers [regexp -all -inline {\S+} $rest]
+        foreach number $numbers {
+            if {![filter::is_number $number]} {
+                error "[file tail $path]: $name: non-numeric value '$number'"
+            }
+        }
+        if {[dict exists $values $name]} {
+            error "[file tail $path]: $name printed twice"
+        }
+        dict set values $name [lmap number $numbers {expr {double($number)}}]
+    }
+    return $values
+}
+
+proc model::value {values name {count 1}} {
+    if {![dict exists $values $name]} {
+        error "no $name in the log"
+    }
+    set numbers [dict get $values $name]
+    if {[llength $numbers] != $count} {
+        error "$name has [llength $numbers] values, expected $count"
+    }
+    return $numbers
+}
+
+# least-squares polynomial through (x, y): coefficients of x^0 to x^order
+proc model::polyfit {xs ys order} {
+    set size [expr {$order + 1}]
+    set a [lrepeat $size [lrepeat [expr {$size + 1}] 0.0]]
+    foreach x $xs y $ys {
+        set powers {}
+        set p 1.0
+        for {set k 0} {$k < $size} {incr k} {
+            lappend powers $p
+            set p [expr {$p*$x}]
+        }
+        for {set r 0} {$r < $size} {incr r} {
+            for {set c 0} {$c < $size} {incr c} {
+                lset a $r $c [expr {[lindex $a $r $c] + [lindex $powers $r]*[lindex $powers $c]}]
+            }
+            lset a $r $size [expr {[lindex $a $r $size] + [lindex $powers $r]*$y}]
+        }
+    }
+    model::solve $a
+}
+
+# gauss-jordan on an augmented matrix with partial pivoting
+proc model::solve {a} {
+    set n [llength $a]
+    for {set p 0} {$p < $n} {incr p} {
+        set best $p
+        for {set r [expr {$p + 1}]} {$r < $n} {incr r} {
+            if {abs([lindex $a $r $p]) > abs([lindex $a $best $p])} {
+                set best $r
+            }
+        }
+        set row [lindex $a $best]
+        lset a $best [lindex $a $p]
+        lset a $p $row
+        set pivot [lindex $a $p $p]
+        if {$pivot == 0.0} {
+            error "singular system"
+        }
+        lset a $p [lmap v [lindex $a $p] {expr {$v/$pivot}}]
+        for {set r 0} {$r < $n} {incr r} {
+            if {$r == $p} {
+                continue
+            }
+            set factor [lindex $a $r $p]
+            lset a $r [lmap v [lindex $a $r] w [lindex $a $p] {expr {$v - $factor*$w}}]
+        }
+    }
+    lmap row $a {lindex $row end}
+}
+
+# cells of a subcircuit body: {instance type nets} for each of the model's cells
+proc model::cell_instances {text subckt} {
+    variable cells
+    lassign [model::subckt_body $text $subckt] ports body
+    set result {}
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [string index [lindex $words 0] 0]] eq "x" && [lindex $words end] in $cells} {
+            lappend result [list [lindex $words 0] [lindex $words end] [lrange $words 1 end-1]]
+        }
+    }
+    return $result
+}
+
+# node and sign of a net pair, or {} when neither net is a ladder node
+proc model::node_of {p n} {
+    variable node_nets
+    dict for {node nets} $node_nets {
+        if {[list $p $n] eq $nets} {
+            return [list $node 1]
+        }
+        if {[list $n $p] eq $nets} {
+            return [list $node -1]
+        }
+    }
+    foreach net [list $p $n] {
+        foreach nets [dict values $node_nets] {
+            if {$net in $nets} {
+                error "net pair $p $n is not one ladder node"
+            }
+        }
+    }
+    return {}
+}
+
+# complex admittance {g c}: conductance and capacitance
+proc model::yadd {a b {k 1.0}} {
+    list [expr {[lindex $a 0] + $k*[lindex $b 0]}] [expr {[lindex $a 1] + $k*[lindex $b 1]}]
+}
+
+# the cells' couplings that the model's node equations carry, as
+# {type from to sign}; every other cell term is a node's own admittance
+proc model::couplings {} {
+    return {
+        {gmin in v1 1} {gmcell v1 x2 1} {gmcell v3 x2 -1} {gmcell x2 v1 -1} {gmcell x2 v3 1}
+        {gmcell v3 x4 1} {gmcell v5 x4 -1} {gmcell x4 v3 -1} {gmcell x4 v5 1}
+        {gmcell v1 v1 -1} {gmcell v5 v5 -1}
+    }
+}
+
+# each node's own admittance from the cells around it, in the 4 MHz range, and
+# what the cancel cells add in the 2 MHz range; checks that the cells couple the
+# nodes exactly as the model's equations do
+proc model::cell_admittance {instances values} {
+    set own {}
+    set extra {}
+    foreach node {in v1 x2 v3 x4 v5} {
+        dict set own $node {0.0 0.0}
+        dict set extra $node {0.0 0.0}
+    }
+    set found {}
+    foreach instance $instances {
+        lassign $instance name type nets
+        switch -- $type {
+            gmcell - gmin {
+                set input [model::node_of {*}[lrange $nets 0 1]]
+                set output [model::node_of {*}[lrange $nets 2 3]]
+                if {$input eq "" && $output eq ""} {
+                    continue
+                }
+                if {$input eq "" || $output eq ""} {
+                    error "$name: only one port pair on a ladder node"
+                }
+                set key [expr {$type eq "gmcell" ? "g" : "m"}]
+                set y11 [model::value $values y_${key}fi 2]
+                set y21 [model::value $values y_${key}fo 2]
+                set y12 [model::value $values y_${key}ri 2]
+                set y22 [model::value $values y_${key}ro 2]
+                lassign $input a sa
+                lassign $output b sb
+                set sign [expr {$sa*$sb}]
+                lappend found [list $type $a $b $sign]
+                dict set own $a [model::yadd [dict get $own $a] $y11]
+                dict set own $b [model::yadd [dict get $own $b] $y22]
+                if {$a eq $b} {
+                    # its gm is the model's explicit term; its transcapacitances are the node's
+                    dict set own $a [model::yadd [dict get $own $a] [list [lindex $y12 0] [expr {[lindex $y12 1] + [lindex $y21 1]}]] $sign]
+                }
+            }
+            cmquad - cmquadx - cmterm {
+                set node [model::node_of {*}[lrange $nets 0 1]]
+                if {$node eq ""} {
+                    continue
+                }
+                set key [dict get {cmquad y_q cmquadx y_x cmterm y_td} $type]
+                set node [lindex $node 0]
+                dict set own $node [model::yadd [dict get $own $node] [model::value $values $key 2]]
+            }
+            cancel {
+                set node [model::node_of {*}[lrange $nets 0 1]]
+                if {$node eq ""} {
+                    continue
+                }
+                set node [lindex $node 0]
+                set off [model::value $values y_cf 2]
+                set on [model::value $values y_cn 2]
+                dict set own $node [model::yadd [dict get $own $node] $off]
+                dict set extra $node [model::yadd [dict get $extra $node] [model::yadd $on $off -1.0]]
+            }
+        }
+    }
+    set expected [lsort [model::couplings]]
+    if {[lsort $found] ne $expected} {
+        error "the ladder's cells couple [lsort $found], the model's equations $expected"
+    }
+    list $own $extra
+}
+
+# admittance of the capacitor network between nodes j and k in range r
+proc model::net {values range j k} {
+    model::value $values y_net${range}_$j$k 2
+}
+
+# a value of a spice netlist line such as "rsp srcp inp 10k"
+proc model::spice_value {text pattern} {
+    foreach line [model::spice_lines $text] {
+        if {[regexp -nocase "^$pattern\\s+(\\S+)\\s*$" [string trim $line] -> value]} {
+            set suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+            if {[regexp -nocase {^([-+0-9.eE]+?)(t|g|meg|k|m|u|n|p|f)?$} $value -> number suffix]
+                    && [filter::is_number $number]} {
+                set scale [expr {$suffix eq "" ? 1.0 : [dict get $suffixes [string tolower $suffix]]}]
+                return [expr {$number*$scale}]
+            }
+            error "'$value' is not a spice value"
+        }
+    }
+    error "no line matches '$pattern'"
+}
+
+# the model's parameters from the block log, the large-signal table and the
+# netlists: a dict of name and value, in ohms, siemens, farads and volts
+proc model::parameters {values dc instances fixture} {
+    variable nodes
+    lassign [model::cell_admittance $instances $values] own extra
+    set p {}
+
+    # mixer model and sampling load: the fixture's, a side
+    set rs [model::spice_value $fixture {rsp\s+\S+\s+inp}]
+    set load [model::spice_value $fixture {clp\s+outp\s+0}]
+    dict set p rs $rs
+
+    lassign [dict get $own in] g c
+    dict set p c_in $c
+    dict set p g_in $g
+    set gcm [expr {[lindex [model::value $values y_tc 2] 0] + [lindex [model::value $values y_mci 2] 0]}]
+    dict set p cm_div [expr {1.0/(1.0 + $rs*$gcm)}]
+
+    # transfer of the cells; the cubic and quintic terms from the large-signal fit
+    lassign [model::value $values y_mfo 2] g21 c21
+    set gm1 [expr {-$g21}]
+    dict set p gm1 $gm1
+    lassign [model::odd_terms [lindex $dc 0] [lindex $dc 2]] g3 g5
+    dict set p g3_1 $g3
+    dict set p g5_1 $g5
+    set down [expr {-[lindex [model::value $values y_mxo_down 2] 0]/$gm1}]
+    set up [expr {-[lindex [model::value $values y_mxo_up 2] 0]/$gm1}]
+    set shift 0.025
+    dict set p cm_a1 [expr {($up - $down)/(2*$shift)}]
+    dict set p cm_a2 [expr {($up + $down - 2.0)/(2*$shift*$shift)}]
+    dict set p cf_1 $c21
+    dict set p cr_1 [lindex [model::value $values y_mri 2] 1]
+
+    lassign [model::value $values y_gfo 2] g21 c21
+    dict set p gm [expr {-$g21}]
+    lassign [model::odd_terms [lindex $dc 0] [lindex $dc 1]] g3 g5
+    dict set p g3 $g3
+    dict set p g5 $g5
+    dict set p cf $c21
+    dict set p cr [lindex [model::value $values y_gri 2] 1]
+
+    # each node: its cells, its share of the capacitor network, the load at v5
+    set index 0
+    foreach node $nodes {
+        incr index
+        foreach range {0 1} {
+            set shunt($range) {0.0 0.0}
+            for {set j 1} {$j <= 5} {incr j} {
+                set shunt($range) [model::yadd $shunt($range) [model::net $values $range $index $j]]
+            }
+        }
+        lassign [model::yadd [dict get $own $node] $shunt(0)] g c
+        if {$node eq "v5"} {
+            set c [expr {$c + $load}]
+        }
+        dict set p c_$node $c
+        dict set p g_$node $g
+        lassign [model::yadd [model::yadd $shunt(1) $shunt(0) -1.0] [dict get $extra $node]] g c
+        dict set p cb_$node $c
+        dict set p gb_$node $g
+    }
+
+    # c2 and c4 float; nothing else in the network may couple two nodes
+    for {set j 1} {$j <= 5} {incr j} {
+        for {set k 1} {$k <= 5} {incr k} {
+            if {$j == $k || "$j$k" in {13 31 35 53}} {
+                continue
+            }
+            foreach range {0 1} {
+                lassign [model::net $values $range $j $k] g c
+                if {abs($c) > 1e-16 || abs($g) > 1e-9} {
+                    error "the capacitor network couples nodes $j and $k ($g S, $c F)"
+                }
+            }
+        }
+    }
+    set c2 [expr {-[lindex [model::net $values 0 1 3] 1]}]
+    set c4 [expr {-[lindex [model::net $values 0 3 5] 1]}]
+    dict set p c_2 $c2
+    dict set p c_4 $c4
+    dict set p cb_2 [expr {-[lindex [model::net $values 1 1 3] 1] - $c2}]
+    dict set p cb_4 [expr {-[lindex [model::net $values 1 3 5] 1] - $c4}]
+    return $p
+}
+
+# third and fifth order terms of an odd transfer i(v), fitted to order 5
+proc model::odd_terms {v i} {
+    if {[llength $v] < 12} {
+        error "large-signal table has [llength $v] points, too few for a fit of order 5"
+    }
+    set coefficients [model::polyfit $v $i 5]
+    list [lindex $coefficients 3] [lindex $coefficients 5]
+}
+
+proc model::write_parameters {path p} {
+    set channel [open $path w]
+    dict for {name value} $p {
+        puts $channel [format "%s %.10e" $name $value]
+    }
+    close $channel
+}
+
+# sum of x[n] exp(-j w n) over uniformly spaced samples (goertzel), as {re im}
+proc model::goertzel {samples w} {
+    set c [expr {2.0*cos($w)}]
+    set s1 0.0
+    set s2 0.0
+    foreach x $samples {
+        set s [expr {$x + $c*$s1 - $s2}]
+        set s2 $s1
+        set s1 $s
+    }
+    set last [expr {-$w*([llength $samples] - 1)}]
+    cx::mul [list [expr {$s1 - $s2*cos($w)}] [expr {$s2*sin($w)}]] [list [expr {cos($last)}] [expr {sin($last)}]]
+}
+
+# frequencies from low to high, points a decade
+proc model::log_grid {low high points} {
+    set result {}
+    set count [expr {int(round($points*log10($high/$low)))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend result [expr {$low*pow(10.0, double($k)/$points)}]
+    }
+    return $result
+}
+
+# gain in dB of a pulse response (time, vsig, vout, uniformly spaced) at each
+# frequency, as output over input spectrum; the response must have died out
+proc model::pulse_gain {time input output frequencies} {
+    set n [llength $time]
+    if {$n < 16} {
+        error "pulse response has $n samples"
+    }
+    set step [expr {([lindex $time end] - [lindex $time 0])/($n - 1)}]
+    foreach a [lrange $time 0 end-1] b [lrange $time 1 end] {
+        if {abs($b - $a - $step) > 1e-3*$step} {
+            error "pulse response is not uniformly sampled ($a, $b)"
+        }
+    }
+    set peak 0.0
+    foreach y $output {
+        set peak [expr {max($peak, abs($y))}]
+    }
+    if {$peak == 0.0} {
+        error "pulse response is zero"
+    }
+    set tail 0.0
+    foreach y [lrange $output [expr {$n - $n/10}] end] {
+        set tail [expr {max($tail, abs($y))}]
+    }
+    if {$tail > 1e-7*$peak} {
+        error "pulse response has not died out: [format %.3g [expr {$tail/$peak}]] of its peak in the last tenth"
+    }
+    set gains {}
+    foreach f $frequencies {
+        set w [expr {2.0*acos(-1)*$f*$step}]
+        if {$w >= acos(-1)} {
+            error "[format %g $f] Hz is above half the sample rate"
+        }
+        set u [cx::abs [model::goertzel $input $w]]
+        if {$u == 0.0} {
+            error "input has no content at [format %g $f] Hz"
+        }
+        lappend gains [expr {20.0*log10([cx::abs [model::goertzel $output $w]]/$u)}]
+    }
+    return $gains
+}
+
+# edge, ripple and stopband of a gain curve, as filter::ac_figures
+proc model::ac_figures {frequency gain} {
+    set edge [filter::edge $frequency $gain]
+    set fp [dict get $edge fp]
+    dict create fp $fp g0 [dict get $edge g0] \
+        ripple [filter::ripple $frequency $gain $fp] \
+        stop [filter::stopband $frequency $gain $fp [dict get $edge g0]]
+}
+
+# |model - transistors| / transistors in percent: the worst of the two ranges,
+# then each range's
+proc model::edge_error {model_hi transistor_hi model_lo transistor_lo} {
+    foreach value [list $model_hi $transistor_hi $model_lo $transistor_lo] {
+        if {![filter::is_number $value] || $value <= 0} {
+            error "edge '$value' is not a positive number"
+        }
+    }
+    set hi [expr {100.0*abs($model_hi - $transistor_hi)/$transistor_hi}]
+    set lo [expr {100.0*abs($model_lo - $transistor_lo)/$transistor_lo}]
+    list [expr {max($hi, $lo)}] $hi $lo
+}
+
+# the operating point of one range from the filter's log: rail, vcm, input
+# and node common modes
+proc model::operating_point {values range} {
+    set found {}
+    foreach plot {1 2} {
+        set point [model::value $values op$plot 5]
+        if {[lindex $point 0] == $range} {
+            lappend found [lrange $point 1 end]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "the filter deck has [llength $found] operating points in range $range, not one"
+    }
+    lindex $found 0
+}

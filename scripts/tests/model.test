@@ -1,0 +1,251 @@
+source [file join [file dirname [info script]] common.tcl]
+source [file join $scripts_dir model_lib.tcl]
+
+set root [file dirname $scripts_dir]
+
+proc pulse_figures {name} {
+    lassign [filter::read_time [case $name] {vsig vout}] time vsig vout
+    set grid [model::log_grid 1e4 1e8 100]
+    if {[lindex $time 1] - [lindex $time 0] > 3e-9} {
+        set grid [model::log_grid 1e4 5e7 100]
+    }
+    set figures [model::ac_figures $grid [model::pulse_gain $time $vsig $vout $grid]]
+    list [dict get $figures fp] [dict get $figures ripple]
+}
+
+# gain of the first-order low-pass of the cases, y[n] = a y[n-1] + (1 - a) u[n]
+proc first_order_db {edge step f} {
+    set pi [expr {acos(-1)}]
+    set w3 [expr {2*$pi*$edge/0.935*$step}]
+    set b [expr {2.0 - cos($w3)}]
+    set a [expr {$b - sqrt($b*$b - 1.0)}]
+    set w [expr {2*$pi*$f*$step}]
+    expr {10.0*log10((1.0 - $a)**2/(1.0 - 2.0*$a*cos($w) + $a*$a))}
+}
+
+proc block_parameters {{change {}}} {
+    set values [model::read_log [case model_blocks_log.txt]]
+    dict for {name value} $change {
+        dict set values $name $value
+    }
+    set table [filter::read_table [case model_dc.txt]]
+    set dc [list [filter::scale $table] [filter::column $table gmcell_i] [filter::column $table gmin_i]]
+    set instances [concat \
+        [model::cell_instances [model::read_text [file join $::root spice ladder.spice]] ladder] \
+        [model::cell_instances [model::read_text [file join $::root spice core.spice]] baregm_core]]
+    model::parameters $values $dc $instances [model::read_text [file join $::root tb fixture.spice]]
+}
+
+proc within {value expected relative} {
+    expr {abs($value - $expected) <= $relative*abs($expected)}
+}
+
+# edge and ripple of a pulse response with a known answer
+test model-1.1 {first-order response at 4 MHz reads its edge and ripple} -body {
+    lassign [pulse_figures model_pulse_4mhz.txt] fp ripple
+    set expected [expr {[first_order_db 4e6 2e-9 1e4] - [first_order_db 4e6 2e-9 4e6]}]
+    list [within $fp 4e6 1e-4] [within $ripple $expected 1e-3]
+} -result {1 1}
+
+test model-1.2 {first-order response at 2 MHz, other step, reads half the edge} -body {
+    lassign [pulse_figures model_pulse_2mhz.txt] fp ripple
+    within $fp 2e6 1e-4
+} -result 1
+
+test model-1.3 {a response that has not died out fails} -body {
+    pulse_figures model_pulse_cut.txt
+} -returnCodes error -match glob -result {pulse response has not died out*}
+
+test model-1.4 {an uneven time step fails} -body {
+    pulse_figures model_pulse_uneven.txt
+} -returnCodes error -match glob -result {pulse response is not uniformly sampled*}
+
+test model-1.5 {a non-numeric sample fails} -body {
+    pulse_figures model_pulse_nan.txt
+} -returnCodes error -match glob -result {*non-numeric value 'nan'}
+
+test model-1.6 {a missing record fails} -body {
+    pulse_figures model_pulse_none.txt
+} -returnCodes error -result {model_pulse_none.txt: missing file}
+
+test model-1.7 {goertzel gives a tone's amplitude and phase} -body {
+    set samples {}
+    for {set n 0} {$n < 400} {incr n} {
+        lappend samples [expr {0.3*cos(2*acos(-1)*$n/40.0 + 0.5)}]
+    }
+    lassign [model::goertzel $samples [expr {2*acos(-1)/40.0}]] re im
+    list [format %.6f [expr {2*hypot($re, $im)/400}]] [format %.6f [expr {atan2($im, $re)}]]
+} -result {0.300000 0.500000}
+
+# worst of the two ranges, in both orders, against the transistors
+test model-2.1 {edge error is the worse range, 4 MHz range worse} -body {
+    lmap value [model::edge_error 4.04e6 4.0e6 2.01e6 2.0e6] {format %.4f $value}
+} -result {1.0000 1.0000 0.5000}
+
+test model-2.2 {edge error is the worse range, 2 MHz range worse} -body {
+    lmap value [model::edge_error 4.02e6 4.0e6 2.02e6 2.0e6] {format %.4f $value}
+} -result {1.0000 0.5000 1.0000}
+
+test model-2.3 {edge error counts a low model as a high one} -body {
+    format %.4f [lindex [model::edge_error 3.96e6 4.0e6 2.0e6 2.0e6] 0]
+} -result 1.0000
+
+test model-2.4 {edge error is over the transistors' edge, not the model's} -body {
+    format %.4f [lindex [model::edge_error 4.0e6 4.04e6 2.0e6 2.0e6] 0]
+} -result 0.9901
+
+test model-2.5 {a missing edge fails} -body {
+    model::edge_error 4.0e6 {} 2.0e6 2.0e6
+} -returnCodes error -result {edge '' is not a positive number}
+
+test model-2.6 {a zero edge fails} -body {
+    model::edge_error 4.0e6 4.0e6 0 2.0e6
+} -returnCodes error -result {edge '0' is not a positive number}
+
+# the block log and the large-signal fit
+test model-3.1 {log values are read as number lists} -body {
+    set values [model::read_log [case model_blocks_log.txt]]
+    list [model::value $values y_gfo 2] [model::value [model::read_log [case model_filter_log.txt]] op2 5]
+} -result {{-0.0001 6e-14} {1.0 1.172 0.562 0.602 0.563}}
+
+test model-3.2 {a missing value fails} -body {
+    model::value [model::read_log [case model_blocks_log.txt]] y_nothing 2
+} -returnCodes error -result {no y_nothing in the log}
+
+test model-3.3 {a value of the wrong length fails} -body {
+    model::value [model::read_log [case model_blocks_log.txt]] y_gfo 1
+} -returnCodes error -result {y_gfo has 2 values, expected 1}
+
+test model-3.4 {a garbled value fails} -body {
+    set path [file join $scratch_dir garbled.log]
+    file mkdir $scratch_dir
+    set channel [open $path w]
+    puts $channel "y_gfo = -1e-4 nan"
+    close $channel
+    model::read_log $path
+} -returnCodes error -result {garbled.log: y_gfo: non-numeric value 'nan'}
+
+test model-3.5 {a value printed twice fails} -body {
+    set path [file join $scratch_dir twice.log]
+    set channel [open $path w]
+    puts $channel "y_gfo = -1e-4 0\ny_gfo = -1e-4 0"
+    close $channel
+    model::read_log $path
+} -returnCodes error -result {twice.log: y_gfo printed twice}
+
+test model-3.6 {a missing log fails} -body {
+    model::read_log [case model_none.log]
+} -returnCodes error -result {model_none.log: missing file}
+
+test model-3.7 {cubic and quintic terms of the large-signal table} -body {
+    set table [filter::read_table [case model_dc.txt]]
+    set v [filter::scale $table]
+    list {*}[lmap x [model::odd_terms $v [filter::column $table gmcell_i]] {format %.4g $x}] \
+        {*}[lmap x [model::odd_terms $v [filter::column $table gmin_i]] {format %.4g $x}]
+} -result {0.0003 0.0012 0.00024 0.0016}
+
+test model-3.8 {a table too short for the fit fails} -body {
+    model::odd_terms {-0.1 0 0.1} {-1e-5 0 1e-5}
+} -returnCodes error -result {large-signal table has 3 points, too few for a fit of order 5}
+
+test model-3.9 {operating points are picked by range, in either order} -body {
+    set values [model::read_log [case model_filter_log.txt]]
+    set swapped [dict create op1 [dict get $values op2] op2 [dict get $values op1]]
+    list [model::operating_point $values 0] [model::operating_point $swapped 0] [model::operating_point $swapped 1]
+} -result {{1.17 0.56 0.6 0.561} {1.17 0.56 0.6 0.561} {1.172 0.562 0.602 0.563}}
+
+test model-3.10 {two operating points of one range fail} -body {
+    set values [model::read_log [case model_filter_log.txt]]
+    dict set values op2 [dict get $values op1]
+    model::operating_point $values 1
+} -returnCodes error -result {the filter deck has 0 operating points in range 1, not one}
+
+# the model's parameters from the round values of the block log
+test model-4.1 {nodes sum their cells and their share of the network} -body {
+    set p [block_parameters]
+    list [within [dict get $p c_x2] 4.77e-12 1e-6] [within [dict get $p g_x2] 3.1e-6 1e-6] \
+        [within [dict get $p c_v1] 4.813e-12 1e-6] [within [dict get $p g_v1] 6.2e-6 1e-6] \
+        [within [dict get $p c_v5] 3.948e-12 1e-6] [within [dict get $p c_v3] 7.22e-12 1e-6]
+} -result {1 1 1 1 1 1}
+
+test model-4.2 {the low range adds banks and the cancel cells} -body {
+    set p [block_parameters]
+    list [within [dict get $p cb_x2] 3.35e-12 1e-6] [within [dict get $p gb_x2] -0.99e-6 1e-6] \
+        [within [dict get $p cb_v1] 3.4e-12 1e-6] [within [dict get $p gb_v1] 1e-8 1e-6] \
+        [within [dict get $p c_2] 0.6e-12 1e-6] [within [dict get $p cb_2] 0.6e-12 1e-6] \
+        [within [dict get $p c_4] 1.75e-12 1e-6]
+} -result {1 1 1 1 1 1 1}
+
+test model-4.3 {input node, cells and the common-mode coefficient} -body {
+    set p [block_parameters]
+    list [within [dict get $p rs] 1e4 1e-9] [within [dict get $p c_in] 1.1e-13 1e-6] \
+        [within [dict get $p g_in] 1.5e-5 1e-6] [within [dict get $p cm_div] 0.1 1e-9] \
+        [within [dict get $p gm] 1e-4 1e-9] [within [dict get $p gm1] 1.1e-4 1e-9] \
+        [within [dict get $p cf] 6e-14 1e-9] [within [dict get $p cr] 2e-15 1e-9] \
+        [within [dict get $p cm_a1] 0.4 1e-6] [within [dict get $p cm_a2] 1.454545 1e-5] \
+        [within [dict get $p g3] 3e-4 1e-6] [within [dict get $p g5_1] 1.6e-3 1e-6]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test model-4.4 {gm falling with the common mode gives a negative coefficient} -body {
+    set p [block_parameters {y_mxo_down {-0.0001112 0} y_mxo_up {-0.000109 0}}]
+    within [dict get $p cm_a1] -0.4 1e-6
+} -result 1
+
+test model-4.5 {a coupling between nodes other than c2 and c4 fails} -body {
+    block_parameters {y_net0_24 {0 1e-13}}
+} -returnCodes error -result {the capacitor network couples nodes 2 and 4 (0 S, 1e-13 F)}
+
+test model-4.6 {a missing block value fails} -body {
+    set values [model::read_log [case model_blocks_log.txt]]
+    dict unset values y_cn
+    set instances [model::cell_instances [model::read_text [file join $root spice ladder.spice]] ladder]
+    model::cell_admittance $instances $values
+} -returnCodes error -result {no y_cn in the log}
+
+test model-4.7 {a ladder whose cells couple other nodes than the model's fails} -body {
+    set text [string map {"xota3b v3p v3n x2n x2p" "xota3b v3p v3n x2p x2n"} \
+        [model::read_text [file join $root spice ladder.spice]]]
+    set instances [concat [model::cell_instances $text ladder] \
+        [model::cell_instances [model::read_text [file join $root spice core.spice]] baregm_core]]
+    model::cell_admittance $instances [model::read_log [case model_blocks_log.txt]]
+} -returnCodes error -match glob -result {the ladder's cells couple *gmcell v3 x2 1*}
+
+# the ladder's capacitor network
+test model-5.1 {the network keeps capacitors and banks and drops the cells} -body {
+    set network [model::capacitor_network [model::read_text [file join $root spice ladder.spice]]]
+    list [lindex [split $network \n] 0] [regexp {gmcell|cmquad|cancel|gmin|cmterm} $network] \
+        [regexp -line {^xc1a v1p v1n sky130_fd_pr__cap_mim_m3_1} $network] \
+        [regexp -line {^xbl2u1 x2p x2n } $network]
+} -result {{.subckt ladder_caps inp inn outp outn v1p v1n vddi vcm conn connb park parkb vdd vss x2p x2n v3p v3n x4p x4n} 0 1 1}
+
+test model-5.2 {a ladder with other ports fails} -body {
+    model::capacitor_network ".subckt ladder inp inn outp outn vddi\nxc1a v1p v1n cap\n.ends\n"
+} -returnCodes error -result {ladder ports are 'inp inn outp outn vddi', the capacitor network expects 'inp inn outp outn v1p v1n vddi vcm conn connb park parkb vdd vss'}
+
+test model-5.3 {a text with no ladder fails} -body {
+    model::capacitor_network ".subckt other a b\n.ends\n"
+} -returnCodes error -result {no subcircuit ladder}
+
+test model-5.4 {spice values with and without a suffix} -body {
+    list [model::spice_value "rsp srcp inp 10k" {rsp\s+\S+\s+inp}] \
+        [model::spice_value "clp outp 0 1p" {clp\s+outp\s+0}] \
+        [model::spice_value "r1 a b 2.5meg" {r1\s+a\s+b}] \
+        [model::spice_value "r1 a b 470" {r1\s+a\s+b}]
+} -result {10000.0 1e-12 2500000.0 470.0}
+
+test model-5.5 {a missing spice line fails} -body {
+    model::spice_value "rsp srcp inp 10k" {clp\s+outp\s+0}
+} -returnCodes error -result {no line matches 'clp\s+outp\s+0'}
+
+# the bench itself
+test model-6.1 {the bench fails without its run folder} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set code [catch {exec [info nameofexecutable] [file join $scripts_dir model.tcl] 2>@1} out]
+    array set ::env $saved
+    list $code [lindex [split $out \n] 0]
+} -result {1 {model.tcl: SIGNOFF_DIR is not set}}
+
+finish

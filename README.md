@@ -42,7 +42,7 @@ Every figure below comes from the CI run of commit 2d93e59 (`.ci/run` in a fresh
 | Output noise, 10 kHz to 4 MHz (stretch) | 159 uVrms | 150 uVrms | ff_hot | noise | extracted core, CI, from .noise |
 | Core: DRC, LVS, extraction | clean, match, 3.47e5 um2 | | | | layout, CI (core.toml) |
 | Crossings (six, with mismatch at the worst) | every binding row met | | | ac, cm, hd3, startup, loop, latch, nodeg, burst, tune_op | extracted core, `make crossings` (doc/crossings.md) |
-| Model edge against the transistors | not built | 3% | | model | |
+| Model edge against the transistors, both ranges | 0.19% | 3% | ss_cold, 2 MHz range | model | model from the blocks, against the extracted core; `signoff sim` at each corner |
 | Control logic, its bench and flow | not built | | | logic, flow | |
 
 The rows of the design review (R1 to R13 and the later cases) are rows of the same configurations, listed in doc/design_review.rst. Every figure that is not met yet, and every part not built yet, stands in signoff/pending, which CI prints.
@@ -61,7 +61,7 @@ Run the tests (the Tcl cases of the measurement scripts, then the sign-off):
 
     make test
 
-While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make caps` sizes the MIM capacitors from the prototype (`make prototype`) and the cells' capacitance at tt, and `make cases` writes the measurement test inputs; their outputs are committed. `make layout` draws the core into build/layout (layout/core.tcl in Magic) and `make layout-png` redraws doc/img/core_layout.png from it. Outside CI, `make spread` runs the ac bench with 30 mismatch samples at tt and at ss_cold and prints the edges' mean, one sigma and extremes (doc/notes/master-offset.md), and `make crossings JOBS=4` then `make crossings-report` run the shortest benches at the crossings and rewrite doc/crossings.md.
+While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make caps` sizes the MIM capacitors from the prototype (`make prototype`) and the cells' capacitance at tt, and `make cases` writes the measurement test inputs; their outputs are committed. `make layout` draws the core into build/layout (layout/core.tcl in Magic) and `make layout-png` redraws doc/img/core_layout.png from it. Outside CI, `make spread` runs the ac bench with 30 mismatch samples at tt and at ss_cold and prints the edges' mean, one sigma and extremes (doc/notes/master-offset.md), and `make crossings JOBS=4` then `make crossings-report` run the shortest benches at the crossings and rewrite doc/crossings.md. `make model-hd3`, `make model-im` and `make model-blocker` run the behavioural model's long records at tt (doc/notes/model-records.md); the first writes build/model/hd3_amplitude.csv.
 
 ## Layout of the project
 
@@ -71,6 +71,7 @@ While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make
 | spice/ | the drawn core (baregm_core: master, R_ref, R_L, error amplifier, pass device, OTA2 and OTA7), the ladder and the top level (baregm), with the generated element values |
 | layout/ | the Magic script that draws the core with the kit's generators, and the script of its picture |
 | tb/ | one ngspice deck a bench, and the fixture that they share |
+| model/ | the behavioural model of the ladder in SystemVerilog and its testbench (doc/model.md) |
 | scripts/ | Tcl synthesis and measurements, with their tcltest cases in scripts/tests/ |
 | tests/cases/, tests/faults/ | generated test inputs, and the planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |

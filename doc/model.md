@@ -1,0 +1,56 @@
+# Behavioural model
+
+baregm_model (model/baregm_model.sv) is a real-number state-space model of the ladder as a half circuit. Its states are the input node and the five ladder nodes V1, X2, V3, X4 and V5, each at half its differential voltage. Each node's equation is C dV/dt = the cells' currents - G V, as in the ladder:
+
+| Node | Cells that drive it | Own admittance |
+|---|---|---|
+| input | the mixer model through R_s | cmterm, gmin's input |
+| V1 | OTA1 from the input, OTA2 (termination), OTA4a from -X2 | cells, cmquad, C1, C2 to V3 |
+| X2 | OTA3a from V1, OTA3b from -V3 | cells, cmquadx, L2, cancel cell |
+| V3 | OTA4b from X2, OTA6a from -X4 | cells, cmquadx, C3, C2 and C4 |
+| X4 | OTA5a from V3, OTA5b from -V5 | cells, cmquadx, L4, cancel cell |
+| V5 | OTA6b from X4, OTA7 (termination) | cells, cmquad, C5, C4 to V3, 1 pF load |
+
+A cell pushes gm v + g3 v^3 + g5 v^5 into the node that it drives, where v is the node that it senses, and it couples the two nodes through its forward and reverse transcapacitances. The forward transcapacitance is the lag of the long devices, about 65 fF against 100 uS at tt. range_lo adds each bank's capacitance, and at X2, V3 and X4 the cancel cell's negative conductance. The input common mode is the mixer's common-mode step divided by cmterm and gmin's input against R_s at DC, and it scales OTA1's gm by 1 + a1 v + a2 v^2.
+
+The model takes one linearised trapezoidal step a time, (m/h - J/2) dx = i(x), where m is the capacitance matrix and J the Jacobian of the node equations at rest (doc/notes/model-step.md). The step is set by `+model_step_ns` (1 ns by default), and the parameters are read from the file named by `+model_params`, one name and value a line.
+
+## Parameters
+
+Every parameter is simulated at each corner by the model bench (scripts/model.tcl) at the operating point of the whole filter at that corner:
+
+| Parameter | Meaning | Source |
+|---|---|---|
+| rs | source resistance a side | tb/fixture.spice |
+| c_in, g_in | input node | cmterm and gmin, differential admittance at 1 MHz |
+| cm_div | input common mode over the mixer's | cmterm and gmin's input, common-mode conductance at 1 kHz |
+| gm1, g3_1, g5_1 | OTA1 | gmin: gm at 1 MHz, the terms of order 3 and 5 of a fit to its DC transfer over +-150 mV a side |
+| cm_a1, cm_a2 | OTA1's gm against its input common mode | gmin's gm with the input common mode 25 mV either side |
+| cf_1, cr_1 | OTA1's forward and reverse transcapacitance | gmin, y21 and y12 at 1 MHz |
+| gm, g3, g5, cf, cr | every other cell | gmcell, as for gmin |
+| c_NODE, g_NODE | capacitance and net conductance of each node, 4 MHz range | the cells at the node (y11, y22, a termination's whole two-port less its gm), cmquad or cmquadx, the cancel cell off, and the node's share of the ladder's capacitor network |
+| cb_NODE, gb_NODE | what range_lo adds at each node | the capacitor network in both ranges, the cancel cell on and off |
+| c_2, c_4, cb_2, cb_4 | floating C2 and C4, and what range_lo adds to them | the capacitor network |
+
+The capacitor network is the ladder subcircuit with its cells left out, so its banks, switches and gate loads are the ladder's own. The bench fails if the ladder's cells couple the nodes otherwise than the equations above, or if the network couples nodes other than through C2 and C4.
+
+## Model bench
+
+The model bench runs once a corner:
+1. tb/ac.sp on the whole filter, with the rail, vcm and the input and node common modes read from its two operating points;
+2. tb/model_blocks.sp at that rail and those common modes;
+3. the model's response to a gaussian pulse in each range (R_s and the load of the fixture, a 1 ns step in the 4 MHz range and 2 ns in the 2 MHz range), and again with the mixer's common mode 100 mV either way.
+
+The gain is the spectrum of the output over that of the input, at 100 points a decade from 10 kHz to 100 MHz. The edge, ripple and stopband follow scripts/filter.tcl. edge_error_pct is the larger of the two ranges' |model - transistors| / transistors. The bench also prints the model's edges, ripple, stopband and common-mode gain change, gm and gm1, the smallest node conductance over gm and the rail.
+
+## Results
+
+From `signoff sim signoff/baregm.toml model` at each corner, the model from the schematic blocks against the whole filter with the extracted core:
+
+| Corner | Model edge, 4 MHz | Transistors | Model edge, 2 MHz | Transistors | Edge error | Model ripple, 4 / 2 MHz | Model common-mode change | Bench CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.982 MHz | 3.976 MHz | 1.991 MHz | 1.988 MHz | 0.15% | 0.41 / 0.26 dB | 0.018 dB | 85 s |
+| ss_cold | 5.362 MHz | 5.355 MHz | 2.691 MHz | 2.685 MHz | 0.19% | 0.60 / 0.32 dB | 0.045 dB | 87 s |
+| ff_hot | 3.001 MHz | 2.996 MHz | 1.501 MHz | 1.498 MHz | 0.17% | 0.49 / 0.62 dB | 0.080 dB | 98 s |
+
+The model's common-mode change carries OTA1 alone, and it reads below the transistors' cm bench (0.11 dB at ff_hot). The long records are in doc/notes/model-records.md.
