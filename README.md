@@ -42,7 +42,7 @@ Every figure below comes from the CI run of commit 2d93e59 (`.ci/run` in a fresh
 | Output noise, 10 kHz to 4 MHz (stretch) | 159 uVrms | 150 uVrms | ff_hot | noise | extracted core, CI, from .noise |
 | Core: DRC, LVS, extraction | clean, match, 3.47e5 um2 | | | | layout, CI (core.toml) |
 | Crossings (six, with mismatch at the worst) | every binding row met | | | ac, cm, hd3, startup, loop, latch, nodeg, burst, tune_op | extracted core, `make crossings` (doc/crossings.md) |
-| Model edge against the transistors | not built | 3% | | model | |
+| Model edge against the transistors, both ranges | 0.19% | 3% | ss_cold, 2 MHz range | model | model from the blocks, against the extracted core; `signoff sim` at each corner |
 | Control logic: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | logic | register level in Icarus, `signoff sim ... logic` |
 | Control logic: routing violations, setup and hold slack with 5% derates | 0; 8.07 and 0.63 ns (slow), 9.39 and 0.16 ns (fast) | 0; 0 ns | fast (hold) | flow | stock OpenROAD flow, final layout, `signoff sim ... flow` |
 | ready after rst_n, after a range_lo edge | 1027th and 1030th clk edge (62.7, 62.9 us) | 1024 cycles or more | | logic, tb/ctrl.sp | register level; d_cosim view in ngspice at tt, ss_cold, ff_hot |
@@ -63,7 +63,7 @@ Run the tests (the Tcl cases of the measurement scripts, then the sign-off):
 
     make test
 
-While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make caps` sizes the MIM capacitors from the prototype (`make prototype`) and the cells' capacitance at tt, and `make cases` writes the measurement test inputs; their outputs are committed. `make layout` draws the core into build/layout (layout/core.tcl in Magic) and `make layout-png` redraws doc/img/core_layout.png from it. `make logic` runs the control logic's bench and reset test in Icarus, `make flow` takes it through the stock OpenROAD flow into build/flow (about 90 s) and times the final layout at the slow and fast corners, and `make cosim` (reached from `make netlists`) compiles the logic for ngspice's d_cosim, in Icarus for the start-up bench and with Verilator for the decks of several analyses (doc/notes/ctrl-cosim.md). Outside CI, `make spread` runs the ac bench with 30 mismatch samples at tt and at ss_cold and prints the edges' mean, one sigma and extremes (doc/notes/master-offset.md), and `make crossings JOBS=4` then `make crossings-report` run the shortest benches at the crossings and rewrite doc/crossings.md. `make datasheet` runs the ac bench at the three corners and over supply and temperature at tt and the startup bench at tt, draws the datasheet's plots into doc/img with matplotlib (installed from PyPI into build/venv), and rewrites the results table of doc/datasheet.md from the last `make run`.
+While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make caps` sizes the MIM capacitors from the prototype (`make prototype`) and the cells' capacitance at tt, and `make cases` writes the measurement test inputs; their outputs are committed. `make layout` draws the core into build/layout (layout/core.tcl in Magic) and `make layout-png` redraws doc/img/core_layout.png from it. `make logic` runs the control logic's bench and reset test in Icarus, `make flow` takes it through the stock OpenROAD flow into build/flow (about 90 s) and times the final layout at the slow and fast corners, and `make cosim` (reached from `make netlists`) compiles the logic for ngspice's d_cosim, in Icarus for the start-up bench and with Verilator for the decks of several analyses (doc/notes/ctrl-cosim.md). Outside CI, `make spread` runs the ac bench with 30 mismatch samples at tt and at ss_cold and prints the edges' mean, one sigma and extremes (doc/notes/master-offset.md), and `make crossings JOBS=4` then `make crossings-report` run the shortest benches at the crossings and rewrite doc/crossings.md. `make model-hd3`, `make model-im` and `make model-blocker` run the behavioural model's long records at tt (doc/notes/model-records.md); the first writes build/model/hd3_amplitude.csv. `make datasheet` runs the ac bench at the three corners and over supply and temperature at tt and the startup bench at tt, draws the datasheet's plots into doc/img with matplotlib (installed from PyPI into build/venv), and rewrites the results table of doc/datasheet.md from the last `make run`.
 
 ## Layout of the project
 
@@ -75,6 +75,7 @@ While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make
 | spice/ | the control logic's d_cosim view (ctrl.spice), the drawn core (baregm_core: master, R_ref, R_L, error amplifier, pass device, OTA2 and OTA7), the ladder and the top level (baregm), with the generated element values |
 | layout/ | the Magic script that draws the core with the kit's generators, and the script of its picture |
 | tb/ | one ngspice deck a bench, and the fixture that they share; tb/ctrl/ holds the control logic's SystemVerilog bench and reset test |
+| model/ | the behavioural model of the ladder in SystemVerilog and its testbench (doc/model.md) |
 | scripts/ | Tcl synthesis and measurements, with their tcltest cases in scripts/tests/ |
 | tests/cases/, tests/faults/ | generated test inputs, and the planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
