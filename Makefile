@@ -14,17 +14,17 @@ all: netlists layout run
 
 netlists: $(NETLISTS) build/baregm_core.spice cosim
 
-# the control logic as ngspice's d_cosim runs it in Icarus (spice/ctrl.spice)
-COSIM := build/cosim/baregm_ctrl.vvp
+# the control logic as ngspice's d_cosim runs it: in Icarus for the start-up
+# bench, whose one transient is all an Icarus engine can run in an ngspice
+# process, and built by Verilator for every deck of several analyses
+# (spice/ctrl.spice, doc/notes/ctrl-cosim.md); vlnggen names the library after
+# its .v file
+COSIM := build/cosim/baregm_ctrl.vvp build/cosim/baregm_ctrl.so
 cosim: $(COSIM)
 
-$(COSIM): rtl/baregm_ctrl.sv rtl/baregm_ctrl_cosim.sv
+build/cosim/baregm_ctrl.vvp: rtl/baregm_ctrl.sv rtl/baregm_ctrl_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -Wall -o $@ -s baregm_ctrl_cosim $^
-
-# the same logic as a Verilator library for d_cosim, which a deck of several
-# analyses needs (doc/notes/ctrl-cosim.md); vlnggen names it after its .v file
-cosim-verilator: build/cosim/baregm_ctrl.so
 
 build/cosim/baregm_ctrl.so: rtl/baregm_ctrl_cosim.sv rtl/baregm_ctrl.sv
 	@mkdir -p build/cosim

@@ -580,6 +580,45 @@ proc filter::startup {time rail current t0 {tail 2e-6} {band 0.01}} {
     dict create time [expr {$settled - $t0}] final $final current $supply
 }
 
+# the logic's ready pin against its own supply: the time it first rises above
+# half the supply after it has been below it; a pin that is high before it was
+# ever low, never rises, or falls again is an error, since none of those is a
+# start-up. Below 0.5 V of supply the logic has no levels, so those points
+# are not judged
+proc filter::ready {time level supply {least 0.5}} {
+    set rise {}
+    set low 0
+    set previous {}
+    foreach t $time v $level s $supply {
+        set margin [expr {$v - 0.5*$s}]
+        if {$s < $least} {
+            if {$rise ne {}} {
+                error "supply falls below $least V at $t s after ready rose"
+            }
+            set previous {}
+            continue
+        }
+        if {$rise eq {}} {
+            if {$margin < 0} {
+                set low 1
+            } elseif {$margin > 0} {
+                if {!$low || $previous eq {}} {
+                    error "ready is high at the start of the record"
+                }
+                lassign $previous ta ma
+                set rise [expr {$ta + ($t - $ta)*$ma/($ma - $margin)}]
+            }
+        } elseif {$margin <= 0} {
+            error "ready falls again at $t s after rising at $rise s"
+        }
+        set previous [list $t $margin]
+    }
+    if {$rise eq {}} {
+        error "ready never rises"
+    }
+    return $rise
+}
+
 # trapezoid integral over [a, b], with the ends interpolated
 proc filter::integrate {xs ys a b} {
     set points [list [list $a [filter::linear $xs $ys $a]]]

@@ -188,25 +188,45 @@ proc cases::tone {} {
     }
 }
 
-# rail rising with a 4 us time constant from t0 = 1 us
+# rail rising with a 4 us time constant from t0 = 1 us; the supply ramps to
+# 1.8 V over 10 us from t0, and ready rises from 50.0 to 50.2 us
 proc cases::startup {} {
-    set grid [cases::time_grid 60e-6 2e-7 {40e-6 40.1e-6 40.2e-6 40.3e-6 40.4e-6 40.5e-6 40.6e-6 40.7e-6 40.8e-6 40.9e-6 41e-6}]
+    set grid [cases::time_grid 60e-6 2e-7 {10e-6 10.2e-6 40e-6 40.1e-6 40.2e-6 40.3e-6 40.4e-6 40.5e-6 40.6e-6 40.7e-6 40.8e-6 40.9e-6 41e-6 50e-6 50.2e-6 55e-6 55.2e-6}]
     set clean {}
     set glitch {}
     set never {}
+    set early {}
+    set low {}
+    set drop {}
     foreach t $grid {
         set x [expr {max(0.0, $t - 1e-6)}]
         set rail [expr {1.2*(1.0 - exp(-$x/4e-6))}]
         set current [expr {0.45e-3 + 0.3e-3*exp(-$x/5e-6)}]
         set dip [expr {0.06*1.2*max(0.0, 1.0 - abs($t - 40.5e-6)/0.5e-6)}]
-        lappend clean [list $t $rail $current]
-        lappend glitch [list $t [expr {$rail - $dip}] $current]
-        lappend never [list $t [expr {1.2*$x/100e-6}] $current]
+        set supply [expr {1.8*min(1.0, $x/10e-6)}]
+        set ready [expr {$supply*min(1.0, max(0.0, ($t - 50e-6)/0.2e-6))}]
+        set soon [expr {$supply*min(1.0, max(0.0, ($t - 10e-6)/0.2e-6))}]
+        set brief [expr {$t < 55.1e-6 ? $ready : $supply*max(0.0, 1.0 - ($t - 55e-6)/0.2e-6)}]
+        lappend clean [list $t $rail $current $ready $supply]
+        lappend glitch [list $t [expr {$rail - $dip}] $current $ready $supply]
+        lappend never [list $t [expr {1.2*$x/100e-6}] $current $ready $supply]
+        lappend early [list $t $rail $current $soon $supply]
+        lappend low [list $t $rail $current 0.0 $supply]
+        lappend drop [list $t $rail $current $brief $supply]
     }
-    cases::write startup_exp.txt {time vddi idd} $clean
-    cases::write startup_glitch.txt {time vddi idd} $glitch
-    cases::write startup_never.txt {time vddi idd} $never
-    cases::write startup_noidd.txt {time vddi} [lmap row $clean {lrange $row 0 1}]
+    set header {time vddi idd ready vdd}
+    cases::write startup_exp.txt $header $clean
+    cases::write startup_glitch.txt $header $glitch
+    cases::write startup_never.txt $header $never
+    cases::write startup_noidd.txt {time vddi ready vdd} [lmap row $clean {lreplace $row 2 2}]
+    cases::write startup_noready_column.txt {time vddi idd} [lmap row $clean {lrange $row 0 2}]
+    cases::write startup_early.txt $header $early
+    cases::write startup_noready.txt $header $low
+    cases::write startup_drop.txt $header $drop
+    cases::write startup_highfirst.txt $header [lmap row $clean {lreplace $row 3 3 [lindex $row 4]}]
+    cases::write startup_offset.txt $header [lmap row $clean {
+        lreplace $row 3 4 [expr {[lindex $row 3] - 1e-6}] [expr {[lindex $row 4] - 1e-5}]
+    }]
 }
 
 # rail under an input burst from t0 = 5 us: a 1.2 V rail with 2 mV of
@@ -493,6 +513,7 @@ proc cases::plots {} {
         list $t [expr {1.2*(1.0 - exp(-$x/4e-6))}] [expr {0.45e-3 + 0.3e-3*exp(-$x/5e-6)}] \
             [expr {$t > 45e-6 ? 1.8 : 0.0}]
     }]
+}
 
 # the model bench's inputs: pulse responses of a first-order low-pass with a
 # known edge, a large-signal table with known terms, and a block log and a

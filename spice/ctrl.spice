@@ -1,12 +1,14 @@
-* baregm_ctrl as d_cosim runs it: the logic of rtl/baregm_ctrl.sv in Icarus, its pins
-* met by transistor inverters on vdd, so no bridge drives or loads an analog net
+* baregm_ctrl at its pins: the logic of rtl/baregm_ctrl.sv runs in d_cosim as the
+* model ctrl_logic, which each deck takes from ctrl_icarus.spice (Icarus, one
+* analysis a run) or ctrl_verilator.spice (Verilator, any number of analyses).
+* rst_n, range_lo and ready meet their analog nets at transistor inverters on
+* vdd. clk goes to its bridge, which loads it with nothing: an inverter there
+* switches at every edge, and its fast output cost the whole filter tiny time
+* steps at each of the 1100 clk cycles of the start-up bench, four times the
+* run's time (doc/notes/ctrl-cosim.md).
 .subckt baregm_ctrl clk rst_n range_lo ready vdd vss
 
 * input inverters, each the size of an inv_1 of sky130_fd_sc_hd (about 2 fF a pin)
-XMclkp clk_b clk vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-XMclkn clk_b clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XMrstp rst_n_b rst_n vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XMrstn rst_n_b rst_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
@@ -16,14 +18,14 @@ XMrngp range_lo_b range_lo vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 a
 XMrngn range_lo_b range_lo vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
-* the inverted pins swing rail to rail: read at one threshold, since an unknown
-* band between two would give Verilog a posedge into x and another out of it
-ain [clk_b rst_n_b range_lo_b] [clk_bd rst_n_bd range_lo_bd] ctrl_in
+* clk and the inverted pins swing rail to rail: read at one threshold, since an
+* unknown band between two would give Verilog a posedge into x and another out of it
+ain [clk rst_n_b range_lo_b] [clk_d rst_n_bd range_lo_bd] ctrl_in
 .model ctrl_in adc_bridge(in_low=0.8 in_high=0.8 rise_delay=20p fall_delay=20p)
 
-* one input vector {clk, rst_n, range_lo}, inverted back, and one output vector {ready}
-alogic [~clk_bd ~rst_n_bd ~range_lo_bd] [ready_d] ctrl_logic
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/baregm_ctrl.vvp"] delay=0.5n
+* one input vector {clk, rst_n, range_lo}, the last two inverted back, and one
+* output vector {ready}
+alogic [clk_d ~rst_n_bd ~range_lo_bd] [ready_d] ctrl_logic
 
 * ready at the supply's levels into the output pair's gates
 aout [ready_d] [ready_g] ctrl_out

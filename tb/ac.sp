@@ -1,9 +1,12 @@
-ac: passband edge, ripple and stopband in both ranges
+ac: passband edge, ripple and stopband in both ranges, clk held low, and the
+* passband with rst_n low against rst_n high
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
+.include $ROOT/spice/ctrl.spice
+.include $ROOT/spice/ctrl_verilator.spice
 .include $ROOT/spice/baregm.spice
 .include $ROOT/tb/fixture.spice
-xdut inp inn outp outn vcm iref range_lo vdd 0 baregm
+xdut inp inn outp outn vcm iref range_lo clk rst_n ready vdd 0 baregm
 
 vsup vdd 0 {vdd}
 vsig vsig 0 dc 0 ac 1
@@ -21,5 +24,19 @@ op
 ac dec 100 1e4 1e8
 let gdb = db(v(outp)-v(outn))
 wrdata ac_lo.txt gdb
+
+* rst_n low, clk still held low: the banks must not wait for the logic
+alterparam rstn=0
+reset
+op
+ac dec 100 1e4 1e7
+let gdb = db(v(outp)-v(outn))
+wrdata ac_lo_reset.txt gdb
+alterparam rlo=0
+reset
+op
+ac dec 100 1e4 1e7
+let gdb = db(v(outp)-v(outn))
+wrdata ac_hi_reset.txt gdb
 .endc
 .end

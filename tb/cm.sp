@@ -1,13 +1,17 @@
 cm: passband gain against a 100 mV input common-mode step, both ranges
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
+.include $ROOT/spice/ctrl.spice
+.include $ROOT/spice/ctrl_verilator.spice
 .include $ROOT/spice/baregm.spice
 .include $ROOT/tb/fixture.spice
-xdut inp inn outp outn vcm iref range_lo vdd 0 baregm
+xdut inp inn outp outn vcm iref range_lo clk rst_n ready vdd 0 baregm
 
 vsup vdd 0 {vdd}
 vsig vsig 0 dc 0 ac 1
 
+* the figure needs the passband and the -3 dB point only, both under 10 MHz
+* at every corner
 .control
 set wr_singlescale
 set wr_vecnames
@@ -15,7 +19,7 @@ alterparam rlo=0
 alterparam cmstep=0
 reset
 op
-ac dec 100 1e4 1e8
+ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata cm_hi_0.txt gdb
 
@@ -23,7 +27,7 @@ alterparam rlo=0
 alterparam cmstep=0.1
 reset
 op
-ac dec 100 1e4 1e8
+ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata cm_hi_p.txt gdb
 
@@ -31,7 +35,7 @@ alterparam rlo=0
 alterparam cmstep=-0.1
 reset
 op
-ac dec 100 1e4 1e8
+ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata cm_hi_m.txt gdb
 
@@ -39,7 +43,7 @@ alterparam rlo=1
 alterparam cmstep=0
 reset
 op
-ac dec 100 1e4 1e8
+ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata cm_lo_0.txt gdb
 
@@ -47,7 +51,7 @@ alterparam rlo=1
 alterparam cmstep=0.1
 reset
 op
-ac dec 100 1e4 1e8
+ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata cm_lo_p.txt gdb
 
@@ -55,7 +59,7 @@ alterparam rlo=1
 alterparam cmstep=-0.1
 reset
 op
-ac dec 100 1e4 1e8
+ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata cm_lo_m.txt gdb
 .endc

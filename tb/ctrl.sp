@@ -1,5 +1,6 @@
 control logic, d_cosim view: ready after reset and after a 10 ns range_lo pulse
 .include $ROOT/spice/ctrl.spice
+.include $ROOT/spice/ctrl_icarus.spice
 .param period = {1 / 16.368meg}
 .csparam half = {vdd / 2}
 .csparam period_s = {period}

@@ -1,9 +1,11 @@
 drift: edge at the supply and temperature of the run against 1.8 V and 27 C, both ranges
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
+.include $ROOT/spice/ctrl.spice
+.include $ROOT/spice/ctrl_verilator.spice
 .include $ROOT/spice/baregm.spice
 .include $ROOT/tb/fixture.spice
-xdut inp inn outp outn vcm iref range_lo vdd 0 baregm
+xdut inp inn outp outn vcm iref range_lo clk rst_n ready vdd 0 baregm
 
 .param vsupply={vdd}
 vsup vdd 0 {vsupply}

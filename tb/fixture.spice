@@ -2,7 +2,7 @@
 * each deck places the filter (xdut) between inp, inn and outp, outn
 * each bench drives vsig, the mixer's differential signal against ground
 
-.param rlo=0 cmstep=0
+.param rlo=0 cmstep=0 clkon=0 tclk=0 rstn=1 trst=1
 
 * reference current
 iref vdd iref 10u
@@ -11,6 +11,15 @@ rref vdd iref 10meg
 * static range pin through its driver's resistance
 vrange rng 0 {rlo*vdd}
 rrange rng range_lo 1k
+
+* logic clock, 16.368 MHz with 1 ns edges through its driver's resistance
+* from tclk, held low unless clkon is 1
+vclk clks 0 pulse(0 {clkon*vdd} {tclk} 1n 1n 29.547n 61.095n)
+rclk clks clk 50
+
+* reset pin at rstn*vdd, released to vdd at trst
+vrst rsts 0 pwl(0 {rstn*vdd} {trst} {rstn*vdd} {trst+10n} {vdd})
+rrst rsts rst_n 1k
 
 * mixer model: 10 kOhm a side, its common mode following the vcm pin
 ecm vcmb 0 vcm 0 1
@@ -23,4 +32,7 @@ rsn srcn inn 10k
 * sampling load of the adc
 clp outp 0 1p
 cln outn 0 1p
+
+* ready into a logic input and its wire
+cready ready 0 10f
 

@@ -1,9 +1,11 @@
 tone: a 1 MHz tone and one at twice the edge, both ranges
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
+.include $ROOT/spice/ctrl.spice
+.include $ROOT/spice/ctrl_verilator.spice
 .include $ROOT/spice/baregm.spice
 .include $ROOT/tb/fixture.spice
-xdut inp inn outp outn vcm iref range_lo vdd 0 baregm
+xdut inp inn outp outn vcm iref range_lo clk rst_n ready vdd 0 baregm
 
 .param ftone=8e6
 vsup vdd 0 {vdd}

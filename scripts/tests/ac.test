@@ -1,6 +1,17 @@
 source [file join [file dirname [info script]] common.tcl]
 
-set both {ac_hi.txt proto_4mhz.txt ac_lo.txt proto_2mhz.txt}
+# the rst_n-low runs default to copies of the rst_n-high ones
+proc ac_files {hi lo {hi_reset {}} {lo_reset {}}} {
+    if {$hi_reset eq {}} {
+        set hi_reset $hi
+    }
+    if {$lo_reset eq {}} {
+        set lo_reset $lo
+    }
+    list ac_hi.txt $hi ac_lo.txt $lo ac_hi_reset.txt $hi_reset ac_lo_reset.txt $lo_reset
+}
+
+set both [ac_files proto_4mhz.txt proto_2mhz.txt]
 
 # known answers on the synthesised prototype
 test ac-1.1 {prototype at 4 MHz reads its edge, ripple and stopband} -body {
@@ -20,7 +31,7 @@ test ac-1.2 {prototype at 2 MHz reads its edge, ripple and stopband} -body {
 } -result {1 1 1 1}
 
 test ac-1.3 {ranges swapped in the files are read as given} -body {
-    set r [post ac_post.tcl {ac_hi.txt proto_2mhz.txt ac_lo.txt proto_4mhz.txt}]
+    set r [post ac_post.tcl [ac_files proto_2mhz.txt proto_4mhz.txt]]
     list [near [figure $r edge_hi_mhz] 2.0 0.004] [near [figure $r edge_ratio] 0.5 0.001]
 } -result {1 1}
 
@@ -28,7 +39,7 @@ test ac-1.4 {edge moves smoothly and monotonically as node loss grows} -body {
     set edges {}
     set ripples {}
     foreach inverse {0 200 100 80 60 40 30} {
-        set r [post ac_post.tcl [list ac_hi.txt loss_$inverse.txt ac_lo.txt proto_2mhz.txt]]
+        set r [post ac_post.tcl [ac_files loss_$inverse.txt proto_2mhz.txt]]
         lappend edges [figure $r edge_hi_mhz]
         lappend ripples [figure $r ripple_hi_db]
     }
@@ -47,51 +58,79 @@ test ac-1.4 {edge moves smoothly and monotonically as node loss grows} -body {
 } -result {1 1 1}
 
 test ac-1.5 {a 1.5 dB droop fails the 1.0 dB ripple limit} -body {
-    set r [post ac_post.tcl {ac_hi.txt droop_4mhz.txt ac_lo.txt proto_2mhz.txt}]
+    set r [post ac_post.tcl [ac_files droop_4mhz.txt proto_2mhz.txt]]
     expr {[figure $r ripple_hi_db] > 1.0}
 } -result 1
 
 test ac-1.6 {an input pole at ten times the edge costs about 0.03 dB} -body {
     set a [post ac_post.tcl $both]
-    set b [post ac_post.tcl {ac_hi.txt inpole_4mhz.txt ac_lo.txt proto_2mhz.txt}]
+    set b [post ac_post.tcl [ac_files inpole_4mhz.txt proto_2mhz.txt]]
     near [expr {[figure $b ripple_hi_db] - [figure $a ripple_hi_db]}] 0.033 0.01
 } -result 1
 
 # missing or garbled input
 test ac-2.1 {missing file fails} -body {
-    failure [post ac_post.tcl {ac_hi.txt proto_4mhz.txt}]
+    failure [post ac_post.tcl {ac_hi.txt proto_4mhz.txt ac_hi_reset.txt proto_4mhz.txt}]
 } -result {1 {} {ac_post.tcl: ac_lo.txt: missing file}}
 
 test ac-2.2 {non-numeric gain fails} -body {
-    failure [post ac_post.tcl {ac_hi.txt ac_nan.txt ac_lo.txt proto_2mhz.txt}]
+    failure [post ac_post.tcl [ac_files ac_nan.txt proto_2mhz.txt]]
 } -match glob -result {1 {} {*ac_hi.txt: line 102: non-numeric value 'nan'}}
 
 test ac-2.3 {missing gdb column fails} -body {
-    failure [post ac_post.tcl {ac_hi.txt proto_4mhz.txt ac_lo.txt ac_vdb.txt}]
+    failure [post ac_post.tcl [ac_files proto_4mhz.txt ac_vdb.txt]]
 } -match glob -result {1 {} {*ac_lo.txt: no column gdb*}}
 
 test ac-2.4 {lowest frequency above 10 kHz fails} -body {
-    failure [post ac_post.tcl {ac_hi.txt ac_from20k.txt ac_lo.txt proto_2mhz.txt}]
+    failure [post ac_post.tcl [ac_files ac_from20k.txt proto_2mhz.txt]]
 } -match glob -result {1 {} {*ac_hi.txt: lowest frequency * is above 10000 Hz}}
 
 test ac-2.5 {file that stops below 10 f_p fails} -body {
-    failure [post ac_post.tcl {ac_hi.txt ac_to30m.txt ac_lo.txt proto_2mhz.txt}]
+    failure [post ac_post.tcl [ac_files ac_to30m.txt proto_2mhz.txt]]
 } -match glob -result {1 {} {*ac_hi.txt: highest frequency * is below 10 f_p*}}
 
 test ac-2.6 {non-monotonic frequency fails} -body {
-    failure [post ac_post.tcl {ac_hi.txt ac_nonmono.txt ac_lo.txt proto_2mhz.txt}]
+    failure [post ac_post.tcl [ac_files ac_nonmono.txt proto_2mhz.txt]]
 } -match glob -result {1 {} {*ac_hi.txt: frequency is not increasing*}}
 
 test ac-2.7 {short row fails} -body {
-    failure [post ac_post.tcl {ac_hi.txt ac_ragged.txt ac_lo.txt proto_2mhz.txt}]
+    failure [post ac_post.tcl [ac_files ac_ragged.txt proto_2mhz.txt]]
 } -match glob -result {1 {} {*ac_hi.txt: line 102 has 1 fields, the header 2}}
 
+# rst_n low against high: gain offsets of 0.25 dB and 0.05 dB, worse range in turn
+test ac-3.1 {reset gain change, worse in the high range} -body {
+    set r [post ac_post.tcl [ac_files proto_4mhz.txt proto_2mhz.txt cm_hi_up25.txt cm_lo_dn05.txt]]
+    format %.3f [figure $r reset_gain_change_db]
+} -result 0.250
+
+test ac-3.2 {reset gain change, worse in the low range} -body {
+    set r [post ac_post.tcl [ac_files proto_4mhz.txt proto_2mhz.txt cm_hi_dn10.txt cm_lo_up40.txt]]
+    format %.3f [figure $r reset_gain_change_db]
+} -result 0.400
+
+test ac-3.3 {equal runs give no change, the reset run ending at 30 MHz} -body {
+    set r [post ac_post.tcl [ac_files proto_4mhz.txt proto_2mhz.txt ac_to30m.txt]]
+    format %.4f [figure $r reset_gain_change_db]
+} -result 0.0000
+
+test ac-3.4 {a reset run that misses the passband fails} -body {
+    failure [post ac_post.tcl [ac_files proto_4mhz.txt proto_2mhz.txt ac_from20k.txt]]
+} -match glob -result {1 {} {*ac_hi_reset.txt: step run does not cover *}}
+
+test ac-3.5 {missing reset run fails} -body {
+    failure [post ac_post.tcl {ac_hi.txt proto_4mhz.txt ac_lo.txt proto_2mhz.txt ac_hi_reset.txt proto_4mhz.txt}]
+} -result {1 {} {ac_post.tcl: ac_lo_reset.txt: missing file}}
+
+test ac-3.6 {garbled reset run fails} -body {
+    failure [post ac_post.tcl [ac_files proto_4mhz.txt proto_2mhz.txt {} ac_nan.txt]]
+} -match glob -result {1 {} {*ac_lo_reset.txt: line 102: non-numeric value 'nan'}}
+
 test ac-2.8 {header without data fails} -body {
-    failure [post ac_post.tcl {ac_hi.txt ac_empty.txt ac_lo.txt proto_2mhz.txt}]
+    failure [post ac_post.tcl [ac_files ac_empty.txt proto_2mhz.txt]]
 } -match glob -result {1 {} {*ac_hi.txt: fewer than two data rows}}
 
 test ac-2.9 {gain that never falls 3 dB fails} -body {
-    failure [post ac_post.tcl {ac_hi.txt ac_flat.txt ac_lo.txt proto_2mhz.txt}]
+    failure [post ac_post.tcl [ac_files ac_flat.txt proto_2mhz.txt]]
 } -match glob -result {1 {} {*ac_hi.txt: gain never falls 3 dB*}}
 
 test ac-2.10 {stray argument fails} -body {

@@ -72,7 +72,7 @@ test plots-4.2 {start-up without ready, when asked} -body {
 
 # missing or garbled input
 test plots-5.1 {start-up without a ready column fails} -body {
-    check [runs r51 {runs/startup/startup/tt/startup.txt startup_exp.txt}] startup *
+    check [runs r51 {runs/startup/startup/tt/startup.txt startup_noready_column.txt}] startup *
 } -match glob -result {1 {} {plots.py: startup: *startup.txt: no column ready (has time vddi idd)}}
 
 test plots-5.2 {a missing range at one corner fails} -body {
