@@ -2,6 +2,8 @@
 
 baregm-ladder is a fifth-order elliptic Gm-C low-pass channel filter for the low-IF path of a GNSS receiver in SKY130. It simulates a doubly terminated LC ladder with Nauta inverter transconductors whose input common mode is cancelled by common-mode feedforward (CMFF). The passband edge is 4.00 MHz, or 2.00 MHz while `range_lo` is high. A master transconductor, forced to gm = 1/R against a res_high_po resistor, sets the rail VDDI of every inverter, so the edge follows 1/(R C) from 1.62 to 1.98 V and -40 to 85 C.
 
+The [datasheet](doc/datasheet.md) is the reference for an integrator: pins, operating conditions, every row with its figure and run, start-up and the curves.
+
 ```
  mixer model        baregm (every inverter on VDDI)                                 ADC stand-in
  10k/side  inp,inn +------+  +------+  +------+  +-------+  +------+  +-------+  +------+ outp,outn
@@ -13,6 +15,7 @@ baregm-ladder is a fifth-order elliptic Gm-C low-pass channel filter for the low
  range_lo --> rangedrv (static, break-before-make, on VDD) --> capsw units of the banks
  iref --> mirrors --> R_ref --> master (12 gmcells + 12 cmquads) + R_L --> erramp (two-stage Miller)
           --> passdev (PMOS pass, 51 pF, start-up) --> VDDI          vcmgen --> vcm
+ clk, rst_n, range_lo --> baregm_ctrl (reset and range_lo synchronisers, 1024-cycle timer) --> ready
 ```
 
 ## Results

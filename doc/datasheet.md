@@ -30,6 +30,9 @@ The edge f_p is the -3 dB frequency times 0.935, the prototype's ratio of its ed
 | vcm | out | Trip point of the ladder's nodes, for the mixer's output common mode (high-impedance load only) |
 | iref | in | 10 uA reference current flowing into the pin |
 | range_lo | in | Static, high for the 2 MHz range |
+| clk | in | Logic clock, 16.368 MHz nominal |
+| rst_n | in | Asynchronous reset of the logic, active low |
+| ready | out | High once the rail has had 1024 clk cycles to tune after reset or after any range_lo edge |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Operating conditions
@@ -44,6 +47,8 @@ The edge f_p is the -3 dB frequency times 0.935, the prototype's ratio of its ed
 | Load | 1 pF a side |
 | Reference current | 10 uA into iref |
 | range_lo | static, at vss or vdd |
+| clk | 16.368 MHz nominal, rail to rail on vdd; may be stopped |
+| rst_n | low while vdd ramps, released once vdd is within its range |
 
 No fixed input common mode suits the inverters over the corners, since their trip point moves from about 0.49 V (fast, hot) to 0.62 V (slow, cold). The mixer must therefore take its output common mode from vcm.
 
@@ -73,9 +78,17 @@ Each ladder node has a base MIM capacitor and a bank that `range_lo` connects. E
 
 `iref` is mirrored into R_ref, twelve parallel 5 kOhm units a half of res_high_po between dummies, at 120 uA, with its midpoint at vcm. The master, twelve gmcell units in parallel, therefore sees 100 mV differential, 50 mV a side. Mirrors feed its outputs with the current that gm = 1/R_ref must return, and a res_high_po load R_L across them sets the gain ahead of the error amplifier, A_pre, to about 3. The error amplifier is a two-stage Miller amplifier with a degenerated PMOS lvt input pair. It drives a PMOS pass device that feeds VDDI, decoupled by 28 MIM capacitors of 1.8 pF. vcmgen, eight cmquad inverters in parallel and diode connected, sets vcm to the trip point of the ladder's nodes. Twelve master units divide the share of the master's own offset in the edge's spread by the square root of twelve.
 
+### Control logic
+
+baregm_ctrl is synthesisable SystemVerilog (rtl/baregm_ctrl.sv) for sky130_fd_sc_hd cells on vdd, about 45 cells after synthesis. It drives only `ready`, and the banks follow `range_lo` through rangedrv without waiting for the clock. Reset is asserted at once and released on clk through two stages. The edges of `range_lo` are caught by two flops clocked by `range_lo` itself, one for each edge, so that a pulse shorter than a clock period still restarts the timer, and two clk stages bring the catch into the clock domain. `ready` falls within a gate of `rst_n` falling or of any `range_lo` edge, and rises on the 1027th clk edge after `rst_n` rises and on the 1030th after a `range_lo` edge (62.7 and 62.9 us at 16.368 MHz). The pulses that are not caught on their own are listed in doc/notes/ctrl.md.
+
+In the benches the logic runs in ngspice through d_cosim, with rst_n, range_lo and ready at transistor inverters on vdd and clk read at its bridge (doc/notes/ctrl-cosim.md). The start-up bench runs it in Icarus and every other bench runs the same RTL built by Verilator, since Icarus's engine serves one analysis an ngspice run.
+
 ## Start-up and tuning
 
 A start-up branch pulls the pass gate low while VDDI is below about 0.5 V and then lets go. The error amplifier's first stage slews its 9 pF Miller capacitor at about 0.13 V/us, and the error keeps its sign through the rail's dead zone, so the loop always starts towards its operating point. After a 10 us supply ramp from 0 V, VDDI rises with the supply, overshoots to 1.41 V as the ramp ends at 11 us, and is within 1% of its final 1.171 V after 15.4 us (startup-tt). The supply current peaks at 2.48 mA at the end of the ramp and settles at 0.895 mA.
+
+In the same run clk starts at the end of the ramp and rst_n is released 1 us later. ready rises 73.7 us after the ramp began, on the 1027th clk edge after the release, 58.3 us after VDDI has settled (startup-tt). The 1024 cycles of the timer are 62.6 us against the 50 us start-up bound, so ready never rises over a rail that is still moving. A range_lo edge restarts the count in the same way, while the banks switch at once.
 
 Once locked, the loop holds VDDI where the master's chord gm over +-50 mV equals 1/R_ref. VDDI is 1.172 V at tt, 1.420 V at ss_cold and 0.930 V at ff_hot, which leaves the pass device 0.20 V of headroom at ss_cold, the design's binding limit (crossings-b9307cc, tune_op). A_pre is 3.3 at tt, 3.2 at ss_cold and 3.5 at ff_hot, and the loop crosses over at 77 to 156 kHz at the six crossings (crossings-b9307cc). The loop's phase margin is 81.4 deg or more and its gain margin 33.8 dB or more on the extracted core at the three corners (ci-2d93e59).
 
@@ -190,9 +203,9 @@ The drawn core holds the master, R_ref, R_L, the error amplifier, the pass devic
 
 | Run | What ran | Netlist |
 |---|---|---|
-| ac-corners | `signoff sim signoff/baregm.toml ac --corner tt,ss_cold,ff_hot --samples 0` at commit f24a825, nominal | schematic, drawn core extracted |
-| ac-temp | `signoff sim signoff/baregm.toml ac --corner tt --samples 0 --at temp=-40,-20,0,27,45,65,85 --at vdd=1.62,1.8,1.98` at commit f24a825, nominal | schematic, drawn core extracted |
-| startup-tt | `signoff sim signoff/baregm.toml startup --corner tt --samples 0` at commit f24a825, nominal | schematic, drawn core extracted |
+| ac-corners | `signoff sim signoff/baregm.toml ac --corner tt,ss_cold,ff_hot --samples 0` at commit 36c9f83, nominal | schematic, drawn core extracted |
+| ac-temp | `signoff sim signoff/baregm.toml ac --corner tt --samples 0 --at temp=-40,-20,0,27,45,65,85 --at vdd=1.62,1.8,1.98` at commit 36c9f83, nominal | schematic, drawn core extracted |
+| startup-tt | `signoff sim signoff/baregm.toml startup --corner tt --samples 0` at commit 36c9f83, nominal | schematic, drawn core extracted |
 | ci-2d93e59 | `signoff run` of signoff/baregm.toml and signoff/core.toml at commit 2d93e59, tt, ss_cold and ff_hot, 8 samples on the mismatch rows | schematic, drawn core extracted; core.toml on the extracted core |
 | crossings-b9307cc | `make crossings` at commit b9307cc: the shortest benches at the six crossings, 8 samples, 30 at ss_cold_phigh for the common-mode step (Crossings) | schematic, drawn core extracted |
 | spread-2d93e59 | `make spread` after ci-2d93e59: the ac bench with 30 samples at tt and at ss_cold (Crossings, section Edge spread) | schematic, drawn core extracted |
