@@ -53,4 +53,4 @@ From `signoff sim signoff/baregm.toml model` at each corner, the model from the 
 | ss_cold | 5.362 MHz | 5.355 MHz | 2.691 MHz | 2.685 MHz | 0.19% | 0.60 / 0.32 dB | 0.045 dB | 87 s |
 | ff_hot | 3.001 MHz | 2.996 MHz | 1.501 MHz | 1.498 MHz | 0.17% | 0.49 / 0.62 dB | 0.080 dB | 98 s |
 
-The model's common-mode change carries OTA1 alone, and it reads below the transistors' cm bench (0.11 dB at ff_hot). The long records are in doc/notes/model-records.md. The model's HD3 at 200 mVpp and 1 MHz reads -58.5 dBc at tt against -68.7 dBc on the transistors; its distortion figures are likely pessimistic, and the cause is open (doc/notes/model-records.md).
+The model's common-mode change carries OTA1 alone, and it reads below the transistors' cm bench (0.11 dB at ff_hot). The long records are in doc/notes/model-records.md. The model's HD3 at 200 mVpp and 1 MHz reads -58.5 dBc at tt against -68.7 dBc on the transistors; its distortion figures are pessimistic because the model has no state for the ripple at twice the tone that the blocks' even-order currents put on VDDI and on the nodes' common mode, which moves every cell's gm and cancels part of the third harmonic (model: HD3 10 dB above the transistors).

@@ -24,13 +24,17 @@ The difference was traced node by node in the same transient with the node volta
 | X2 | -65.5 dBc | -62.5 dBc |
 | V5 (output) | -68.7 dBc | -58.5 dBc |
 
-At V1, where OTA1 dominates, the two agree within 0.6 dB, and from there the transistor ladder loses HD3 towards its output while the model gains it. The cause has not been found. These were checked and ruled out:
-- the cells' static fit: a single gmcell driven by a 25 mV (half-circuit) sine at 1 MHz with its outputs held gives -67.0 dBc, against -66.5 dBc from the cubic and quintic terms that the model takes;
-- the output voltage's part in a cell's current: a fit of gmcell's current to both its input and its output over +-150 mV gives cross terms of about 5% of the cubic term;
-- the nonlinear loads of a node (cmquadx and the cells' gates and drains), about 5% of one cell's third-harmonic current;
-- the nodes' common mode, which the differential model leaves out: it reaches 0.27 mV (V1) and 0.33 mV (X2) at 2 MHz in the transistor run, and through gm's dependence on common mode (0.14 /V, measured on gmin) it adds under -90 dBc.
+At V1, where OTA1 dominates, the two agree within 0.6 dB, and from there the transistor ladder loses HD3 towards its output while the model gains it.
 
-With the gmcells' nonlinear terms set to zero the model still reads -59.5 dBc at the output, so the transistor ladder also takes away part of OTA1's own distortion, which the model does not. Until the cause is found the model's HD3, intermodulation and blocker figures are likely pessimistic, as HD3 is at 200 mVpp, and the hd3 bench is the figure of record.
+The cause is found (model: HD3 10 dB above the transistors): a ripple at twice the tone on the internal rail VDDI and on the nodes' common mode, made by the blocks' even-order currents, which moves every cell's gm and cancels about two thirds of the ladder's third harmonic. The model has no state for either. Each check below is from the schematic blocks at tt, against tb/hd3.sp at tt written out to 10 us with every node (phasors over 5 to 10 us; the model over 15 to 20 us):
+- the H3 phasor at each node, against three times the node's fundamental phase: transistors 12, -38, 16, 7 and 19 deg at V1, X2, V3, X4 and V5, the model 28, -3, 52, 41 and 44 deg; the difference is spread over every node, and no single injected current explains it;
+- the input node: -83.5 dBc on the transistors, so cmterm and gmin's input do not shape OTA1's distortion;
+- each block driven alone at 1 MHz with the node voltages of the transistor run (input and output swings, phases), without their third harmonic: every cell's current at 3 MHz is within 1.6 dB and 2 deg of the model's cubic and quintic terms, with the linear and cubic signs of all eleven cells as the model takes them; the quads and cancel cells give 0.005 to 0.023 nA against 0.6 to 4.3 nA from the cells; through the model's linear ladder these currents give -59.4 dBc at V5, the model's figure within 1 dB, so neither a dynamic nonlinearity nor the output swing explains the gap;
+- the same drive with each node's common mode at 2 MHz (0.20 to 0.33 mV, as the transistor run has it): -64.0 dBc at V5;
+- with VDDI's ripple at 2 MHz (452 uV on the transistors): -62.6 dBc at V5;
+- with both: -63.0, -65.5, -70.3, -67.2 and -68.7 dBc at V1 to V5, the transistors' figures within 0.1 dB and their phases within 0.4 deg.
+
+The earlier estimate of the common mode's part took gmin's sensitivity to its input common mode (0.14 /V) and left the rail out; gmcell's gm moves 1.0 /V with its input common mode and 3.5 /V with VDDI (AC at 1 MHz, 5 mV either side). Until the model carries the rail and the nodes' common mode, its HD3, intermodulation and blocker figures are likely pessimistic, as HD3 is at 200 mVpp, and the hd3 bench is the figure of record.
 
 ## Two-tone intermodulation in the passband
 
