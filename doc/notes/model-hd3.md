@@ -2,7 +2,7 @@
 
 **Failure.** At 200 mVpp, 1 MHz, 4 MHz range, tt, the model's HD3 reads -58.5 dBc against -68.7 dBc from tb/hd3.sp (whole filter, schematic cells with the extracted core).
 
-**Cause.** Second-order mixing that the model has no state for. Each cell's even-order current, from its supply and into its outputs' common mode, puts a ripple at twice the tone on the internal rail VDDI (452 uV at 2 MHz; the regulator loop crosses near 100 kHz, so at 2 MHz only the rail's capacitance holds it) and on each node's common mode (0.20 to 0.33 mV, 0.44 to 0.73 of the rail's ripple and lagging it by 2 to 30 deg). Both move every cell's gm at 2 MHz: gmcell's gm moves 3.5 /V with VDDI and 1.0 /V with its input common mode (0.016 /V with its output common mode); gmin's 3.8 /V with VDDI and 0.15 /V with its input common mode. Mixed with the tone, this gives each cell a current at 3 MHz as large as its own cubic term and out of phase with much of it, so the ladder cancels about two thirds of the third harmonic that OTA1 and the gmcells make.
+**Cause.** Second-order mixing that the model has no state for. Each cell's even-order current, from its supply and into its outputs' common mode, puts a ripple at twice the tone on the internal rail VDDI (452 uV at 2 MHz, far above the regulator loop's crossover) and on each node's common mode (0.20 to 0.33 mV, 0.44 to 0.73 of the rail's ripple and lagging it by 2 to 30 deg). Both move every cell's gm at 2 MHz: gmcell's gm moves 3.5 /V with VDDI and 1.0 /V with its input common mode (0.016 /V with its output common mode); gmin's 3.8 /V with VDDI and 0.15 /V with its input common mode. Mixed with the tone, this gives each cell a current at 3 MHz as large as its own cubic term, and at the nodes it cancels about two thirds of the third harmonic that OTA1 and the gmcells make.
 
 **Evidence.** Every block of the ladder (eleven cells, cmterm, the five quads, the three cancel cells, schematic) was driven alone at the tt operating point with the voltages that tb/hd3.sp puts on its nodes, without their third harmonic, and its current at 3 MHz was taken through the model's own linear ladder to every node:
 
