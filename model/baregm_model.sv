@@ -2,15 +2,20 @@
 
 // half-circuit state-space model of the ladder: each node voltage is half its
 // differential voltage and each current half the differential current, so a
-// cell of transconductance gm pushes gm v into the node that it drives
+// cell of transconductance gm pushes gm v into the node that it drives. the
+// rail's ripple r and each node's common mode c are states too: the blocks'
+// even-order currents drive them, and they scale each cell's gm by
+// 1 + a_r r + a_i c_in
 module baregm_model (
     input  real  vsig,      // mixer's differential source voltage
     input  real  vcm_step,  // mixer's common mode against vcm
     input  logic range_lo,
     output real  vout       // outp - outn
 );
-    localparam int IN = 0, V1 = 1, X2 = 2, V3 = 3, X4 = 4, V5 = 5, N = 6;
-    localparam int COUNT = 40;
+    localparam int IN = 0, V1 = 1, X2 = 2, V3 = 3, X4 = 4, V5 = 5;
+    // the rail, then the common mode of v1 to v5
+    localparam int R = 6, CV1 = 7, N = 12;
+    localparam int COUNT = 124;
 
     // source and input node
     real rs, c_in, g_in, cm_div;
@@ -27,9 +32,21 @@ module baregm_model (
     real g_bank [0:N-1];
     // c2 and c4 float between v1, v3 and v5
     real c_2, c_4, cb_2, cb_4;
+    // gm against the rail (gmcell, gmin) and the input common mode (gmcell)
+    real a_r, a_i, a_r1;
+    // even-order currents a volt squared of the sensed node: into a side of the
+    // driven node's common mode (e) and from the rail (d); gmcell, gmin, cmquad
+    // (v1, v5), cmquadx with the cancel cell (x2, v3, x4); cmterm's from the rail
+    real e, d, e_1, d_1, e_q, d_q, e_x, d_x, d_t;
+    // the whole filter's admittance at twice the tone between its ports, the
+    // rail (0) and the common mode of v1 to v5 (1 to 5), as conductance and
+    // capacitance: the current into port k is sum of gy[k][j] z_j + cy[k][j] dz_j/dt
+    real gy [0:5][0:5];
+    real cy [0:5][0:5];
 
-    real x [0:N-1];          // node voltages
+    real x [0:N-1];          // node voltages, rail, common modes
     real s [0:N-1];          // state at which the node equations are taken
+    real sq [0:V5];          // squares of the ladder's states there
     real i [0:N-1];          // node currents there
     real m [0:N-1][0:N-1];   // capacitance matrix
     real jac [0:N-1][0:N-1];
@@ -50,7 +67,18 @@ module baregm_model (
             "cb_v3": slot = 28;  "cb_x4": slot = 29;  "cb_v5": slot = 30;  "gb_v1": slot = 31;
             "gb_x2": slot = 32;  "gb_v3": slot = 33;  "gb_x4": slot = 34;  "gb_v5": slot = 35;
             "c_2": slot = 36;    "c_4": slot = 37;    "cb_2": slot = 38;   "cb_4": slot = 39;
-            default: slot = -1;
+            "a_r": slot = 40;    "a_i": slot = 41;    "a_r1": slot = 42;   "e": slot = 43;
+            "d": slot = 44;      "e_1": slot = 45;    "d_1": slot = 46;    "e_q": slot = 47;
+            "d_q": slot = 48;    "e_x": slot = 49;    "d_x": slot = 50;
+            "d_t": slot = 51;
+            // gy_kj and cy_kj, k and j from 0 to 5
+            default: begin
+                slot = -1;
+                if (name[8*16-1:40] == 0 && (name[39:24] == "gy" || name[39:24] == "cy")
+                        && name[23:16] == "_" && name[15:8] >= "0" && name[15:8] <= "5"
+                        && name[7:0] >= "0" && name[7:0] <= "5")
+                    slot = (name[39:24] == "gy" ? 52 : 88) + 6*(name[15:8] - "0") + name[7:0] - "0";
+            end
         endcase
     endfunction
 
@@ -95,13 +123,22 @@ module baregm_model (
         g_node[IN] = g_in;
         c_bank[IN] = 0.0;
         g_bank[IN] = 0.0;
-        for (n = V1; n < N; n++) begin
+        for (n = V1; n <= V5; n++) begin
             c_node[n] = p[16 + n - V1];
             g_node[n] = p[21 + n - V1];
             c_bank[n] = p[26 + n - V1];
             g_bank[n] = p[31 + n - V1];
         end
         c_2 = p[36];  c_4 = p[37];  cb_2 = p[38];  cb_4 = p[39];
+        a_r = p[40];  a_i = p[41];  a_r1 = p[42];
+        e = p[43];    d = p[44];    e_1 = p[45];   d_1 = p[46];
+        e_q = p[47];  d_q = p[48];  e_x = p[49];   d_x = p[50];
+        d_t = p[51];
+        for (int k = 0; k < 6; k++)
+            for (int j = 0; j < 6; j++) begin
+                gy[k][j] = p[52 + 6*k + j];
+                cy[k][j] = p[88 + 6*k + j];
+            end
     endtask
 
     function real icell(input real g1, input real g3v, input real g5v, input real v);
@@ -115,25 +152,46 @@ module baregm_model (
     endtask
 
     // node equations: the current that the cells, the source and each node's
-    // own conductance push into the nodes at state s; the capacitors are in m
+    // own conductance push into the nodes at state s; the capacitors are in m.
+    // a gmcell sensing node a pushes ig[a] = (1 + a_r r + a_i c_a) icell(s[a])
+    // into its output, e s[a]^2 into a side of that output's common mode, and
+    // draws d s[a]^2 from the rail
     task currents(input real u);
-        real lo, gain1;
+        real lo, gain1, ig [V1:V5];
         lo = range_lo ? 1.0 : 0.0;
-        gain1 = 1.0 + vic*(cm_a1 + vic*cm_a2);
+        gain1 = 1.0 + a_r1*s[R] + vic*(cm_a1 + vic*cm_a2);
+        for (int n = V1; n <= V5; n++)
+            ig[n] = (1.0 + a_r*s[R] + a_i*s[CV1 + n - V1])*icell(gm, g3, g5, s[n]);
         i[IN] = (0.5*u - s[IN])/rs - g_in*s[IN];
         i[V1] = gain1*icell(gm1, g3_1, g5_1, s[IN])   // ota1
-              - icell(gm, g3, g5, s[V1])               // ota2, source termination
-              - icell(gm, g3, g5, s[X2]);              // ota4a
-        i[X2] = icell(gm, g3, g5, s[V1])               // ota3a
-              - icell(gm, g3, g5, s[V3]);              // ota3b
-        i[V3] = icell(gm, g3, g5, s[X2])               // ota4b
-              - icell(gm, g3, g5, s[X4]);              // ota6a
-        i[X4] = icell(gm, g3, g5, s[V3])               // ota5a
-              - icell(gm, g3, g5, s[V5]);              // ota5b
-        i[V5] = icell(gm, g3, g5, s[X4])               // ota6b
-              - icell(gm, g3, g5, s[V5]);              // ota7, load termination
-        for (int n = V1; n < N; n++)
+              - ig[V1]                                 // ota2, source termination
+              - ig[X2];                                // ota4a
+        i[X2] = ig[V1]                                 // ota3a
+              - ig[V3];                                // ota3b
+        i[V3] = ig[X2]                                 // ota4b
+              - ig[X4];                                // ota6a
+        i[X4] = ig[V3]                                 // ota5a
+              - ig[V5];                                // ota5b
+        i[V5] = ig[X4]                                 // ota6b
+              - ig[V5];                                // ota7, load termination
+        for (int n = V1; n <= V5; n++)
             i[n] -= (g_node[n] + lo*g_bank[n])*s[n];
+
+        // rail: ota1, cmterm, the ten gmcells (two on each node), the quads and cancel cells
+        for (int n = IN; n <= V5; n++)
+            sq[n] = s[n]*s[n];
+        i[R] = -(d_1 + d_t)*sq[IN] - 2.0*d*(sq[V1] + sq[X2] + sq[V3] + sq[X4] + sq[V5])
+             - d_q*(sq[V1] + sq[V5]) - d_x*(sq[X2] + sq[V3] + sq[X4]);
+        // common mode of each node: the cells that drive it and its own quad
+        i[CV1] = e_1*sq[IN] + e*(sq[V1] + sq[X2]) + e_q*sq[V1];   // ota1, ota2, ota4a
+        i[CV1 + 1] = e*(sq[V1] + sq[V3]) + e_x*sq[X2];            // ota3a, ota3b
+        i[CV1 + 2] = e*(sq[X2] + sq[X4]) + e_x*sq[V3];            // ota4b, ota6a
+        i[CV1 + 3] = e*(sq[V3] + sq[V5]) + e_x*sq[X4];            // ota5a, ota5b
+        i[CV1 + 4] = e*(sq[X4] + sq[V5]) + e_q*sq[V5];            // ota6b, ota7
+        // and what the rail and the common modes draw through the admittance
+        for (int k = 0; k < 6; k++)
+            for (int j = 0; j < 6; j++)
+                i[R + k] -= gy[k][j]*s[R + j];
     endtask
 
     // capacitance matrix of the range, the node equations' jacobian at rest,
@@ -149,7 +207,7 @@ module baregm_model (
         for (int r = 0; r < N; r++)
             for (int c = 0; c < N; c++)
                 m[r][c] = 0.0;
-        for (int n = 0; n < N; n++)
+        for (int n = 0; n <= V5; n++)
             m[n][n] = c_node[n] + lo*c_bank[n];
         m[V1][V1] += c_2 + lo*cb_2;
         m[V3][V3] += c_2 + lo*cb_2 + c_4 + lo*cb_4;
@@ -167,6 +225,9 @@ module baregm_model (
         couple(V5, X4, -1.0, cf, cr);      // ota5b
         couple(X4, V3, -1.0, cf, cr);      // ota6a
         couple(X4, V5, +1.0, cf, cr);      // ota6b
+        for (int k = 0; k < 6; k++)
+            for (int j = 0; j < 6; j++)
+                m[R + k][R + j] = cy[k][j];
 
         // jacobian by central differences of 1 uV, where the cubic term is 1e-12 of gm
         for (int c = 0; c < N; c++) begin
@@ -207,13 +268,18 @@ module baregm_model (
                 end
         end
         for (int r = 0; r < N; r++)
-            for (int c = 0; c < N; c++)
+            for (int c = 0; c < N; c++) begin
                 q[r][c] = a[r][c + N];
+                if ((r < R) != (c < R) && q[r][c] != 0.0)
+                    $fatal(1, "baregm_model: the step couples the ladder with the rail at rest");
+            end
     endtask
 
     // one step of the trapezoidal rule, linearised at rest: the linear part is
-    // implicit and exact to second order, the cells' cubic and quintic terms
-    // and the common-mode gain are taken at the start of the step
+    // implicit and exact to second order, the cells' cubic and quintic terms,
+    // the even-order currents and the gm's scaling are taken at the start of
+    // the step. at rest nothing couples the ladder's states with the rail and
+    // the common modes linearly, so q is two blocks, each taken alone
     task advance;
         vic = cm_div*vcm_step;
         if (range_lo !== built_lo)
@@ -221,8 +287,11 @@ module baregm_model (
         for (int n = 0; n < N; n++)
             s[n] = x[n];
         currents(vsig);
-        for (int r = 0; r < N; r++)
-            for (int c = 0; c < N; c++)
+        for (int r = 0; r < R; r++)
+            for (int c = 0; c < R; c++)
+                x[r] += q[r][c]*i[c];
+        for (int r = R; r < N; r++)
+            for (int c = R; c < N; c++)
                 x[r] += q[r][c]*i[c];
         vout = 2.0*x[V5];
     endtask

@@ -493,6 +493,7 @@ proc cases::plots {} {
         list $t [expr {1.2*(1.0 - exp(-$x/4e-6))}] [expr {0.45e-3 + 0.3e-3*exp(-$x/5e-6)}] \
             [expr {$t > 45e-6 ? 1.8 : 0.0}]
     }]
+}
 
 # the model bench's inputs: pulse responses of a first-order low-pass with a
 # known edge, a large-signal table with known terms, and a block log and a
@@ -515,6 +516,7 @@ proc cases::first_order {edge step samples} {
 
 proc cases::model {} {
     variable out
+    variable pi
     set header {time vsig vout}
     set rc [cases::first_order 4e6 2e-9 1500]
     cases::write model_pulse_4mhz.txt $header $rc
@@ -542,6 +544,8 @@ proc cases::model {} {
         "y_q = 2e-07 8e-13" "y_x = -9e-07 8.3e-13" "y_cf = 0 8e-14" "y_cn = -1e-06 2.3e-13"
         "y_td = 1.5e-05 4e-14" "y_mci = 0 7e-14" "y_tc = 0.0009 -1e-10"
         "y_mxo_down = -0.000109 1.2e-14" "y_mxo_up = -0.0001112 1.2e-14"
+        "gm_rail_down = -9.825e-05 -0.000108" "gm_rail_up = -0.00010175 -0.000112"
+        "gm_cm_down = -9.95e-05" "gm_cm_up = -0.0001005"
     }
     set diagonal {1 4e-12 2 3.2e-12 3 8e-12 4 2.2e-12 5 3.3e-12}
     set floating {13 6e-13 31 6e-13 35 1.75e-12 53 1.75e-12}
@@ -565,9 +569,47 @@ proc cases::model {} {
     puts $channel [join $lines \n]
     close $channel
 
+    # even-order currents with known terms of order 2, and odd terms that the
+    # fit must leave out
+    set rows {}
+    for {set k -30} {$k <= 30} {incr k} {
+        set v [expr {0.005*$k}]
+        set row [list $v]
+        foreach {k2 k1 k0} {1.4e-6 1e-7 0 4.8e-4 0 3e-5 1.8e-6 0 2e-7 6.2e-4 2e-6 3.1e-5
+                -2.7e-5 0 0 1.8e-4 0 8.6e-6 -2.6e-5 0 0 1.9e-4 0 8.8e-6 -1.1e-5 0 4e-5} {
+            lappend row [expr {$k0 + $k1*$v + $k2*$v**2 + 3e-3*$k2*$v**3 + 2.0*$k2*$v**4}]
+        }
+        lappend rows $row
+    }
+    cases::write model_even.txt {v-sweep gmcell_cm gmcell_sup gmin_cm gmin_sup quad_cm quad_sup
+        quadx_cm quadx_sup cmterm_sup} $rows
+
+    # impedances at 2 MHz of an admittance with the rail (port 0) at 4 mS and
+    # 70 pF, each node at 60 uS and 3 pF, and the rail driving v1's common
+    # mode at -25 uS: z = y^-1, one run a column
+    set w [expr {2*$pi*2e6}]
+    set rail [list 4e-3 [expr {$w*70e-12}]]
+    set node [list 6e-5 [expr {$w*3e-12}]]
+    set lines {}
+    foreach port {r v1 x2 v3 x4 v5} column {0 1 2 3 4 5} {
+        set z {}
+        foreach row {0 1 2 3 4 5} {
+            if {$row == $column} {
+                set value [cx::div {1.0 0.0} [expr {$row == 0 ? $rail : $node}]]
+            } elseif {$row == 1 && $column == 0} {
+                set value [cx::div {2.5e-5 0.0} [cx::mul $rail $node]]
+            } else {
+                set value {0 0}
+            }
+            lappend z {*}[lmap x $value {format %.10e $x}]
+        }
+        lappend lines "z_$port = [join $z]"
+    }
+
     set channel [open [file join $out model_filter_log.txt] w]
     puts $channel "op1 = 0 1.17 0.56 0.6 0.561"
     puts $channel "op2 = 1 1.172 0.562 0.602 0.563"
+    puts $channel [join $lines \n]
     close $channel
 }
 

@@ -66,9 +66,20 @@ filter::main {
     close $channel
     cd $dir
 
-    # the whole filter: tb/ac.sp as it stands, then each operating point's
-    # range (from the pin), rail, vcm, input and ladder-node common modes
+    # the whole filter: tb/ac.sp with the probed ladder, its probes at rest;
+    # each operating point's range (from the pin), rail, vcm, input and
+    # ladder-node common modes; then the rail and the nodes' common mode driven
+    # in turn at twice the tone in the 4 MHz range
     lassign [model::deck_text [file join $root tb ac.sp] $root] title body
+    set channel [open ladder_probe.spice w]
+    puts $channel [model::probed_ladder [model::read_text [file join $root spice ladder.spice]]]
+    close $channel
+    set include ".include [file join $root spice ladder.spice]"
+    set at [string first "$include\n" $body]
+    if {$at < 0} {
+        error "ac.sp has no '$include' line"
+    }
+    set body [string replace $body $at [expr {$at + [string length $include] - 1}] ".include ladder_probe.spice"]
     append body {
 .control
 foreach plot op1 op2
@@ -80,8 +91,10 @@ foreach plot op1 op2
   echo "{$plot} = $&lo $&vddi $&vcm $&vin $&vnode"
 end
 .endc
-.end
 }
+    # back to the 4 MHz range, whose operating point the probes' runs take
+    # (KLU, faster on the whole filter, after tb/ac.sp's own runs)
+    append body ".control\noption klu\nalterparam rlo=0\nreset\n.endc\n" [model::probe_control] "\n.end\n"
     set log [model::ngspice [model::deck filter.sp $title $body]]
     set values [model::read_log $log]
     lassign [model::operating_point $values 0] vddi vcm vin vnode
@@ -107,6 +120,11 @@ end
         [model::cell_instances [model::read_text [file join $root spice core.spice]] baregm_core]]
     set p [model::parameters [model::read_log $log] $dc $instances \
         [model::read_text [file join $root tb fixture.spice]]]
+    set table [filter::read_table [file join $dir model_even.txt]]
+    set even [list [filter::scale $table] [dict create {*}[concat {*}[lmap column \
+        {gmcell_cm gmcell_sup gmin_cm gmin_sup quad_cm quad_sup quadx_cm quadx_sup cmterm_sup} {
+            list $column [filter::column $table $column]}]]]]
+    set p [dict merge $p [model::ripple_parameters [model::read_log $log] $even $values]]
     model::write_parameters model_params.txt $p
 
     # the model: pulse responses in both ranges, and with the mixer's common

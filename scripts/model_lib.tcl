@@ -517,3 +517,177 @@ proc model::operating_point {values range} {
     }
     lindex $found 0
 }
+
+# the rail and the nodes' common mode: the ports of the whole filter's
+# admittance at twice the tone, the rail (r) and each ladder node
+namespace eval model {
+    variable ports {r v1 x2 v3 x4 v5}
+    variable ripple_hz 2e6
+}
+
+# the ladder with a current source on the rail and on each side of each node,
+# all with no AC, for the whole filter's admittance at twice the tone
+proc model::probed_ladder {text} {
+    variable ladder_ports
+    lassign [model::subckt_body $text ladder] ports body
+    if {$ports ne $ladder_ports} {
+        error "ladder ports are '$ports', the probes expect '$ladder_ports'"
+    }
+    set probes [list "iprobe_r vss vddi dc 0 ac 0"]
+    foreach net {v1p v1n x2p x2n v3p v3n x4p x4n outp outn} {
+        if {![regexp "\\m$net\\M" [join $body \n]]} {
+            error "ladder has no net $net"
+        }
+        lappend probes "iprobe_$net vss $net dc 0 ac 0"
+    }
+    set lines {}
+    set inside 0
+    set done 0
+    foreach line [model::spice_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq "ladder"} {
+            set inside 1
+        } elseif {$inside && $first eq ".ends"} {
+            lappend lines {*}$probes
+            set inside 0
+            set done 1
+        }
+        lappend lines $line
+    }
+    if {!$done} {
+        error "ladder has no .ends"
+    }
+    join $lines \n
+}
+
+# control lines that drive 1 A into each port of the probed ladder in turn
+# (1 A into each side of a node) and print the rail and every node's common
+# mode as "z_PORT = re im ..." in the order of model::ports
+proc model::probe_control {} {
+    variable ripple_hz
+    set sources {r {iprobe_r} v1 {iprobe_v1p iprobe_v1n} x2 {iprobe_x2p iprobe_x2n}
+        v3 {iprobe_v3p iprobe_v3n} x4 {iprobe_x4p iprobe_x4n} v5 {iprobe_outp iprobe_outn}}
+    set voltages {
+        r {v(xdut.vddi)} v1 {(v(xdut.v1p) + v(xdut.v1n))/2}
+        x2 {(v(xdut.xladder.x2p) + v(xdut.xladder.x2n))/2}
+        v3 {(v(xdut.xladder.v3p) + v(xdut.xladder.v3n))/2}
+        x4 {(v(xdut.xladder.x4p) + v(xdut.xladder.x4n))/2} v5 {(v(outp) + v(outn))/2}
+    }
+    set lines {.control}
+    dict for {port names} $sources {
+        foreach name $names {
+            lappend lines "alter i.xdut.xladder.$name acmag=1"
+        }
+        lappend lines "ac lin 1 $ripple_hz $ripple_hz"
+        set echo "echo \"z_$port ="
+        dict for {node expression} $voltages {
+            lappend lines "let zr_$node = real($expression)" "let zi_$node = imag($expression)"
+            append echo " \$&zr_$node \$&zi_$node"
+        }
+        lappend lines "$echo\""
+        foreach name $names {
+            lappend lines "alter i.xdut.xladder.$name acmag=0"
+        }
+    }
+    lappend lines .endc
+    join $lines \n
+}
+
+# inverse of a complex matrix given as its real and imaginary parts
+proc model::complex_inverse {re im} {
+    set n [llength $re]
+    set inv_re [lrepeat $n [lrepeat $n 0.0]]
+    set inv_im [lrepeat $n [lrepeat $n 0.0]]
+    for {set col 0} {$col < $n} {incr col} {
+        set a {}
+        for {set r 0} {$r < 2*$n} {incr r} {
+            set row {}
+            for {set c 0} {$c < 2*$n} {incr c} {
+                set rr [expr {$r % $n}]
+                set cc [expr {$c % $n}]
+                set x [lindex $re $rr $cc]
+                set y [lindex $im $rr $cc]
+                # [re -im; im re]
+                lappend row [expr {$r < $n ? ($c < $n ? $x : -$y) : ($c < $n ? $y : $x)}]
+            }
+            lappend row [expr {$r == $col ? 1.0 : 0.0}]
+            lappend a $row
+        }
+        set x [model::solve $a]
+        for {set r 0} {$r < $n} {incr r} {
+            lset inv_re $r $col [lindex $x $r]
+            lset inv_im $r $col [lindex $x [expr {$r + $n}]]
+        }
+    }
+    list $inv_re $inv_im
+}
+
+# coefficient of v^2 in a fit of order 4: the even-order current of a block
+proc model::even_term {v i} {
+    if {[llength $v] < 10} {
+        error "large-signal table has [llength $v] points, too few for a fit of order 4"
+    }
+    lindex [model::polyfit $v $i 4] 2
+}
+
+# the rail and common-mode parameters: each cell's gm against the rail and its
+# input common mode, the blocks' even-order currents, and the whole filter's
+# admittance matrix between its ports (the rail, then the common mode of each
+# node) at twice the tone, as conductance gy_kj and capacitance cy_kj: the
+# inverse of the impedances that the probes' runs print, one run a column
+proc model::ripple_parameters {values even filter} {
+    variable ports
+    variable ripple_hz
+    set p {}
+    lassign [model::value $values gm_rail_down 2] down down1
+    lassign [model::value $values gm_rail_up 2] up up1
+    lassign [model::value $values gm_cm_down 1] cm_down
+    lassign [model::value $values gm_cm_up 1] cm_up
+    set shift 0.005
+    foreach {name lo hi} [list a_r $down $up a_r1 $down1 $up1 a_i $cm_down $cm_up] {
+        if {$lo + $hi == 0.0} {
+            error "$name: gm is zero"
+        }
+        dict set p $name [expr {($hi - $lo)/($shift*($hi + $lo))}]
+    }
+
+    lassign $even v columns
+    foreach {name column} {e gmcell_cm d gmcell_sup e_1 gmin_cm d_1 gmin_sup
+            e_q quad_cm d_q quad_sup e_x quadx_cm d_x quadx_sup d_t cmterm_sup} {
+        if {![dict exists $columns $column]} {
+            error "large-signal table has no column $column"
+        }
+        dict set p $name [model::even_term $v [dict get $columns $column]]
+    }
+
+    set re {}
+    set im {}
+    foreach port $ports {
+        set z [model::value $filter z_$port [expr {2*[llength $ports]}]]
+        set column_re {}
+        set column_im {}
+        foreach {x y} $z {
+            lappend column_re $x
+            lappend column_im $y
+        }
+        lappend re $column_re
+        lappend im $column_im
+    }
+    # the runs are columns; transpose
+    set zre {}
+    set zim {}
+    for {set r 0} {$r < [llength $ports]} {incr r} {
+        lappend zre [lmap column $re {lindex $column $r}]
+        lappend zim [lmap column $im {lindex $column $r}]
+    }
+    lassign [model::complex_inverse $zre $zim] yre yim
+    set w [expr {2*acos(-1)*$ripple_hz}]
+    for {set k 0} {$k < [llength $ports]} {incr k} {
+        for {set j 0} {$j < [llength $ports]} {incr j} {
+            dict set p gy_$k$j [lindex $yre $k $j]
+            dict set p cy_$k$j [expr {[lindex $yim $k $j]/$w}]
+        }
+    }
+    return $p
+}

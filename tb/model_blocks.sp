@@ -83,18 +83,59 @@ vtcp tcp in dc 0 ac 1
 vtcn tcn in dc 0 ac 1
 xtc tcp tcn vddi 0 cmterm
 
-* large signal: vdm is the half-circuit input, outputs held
+* large signal: vdm is the half-circuit input, outputs held; each block draws
+* its rail through its own meter (vs..), and the quads and the cancel cell
+* (off) as the nodes' own blocks, cmterm as the input's
 vdm dm 0 0
 egcp gcp node dm 0 1
 egcn gcn node dm 0 -1
 vgcop gcop node 0
 vgcon gcon node 0
-xgc gcp gcn gcop gcon vddi 0 gmcell
+vsgc vddi sgc 0
+xgc gcp gcn gcop gcon sgc 0 gmcell
 emcp mcp in dm 0 1
 emcn mcn in dm 0 -1
 vmlop mlop node 0
 vmlon mlon node 0
-xml mcp mcn mlop mlon vddi 0 gmin
+vsml vddi sml 0
+xml mcp mcn mlop mlon sml 0 gmin
+eqlp qlp0 node dm 0 1
+eqln qln0 node dm 0 -1
+vqlp qlp qlp0 0
+vqln qln qln0 0
+vsql vddi sql 0
+xql qlp qln sql 0 cmquad
+exlp xlp0 node dm 0 1
+exln xln0 node dm 0 -1
+vxlp xlp xlp0 0
+vxln xln xln0 0
+vsxl vddi sxl 0
+xxl xlp xln sxl 0 cmquadx
+eclp clp0 node dm 0 1
+ecln cln0 node dm 0 -1
+vclp clp clp0 0
+vcln cln cln0 0
+vscl vddi scl 0
+xcl clp cln cfc cfcb scl 0 cancel
+etlp tlp in dm 0 1
+etln tln in dm 0 -1
+vstl vddi stl 0
+xtl tlp tln stl 0 cmterm
+
+* gm against the rail (vrail) and against the input common mode (vshg), one
+* gmcell (gvo) and one gmin (mvo)
+vrail vddiv vddi 0
+vshg ing node 0
+vgvip gvip ing dc 0 ac 0.5
+vgvin ing gvin dc 0 ac 0.5
+vgvop gvop node 0
+vgvon node gvon 0
+xgv gvip gvin gvop gvon vddiv 0 gmcell
+vmvip mvip in dc 0 ac 0.5
+vmvin in mvin dc 0 ac 0.5
+vmvop mvop node 0
+vmvon node mvon 0
+xmv mvip mvin mvop mvon vddiv 0 gmin
 
 * the ladder's capacitor network in the range that lo selects: node k (n1 to
 * n5 for V1, X2, V3, X4, V5) driven, every node held
@@ -155,12 +196,50 @@ let c = imag(y)/w
 echo "y_mxo_up = $&g $&c"
 alter vshift dc=0
 
+* gm against the rail and the input common mode, 5 mV either side: gmcell,
+* then gmin
+alter vrail dc=-0.005
+op
+ac lin 1 1e6 1e6
+let g = -real(i(vgvop) + i(vgvon))
+let gi = -real(i(vmvop) + i(vmvon))
+echo "gm_rail_down = $&g $&gi"
+alter vrail dc=0.005
+op
+ac lin 1 1e6 1e6
+let g = -real(i(vgvop) + i(vgvon))
+let gi = -real(i(vmvop) + i(vmvon))
+echo "gm_rail_up = $&g $&gi"
+alter vrail dc=0
+alter vshg dc=-0.005
+op
+ac lin 1 1e6 1e6
+let g = -real(i(vgvop) + i(vgvon))
+echo "gm_cm_down = $&g"
+alter vshg dc=0.005
+op
+ac lin 1 1e6 1e6
+let g = -real(i(vgvop) + i(vgvon))
+echo "gm_cm_up = $&g"
+alter vshg dc=0
+
 * large signal, -150 to 150 mV a side: the current that each cell pushes
-* into its outputs
+* into its outputs; then, even in the input, the common-mode current that each
+* block pushes into a side of its node and the current that it draws from the rail
 dc vdm -0.15 0.15 0.005
 let gmcell_i = (i(vgcop) - i(vgcon))/2
 let gmin_i = (i(vmlop) - i(vmlon))/2
 wrdata model_dc.txt gmcell_i gmin_i
+let gmcell_cm = (i(vgcop) + i(vgcon))/2
+let gmcell_sup = i(vsgc)
+let gmin_cm = (i(vmlop) + i(vmlon))/2
+let gmin_sup = i(vsml)
+let quad_cm = (i(vqlp) + i(vqln))/2
+let quad_sup = i(vsql)
+let quadx_cm = (i(vxlp) + i(vxln) + i(vclp) + i(vcln))/2
+let quadx_sup = i(vsxl) + i(vscl)
+let cmterm_sup = i(vstl)
+wrdata model_even.txt gmcell_cm gmcell_sup gmin_cm gmin_sup quad_cm quad_sup quadx_cm quadx_sup cmterm_sup
 
 foreach range 0 1
   alterparam lo=$range

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] common.tcl]
 test cases-1.1 {committed case files are what the generator writes} -body {
     set fresh [file join $scratch_dir cases]
     exec [info nameofexecutable] [file join $scripts_dir make_cases.tcl] -out $fresh
-    set committed [lsort [lsearch -all -inline -not [glob -tails -directory $cases_dir *] README.md]]
+    set committed [lsort [lsearch -all -inline -not [glob -types f -tails -directory $cases_dir *] README.md]]
     set made [lsort [glob -tails -directory $fresh *]]
     set differ {}
     foreach name $made {

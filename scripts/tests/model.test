@@ -248,4 +248,125 @@ test model-6.1 {the bench fails without its run folder} -body {
     list $code [lindex [split $out \n] 0]
 } -result {1 {model.tcl: SIGNOFF_DIR is not set}}
 
+# the rail and the nodes' common mode
+proc ripple_parameters {{change {}}} {
+    set values [model::read_log [case model_blocks_log.txt]]
+    set filter [model::read_log [case model_filter_log.txt]]
+    dict for {name value} $change {
+        dict set filter $name $value
+    }
+    set table [filter::read_table [case model_even.txt]]
+    set columns {}
+    foreach column {gmcell_cm gmcell_sup gmin_cm gmin_sup quad_cm quad_sup quadx_cm quadx_sup cmterm_sup} {
+        dict set columns $column [filter::column $table $column]
+    }
+    model::ripple_parameters $values [list [filter::scale $table] $columns] $filter
+}
+
+test model-7.1 {gm against the rail and the input common mode} -body {
+    set p [ripple_parameters]
+    list [within [dict get $p a_r] 3.5 1e-6] [within [dict get $p a_r1] 3.636364 1e-6] \
+        [within [dict get $p a_i] 1.0 1e-6]
+} -result {1 1 1}
+
+test model-7.2 {gm falling with the rail gives a negative coefficient} -body {
+    set values [model::read_log [case model_blocks_log.txt]]
+    dict set values gm_rail_down {-0.00010175 -0.000112}
+    dict set values gm_rail_up {-9.825e-05 -0.000108}
+    set table [filter::read_table [case model_even.txt]]
+    set columns {}
+    foreach column {gmcell_cm gmcell_sup gmin_cm gmin_sup quad_cm quad_sup quadx_cm quadx_sup cmterm_sup} {
+        dict set columns $column [filter::column $table $column]
+    }
+    set p [model::ripple_parameters $values [list [filter::scale $table] $columns] \
+        [model::read_log [case model_filter_log.txt]]]
+    within [dict get $p a_r] -3.5 1e-6
+} -result 1
+
+test model-7.3 {even-order terms of the large-signal table, odd terms left out} -body {
+    set p [ripple_parameters]
+    list [within [dict get $p e] 1.4e-6 1e-6] [within [dict get $p d] 4.8e-4 1e-6] \
+        [within [dict get $p e_1] 1.8e-6 1e-6] [within [dict get $p d_1] 6.2e-4 1e-6] \
+        [within [dict get $p e_q] -2.7e-5 1e-6] [within [dict get $p d_x] 1.9e-4 1e-6] \
+        [within [dict get $p d_t] -1.1e-5 1e-6]
+} -result {1 1 1 1 1 1 1}
+
+test model-7.4 {admittance of the rail and the common modes from the impedances} -body {
+    set p [ripple_parameters]
+    list [within [dict get $p gy_00] 4e-3 1e-6] [within [dict get $p cy_00] 70e-12 1e-6] \
+        [within [dict get $p gy_11] 6e-5 1e-6] [within [dict get $p cy_55] 3e-12 1e-6] \
+        [within [dict get $p gy_10] -2.5e-5 1e-6] [expr {abs([dict get $p gy_01]) < 1e-12}] \
+        [expr {abs([dict get $p cy_10]) < 1e-20}]
+} -result {1 1 1 1 1 1 1}
+
+test model-7.5 {complex inverse of a full matrix, checked by its product} -body {
+    set re {{1.0 2.0} {0.5 -1.0}}
+    set im {{0.5 0.0} {1.0 3.0}}
+    lassign [model::complex_inverse $re $im] ire iim
+    set out {}
+    for {set r 0} {$r < 2} {incr r} {
+        for {set c 0} {$c < 2} {incr c} {
+            set sum {0.0 0.0}
+            for {set k 0} {$k < 2} {incr k} {
+                set sum [cx::add $sum [cx::mul [list [lindex $re $r $k] [lindex $im $r $k]] \
+                    [list [lindex $ire $k $c] [lindex $iim $k $c]]]]
+            }
+            lappend out [format %.6f [lindex $sum 0]] [format %.6f [lindex $sum 1]]
+        }
+    }
+    string map {-0.000000 0.000000} $out
+} -result {1.000000 0.000000 0.000000 0.000000 0.000000 0.000000 1.000000 0.000000}
+
+test model-7.6 {a probe run with a value missing fails} -body {
+    ripple_parameters {z_x4 {1 2 3}}
+} -returnCodes error -result {z_x4 has 3 values, expected 12}
+
+test model-7.7 {a large-signal table without its columns fails} -body {
+    set filter [model::read_log [case model_filter_log.txt]]
+    set table [filter::read_table [case model_even.txt]]
+    model::ripple_parameters [model::read_log [case model_blocks_log.txt]] \
+        [list [filter::scale $table] {}] $filter
+} -returnCodes error -result {large-signal table has no column gmcell_cm}
+
+test model-7.8 {a missing probe run fails} -body {
+    set filter [model::read_log [case model_filter_log.txt]]
+    dict unset filter z_v3
+    set table [filter::read_table [case model_even.txt]]
+    set columns {}
+    foreach column {gmcell_cm gmcell_sup gmin_cm gmin_sup quad_cm quad_sup quadx_cm quadx_sup cmterm_sup} {
+        dict set columns $column [filter::column $table $column]
+    }
+    model::ripple_parameters [model::read_log [case model_blocks_log.txt]] \
+        [list [filter::scale $table] $columns] $filter
+} -returnCodes error -result {no z_v3 in the log}
+
+test model-7.9 {a missing gm line fails} -body {
+    set values [model::read_log [case model_blocks_log.txt]]
+    dict unset values gm_cm_up
+    model::ripple_parameters $values {} {}
+} -returnCodes error -result {no gm_cm_up in the log}
+
+test model-7.10 {a table too short for the even fit fails} -body {
+    model::even_term {-0.1 0 0.1} {1e-6 0 1e-6}
+} -returnCodes error -result {large-signal table has 3 points, too few for a fit of order 4}
+
+test model-7.11 {the probed ladder has its probes before its .ends, at rest} -body {
+    set text [model::probed_ladder [model::read_text [file join $root spice ladder.spice]]]
+    set lines [split $text \n]
+    set at [lsearch -regexp $lines {^\.ends}]
+    list [llength [lsearch -all -regexp $lines {^iprobe_\S+ vss \S+ dc 0 ac 0$}]] \
+        [lindex $lines [expr {$at - 11}]] [lindex $lines [expr {$at - 1}]]
+} -result {11 {iprobe_r vss vddi dc 0 ac 0} {iprobe_outn vss outn dc 0 ac 0}}
+
+test model-7.12 {a ladder without a node net fails the probes} -body {
+    model::probed_ladder ".subckt ladder inp inn outp outn v1p v1n vddi vcm conn connb park parkb vdd vss\nxa v1p v1n x2p x2n vddi vss gmcell\n.ends\n"
+} -returnCodes error -result {ladder has no net v3p}
+
+test model-7.13 {the probes' control drives each port in turn and prints twelve values} -body {
+    set lines [split [model::probe_control] \n]
+    set echoes [lsearch -all -inline -regexp $lines {^echo}]
+    list [llength $echoes] [llength [regexp -all -inline {\$&} [lindex $echoes 0]]] \
+        [lsearch -inline -regexp $lines {^ac }] [lindex $lines 1] [lindex $lines end-1]
+} -result {6 12 {ac lin 1 2e6 2e6} {alter i.xdut.xladder.iprobe_r acmag=1} {alter i.xdut.xladder.iprobe_outn acmag=0}}
+
 finish
