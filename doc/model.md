@@ -1,6 +1,6 @@
 # Behavioural model
 
-baregm_model (model/baregm_model.sv) is a real-number state-space model of the ladder as a half circuit. Its states are the input node and the five ladder nodes V1, X2, V3, X4 and V5, each at half its differential voltage. Each node's equation is C dV/dt = the cells' currents - G V, as in the ladder:
+baregm_model (model/baregm_model.sv) is a real-number state-space model of the ladder as a half circuit. Its states are the input node and the five ladder nodes V1, X2, V3, X4 and V5, each at half its differential voltage, then the ripple r of the internal rail VDDI and the common mode c of each of V1 to V5. Each node's equation is C dV/dt = the cells' currents - G V, as in the ladder:
 
 | Node | Cells that drive it | Own admittance |
 |---|---|---|
@@ -13,7 +13,9 @@ baregm_model (model/baregm_model.sv) is a real-number state-space model of the l
 
 A cell pushes gm v + g3 v^3 + g5 v^5 into the node that it drives, where v is the node that it senses, and it couples the two nodes through its forward and reverse transcapacitances. The forward transcapacitance is the lag of the long devices, about 65 fF against 100 uS at tt. range_lo adds each bank's capacitance, and at X2, V3 and X4 the cancel cell's negative conductance. The input common mode is the mixer's common-mode step divided by cmterm and gmin's input against R_s at DC, and it scales OTA1's gm by 1 + a1 v + a2 v^2.
 
-The model takes one linearised trapezoidal step a time, (m/h - J/2) dx = i(x), where m is the capacitance matrix and J the Jacobian of the node equations at rest (doc/notes/model-step.md). The step is set by `+model_step_ns` (1 ns by default), and the parameters are read from the file named by `+model_params`, one name and value a line.
+The rail and the nodes' common mode carry the blocks' even-order currents. A cell that senses a node at v pushes e v^2 into each side of the node that it drives and draws d v^2 from the rail; each quad and cancel cell does the same on its own node, and cmterm and OTA1 draw from the rail with the input's v. These currents drive the six ports (r, c_V1 to c_V5) through the whole filter's admittance between them, i = Y z with Y = G + s C taken at twice the tone. Every gmcell that senses node a is scaled by 1 + a_r r + a_i c_a, and OTA1 by 1 + a_r1 r as well as by its input common mode. At 200 mVpp and 1 MHz at tt, the model's rail ripple is 452 uV at 2 MHz (the transistors' 452.5 uV, 2 deg apart) and the nodes' common mode 0.20 to 0.29 mV (the transistors' 0.20 to 0.33 mV, within 7 deg).
+
+The model takes one linearised trapezoidal step a time, (m/h - J/2) dx = i(x), where m is the capacitance matrix and J the Jacobian of the node equations at rest (doc/notes/model-step.md). At rest the even-order currents and the gm's scaling have no linear part, so the step matrix is two blocks, the ladder's and the rail's with the common modes, and the model multiplies each alone; it stops if the blocks couple. The step is set by `+model_step_ns` (1 ns by default), and the parameters are read from the file named by `+model_params`, one name and value a line.
 
 ## Parameters
 
@@ -31,13 +33,17 @@ Every parameter is simulated at each corner by the model bench (scripts/model.tc
 | c_NODE, g_NODE | capacitance and net conductance of each node, 4 MHz range | the cells at the node (y11, y22, a termination's whole two-port less its gm), cmquad or cmquadx, the cancel cell off, and the node's share of the ladder's capacitor network |
 | cb_NODE, gb_NODE | what range_lo adds at each node | the capacitor network in both ranges, the cancel cell on and off |
 | c_2, c_4, cb_2, cb_4 | floating C2 and C4, and what range_lo adds to them | the capacitor network |
+| a_r, a_i, a_r1 | gm against the rail (gmcell, gmin) and against the input common mode (gmcell) | gm at 1 MHz with the rail, or the input common mode, 5 mV either side |
+| e, d, e_1, d_1 | even-order current a V^2 into a side of the driven node, and from the rail; gmcell and gmin | the order-2 term of a fit of order 4 to the large-signal sweep, outputs held |
+| e_q, d_q, e_x, d_x, d_t | the same for cmquad (V1, V5), cmquadx with the cancel cell off (X2, V3, X4), and cmterm's rail current | the same sweep, each block driven as its node |
+| gy_kj, cy_kj | admittance between ports k and j (0 the rail, 1 to 5 the common mode of V1 to V5) as conductance and capacitance | the whole filter, 4 MHz range: 1 A at 2 MHz into each port in turn (each side of a node), the inverse of the impedances |
 
-The capacitor network is the ladder subcircuit with its cells left out, so its banks, switches and gate loads are the ladder's own. The bench fails if the ladder's cells couple the nodes otherwise than the equations above, or if the network couples nodes other than through C2 and C4.
+The capacitor network is the ladder subcircuit with its cells left out, so its banks, switches and gate loads are the ladder's own. The probed ladder is the ladder with an AC current source on VDDI and on each side of each node, at rest except in the probes' runs. The rail and common-mode parameters are taken in the 4 MHz range, and the 2 MHz range uses them too. The bench fails if the ladder's cells couple the nodes otherwise than the equations above, or if the network couples nodes other than through C2 and C4.
 
 ## Model bench
 
 The model bench runs once a corner:
-1. tb/ac.sp on the whole filter, with the rail, vcm and the input and node common modes read from its two operating points;
+1. tb/ac.sp on the whole filter with the probed ladder, with the rail, vcm and the input and node common modes read from its two operating points, then the six probes' runs at 2 MHz in the 4 MHz range (KLU);
 2. tb/model_blocks.sp at that rail and those common modes;
 3. the model's response to a gaussian pulse in each range (R_s and the load of the fixture, a 1 ns step in the 4 MHz range and 2 ns in the 2 MHz range), and again with the mixer's common mode 100 mV either way.
 
@@ -49,8 +55,8 @@ From `signoff sim signoff/baregm.toml model` at each corner, the model from the 
 
 | Corner | Model edge, 4 MHz | Transistors | Model edge, 2 MHz | Transistors | Edge error | Model ripple, 4 / 2 MHz | Model common-mode change | Bench CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.982 MHz | 3.976 MHz | 1.991 MHz | 1.988 MHz | 0.15% | 0.41 / 0.26 dB | 0.018 dB | 85 s |
-| ss_cold | 5.362 MHz | 5.355 MHz | 2.691 MHz | 2.685 MHz | 0.19% | 0.60 / 0.32 dB | 0.045 dB | 87 s |
-| ff_hot | 3.001 MHz | 2.996 MHz | 1.501 MHz | 1.498 MHz | 0.17% | 0.49 / 0.62 dB | 0.080 dB | 98 s |
+| tt | 3.982 MHz | 3.976 MHz | 1.991 MHz | 1.988 MHz | 0.15% | 0.41 / 0.26 dB | 0.018 dB | 105 s |
+| ss_cold | 5.362 MHz | 5.355 MHz | 2.691 MHz | 2.685 MHz | 0.19% | 0.60 / 0.32 dB | 0.045 dB | 98 s (mean of the two) |
+| ff_hot | 3.001 MHz | 2.996 MHz | 1.501 MHz | 1.498 MHz | 0.17% | 0.49 / 0.62 dB | 0.080 dB | 98 s (mean of the two) |
 
-The model's common-mode change carries OTA1 alone, and it reads below the transistors' cm bench (0.11 dB at ff_hot). The long records are in doc/notes/model-records.md. The model's HD3 at 200 mVpp and 1 MHz reads -58.5 dBc at tt against -68.7 dBc on the transistors; its distortion figures are pessimistic because the model has no state for the ripple at twice the tone that the blocks' even-order currents put on VDDI and on the nodes' common mode, which moves every cell's gm and cancels part of the third harmonic (model: HD3 10 dB above the transistors).
+The model's common-mode change carries OTA1 alone, and it reads below the transistors' cm bench (0.11 dB at ff_hot). The long records are in doc/notes/model-records.md. The model's HD3 at 200 mVpp and 1 MHz reads -64.4 dBc at tt against -68.7 dBc on the transistors (-58.5 dBc before it carried the rail and the nodes' common mode). The ripples now agree with the transistors. The 4.3 dB left would follow from the third harmonic that the cells make without the ripples: with the ripples' share as the model gives it, the transistors' output implies that harmonic 14 deg from the model's at V5 (0.5 dB apart in size), where the cancellation of about two thirds magnifies it (model: HD3 10 dB above the transistors). Its distortion figures stay pessimistic, and tb/hd3.sp is the figure of record.

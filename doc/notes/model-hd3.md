@@ -16,4 +16,8 @@
 
 With both ripples the blocks give the transistors' HD3 at every node within 0.1 dB and their phase within 0.4 deg. With the tone alone they give the model's figures within 1 dB. The model's linear ladder, its cubic and quintic terms and the signs of all eleven cells are therefore right, and the missing 10 dB is the rail and the nodes' common mode at 2 MHz.
 
-**Fix.** The model needs a state for VDDI and one for each node's common mode: the rail driven by the blocks' even-order supply current against the rail's admittance in the whole filter, each node's common mode by the even-order output currents and the rail against the node's common-mode admittance, and each cell's gm scaled by 1 + a_r r + a_i c_in. The parameters come from the block deck (supply and common-mode currents against the input in its large-signal sweep, gm against VDDI and input common mode) and from the whole filter (admittance of the rail and of each node's common mode at 2 MHz). Until the model carries them, its HD3, intermodulation and blocker figures stay pessimistic and tb/hd3.sp is the figure of record.
+**Fix.** The model now has a state for VDDI and one for each node's common mode. The blocks' even-order currents (the order-2 terms of the block deck's large-signal sweep: into each side of the driven node, and from the rail, for gmcell, gmin, the quads, the cancel cell and cmterm) drive them through the whole filter's admittance between the rail and the five nodes' common mode at 2 MHz. The model bench measures that admittance by driving 1 A at 2 MHz into each of the six ports in turn through a probed copy of the ladder. Each gmcell's gm is scaled by 1 + a_r r + a_i c_in, and gmin's by 1 + a_r1 r, from the block deck's gm with the rail or the input common mode 5 mV either side (3.51, 1.03 and 3.81 /V at tt). The admittance is not diagonal: C2 and C4 couple the common mode of V1, V3 and V5 (0.6 and 1.8 pF), the cells couple neighbouring nodes' common mode by about 1 pF of the other sign, and every node's common mode loads the rail.
+
+**Result.** At 200 mVpp, 1 MHz, tt (`signoff sim signoff/baregm.toml model --corner tt`, schematic blocks, then `make model-hd3`), the model gives VDDI 452 uV at 2 MHz, the transistors' 452.5 uV within 2 deg, and each node's common mode within 10% and 7 deg of tb/hd3.sp's (its deck on the model bench's netlist, 10 us with the nodes written out, -68.7 dBc at V5). Its HD3 is -64.4 dBc against -68.7 dBc: 6 dB of the 10 dB are recovered. With the rail alone the model reads -62.9 dBc at V5 (the blocks: -62.6 dBc).
+
+**Left open.** The remaining 4.3 dB is not in the ripples. A gmcell driven alone with 25 mV a side at 1 MHz and 0.3 mV of input common mode, or 0.45 mV on its rail, at 2 MHz gives a 3 MHz current within 2% of a_i c gm v/2 and a_r r gm v/2, and no 3 MHz change with its output common mode. With the ripples' share as the model gives it, the transistors' output implies a third harmonic from the cells alone 14 deg from the model's at V5, and the cancellation of about two thirds turns that into 4 dB. The model's cubic and quintic terms come from a DC fit of order 5 over 150 mV a side; one of order 9 moves the HD3 by 0.6 dB, so the fit's order is not the cause either. tb/hd3.sp stays the figure of record for HD3, and the model's intermodulation and blocker figures stay pessimistic by about as much.
