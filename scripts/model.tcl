@@ -23,26 +23,13 @@ proc model::deck {name title body} {
     return $path
 }
 
-# a deck's title line and body, with $ROOT for the project's folder and without .end
-proc model::deck_text {path root} {
-    set lines [split [string map [list {$ROOT} $root] [model::read_text $path]] \n]
-    set body {}
-    foreach line [lrange $lines 1 end] {
-        if {[string tolower [string trim $line]] eq ".end"} {
-            break
-        }
-        lappend body $line
-    }
-    list [lindex $lines 0] [join $body \n]
-}
-
 proc model::ngspice {deck} {
     set log [file rootname $deck].log
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
         error "[file tail $deck]: ngspice failed ($message), see $log"
     }
     foreach line [split [model::read_text $log] \n] {
-        if {[regexp -nocase {^\s*error\M|fatal|singular matrix|timestep too small} $line]} {
+        if {[regexp -nocase {^\s*error\M|fatal|singular matrix|timestep too small|cannot open shared library} $line]} {
             error "[file tail $deck]: $line"
         }
     }

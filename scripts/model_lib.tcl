@@ -17,6 +17,27 @@ proc model::read_text {path} {
     return $text
 }
 
+# a deck's title line and body, with $ROOT for the project's folder and without
+# .end; an included file that names $ROOT itself (the logic's d_cosim model)
+# is written out in place, since ngspice reads included files as they are
+proc model::deck_text {path root} {
+    set lines [split [string map [list {$ROOT} $root] [model::read_text $path]] \n]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[string tolower [string trim $line]] eq ".end"} {
+            break
+        }
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> included]} {
+            set text [model::read_text $included]
+            if {[string first {$ROOT} $text] >= 0} {
+                set line [string trimright [string map [list {$ROOT} $root] $text]]
+            }
+        }
+        lappend body $line
+    }
+    list [lindex $lines 0] [join $body \n]
+}
+
 # spice lines with their continuations joined
 proc model::spice_lines {text} {
     set lines {}

@@ -369,4 +369,33 @@ test model-7.13 {the probes' control drives each port in turn and prints twelve 
         [lsearch -inline -regexp $lines {^ac }] [lindex $lines 1] [lindex $lines end-1]
 } -result {6 12 {ac lin 1 2e6 2e6} {alter i.xdut.xladder.iprobe_r acmag=1} {alter i.xdut.xladder.iprobe_outn acmag=0}}
 
+# the whole filter's deck as the bench writes it: $ROOT replaced, a file that
+# names $ROOT itself written out in place, the others left as includes
+test model-8.1 {deck text inlines only the includes that name ROOT} -body {
+    set folder [file join $scratch_dir decks]
+    file mkdir $folder
+    set channel [open [file join $folder plain.spice] w]
+    puts $channel "* plain\nr1 a b 1k"
+    close $channel
+    set channel [open [file join $folder rooted.spice] w]
+    puts $channel ".model m d_cosim simulation=\"\$ROOT/build/x.so\""
+    close $channel
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel "title line\n.include \$ROOT/plain.spice\n.include \$ROOT/rooted.spice\nv1 a 0 1\n.end\nafter end"
+    close $channel
+    lassign [model::deck_text [file join $folder deck.sp] $folder] title body
+    list $title [string map [list $folder ROOT] $body]
+} -result {{title line} {.include ROOT/plain.spice
+.model m d_cosim simulation="ROOT/build/x.so"
+v1 a 0 1}}
+
+test model-8.2 {deck text fails on a missing include} -body {
+    set folder [file join $scratch_dir decks2]
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel "title\n.include \$ROOT/none.spice\n.end"
+    close $channel
+    list [catch {model::deck_text [file join $folder deck.sp] $folder} message] $message
+} -result {1 {none.spice: missing file}}
+
 finish
