@@ -6,8 +6,15 @@ filter::main {
     filter::options $argv {}
     set drift {}
     foreach range {hi lo} {
-        set edge($range) [dict get [filter::ac_figures [filter::input drift_$range.txt]] fp]
-        set nominal($range) [dict get [filter::ac_figures [filter::input nominal_$range.txt]] fp]
+        foreach kind {drift nominal} {
+            set name ${kind}_$range.txt
+            if {[catch {filter::edge {*}[filter::read_gain [filter::input $name]]} figures]} {
+                error "$name: $figures"
+            }
+            set ${kind}_fp [dict get $figures fp]
+        }
+        set edge($range) $drift_fp
+        set nominal($range) $nominal_fp
         dict set drift $range [expr {100.0*($edge($range) - $nominal($range))/$nominal($range)}]
     }
 

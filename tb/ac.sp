@@ -1,5 +1,4 @@
-ac: passband edge, ripple and stopband in both ranges, clk held low, and the
-* passband with rst_n low against rst_n high
+ac: passband edge, ripple and stopband in both ranges, clk held low
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
 .include $ROOT/spice/ctrl.spice
@@ -24,19 +23,5 @@ op
 ac dec 100 1e4 1e8
 let gdb = db(v(outp)-v(outn))
 wrdata ac_lo.txt gdb
-
-* rst_n low, clk still held low: the banks must not wait for the logic
-alterparam rstn=0
-reset
-op
-ac dec 100 1e4 1e7
-let gdb = db(v(outp)-v(outn))
-wrdata ac_lo_reset.txt gdb
-alterparam rlo=0
-reset
-op
-ac dec 100 1e4 1e7
-let gdb = db(v(outp)-v(outn))
-wrdata ac_hi_reset.txt gdb
 .endc
 .end

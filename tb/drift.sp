@@ -11,17 +11,18 @@ xdut inp inn outp outn vcm iref range_lo clk rst_n ready vdd 0 baregm
 vsup vdd 0 {vsupply}
 vsig vsig 0 dc 0 ac 1
 
+* the edge needs the passband and the -3 dB point only, both under 10 MHz
 .control
 set wr_singlescale
 set wr_vecnames
 op
-ac dec 100 1e4 1e8
+ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata drift_hi.txt gdb
 alterparam rlo=1
 reset
 op
-ac dec 100 1e4 1e8
+ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata drift_lo.txt gdb
 
@@ -31,14 +32,14 @@ alterparam rlo=0
 reset
 option temp=27
 op
-ac dec 100 1e4 1e8
+ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata nominal_hi.txt gdb
 alterparam rlo=1
 reset
 option temp=27
 op
-ac dec 100 1e4 1e8
+ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata nominal_lo.txt gdb
 .endc

@@ -2,7 +2,10 @@
 * each deck places the filter (xdut) between inp, inn and outp, outn
 * each bench drives vsig, the mixer's differential signal against ground
 
-.param rlo=0 cmstep=0 clkon=0 tclk=0 rstn=1 trst=1
+* clk starts at tclk and rst_n is released at trst; both default to 1 s, past
+* every run, since a pulse source puts breakpoints at its edges even with no
+* amplitude, and those cut the time step of every transient
+.param rlo=0 cmstep=0 clkon=0 tclk=1 rstn=1 trst=1
 
 * reference current
 iref vdd iref 10u

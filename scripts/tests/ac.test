@@ -125,6 +125,16 @@ test ac-3.6 {garbled reset run fails} -body {
     failure [post ac_post.tcl [ac_files proto_4mhz.txt proto_2mhz.txt {} ac_nan.txt]]
 } -match glob -result {1 {} {*ac_lo_reset.txt: line 102: non-numeric value 'nan'}}
 
+# the ac bench's own runs: rst_n high only
+test ac-3.7 {without the reset runs, no reset files and no reset figure} -body {
+    set r [post ac_post.tcl {ac_hi.txt proto_4mhz.txt ac_lo.txt proto_2mhz.txt} -reset 0]
+    list [dict get $r code] [near [figure $r edge_hi_mhz] 4.0 0.008] [dict exists [dict get $r figures] reset_gain_change_db]
+} -result {0 1 0}
+
+test ac-3.8 {a reset option other than 0 or 1 fails} -body {
+    failure [post ac_post.tcl $both -reset 2]
+} -result {1 {} {ac_post.tcl: option -reset is 0 or 1, got 2}}
+
 test ac-2.8 {header without data fails} -body {
     failure [post ac_post.tcl [ac_files ac_empty.txt proto_2mhz.txt]]
 } -match glob -result {1 {} {*ac_hi.txt: fewer than two data rows}}

@@ -38,6 +38,18 @@ test drift-1.6 {ratio of a 4 MHz to a 1.84 MHz edge, nominal 2.1} -body {
     list [format %.3f [figure $r edge_ratio]] [format %.3f [figure $r edge_ratio_nominal]]
 } -result {2.174 2.100}
 
+# the runs need not reach the stopband
+test drift-1.7 {a run that ends at 30 MHz reads its edge} -body {
+    set r [post drift_post.tcl {drift_hi.txt ac_to30m.txt nominal_hi.txt proto_4mhz.txt
+        drift_lo.txt proto_2mhz.txt nominal_lo.txt proto_2mhz.txt}]
+    format %.3f [figure $r edge_drift_pct]
+} -result 0.000
+
+test drift-2.3 {a run that starts above 10 kHz fails} -body {
+    failure [post drift_post.tcl {drift_hi.txt proto_4mhz.txt nominal_hi.txt ac_from20k.txt
+        drift_lo.txt proto_2mhz.txt nominal_lo.txt proto_2mhz.txt}]
+} -match glob -result {1 {} {*nominal_hi.txt: lowest frequency * is above 10000 Hz}}
+
 # missing or garbled input
 test drift-2.1 {missing nominal file fails} -body {
     failure [post drift_post.tcl {drift_hi.txt proto_4mhz.txt nominal_hi.txt proto_4mhz.txt

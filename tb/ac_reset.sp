@@ -1,0 +1,41 @@
+ac_reset: the passband in both ranges with clk held low, rst_n high and then low
+.include $ROOT/spice/caps.spice
+.include $ROOT/spice/ladder.spice
+.include $ROOT/spice/ctrl.spice
+.include $ROOT/spice/ctrl_verilator.spice
+.include $ROOT/spice/baregm.spice
+.include $ROOT/tb/fixture.spice
+xdut inp inn outp outn vcm iref range_lo clk rst_n ready vdd 0 baregm
+
+vsup vdd 0 {vdd}
+vsig vsig 0 dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata ac_hi.txt gdb
+alterparam rlo=1
+reset
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata ac_lo.txt gdb
+
+* rst_n low, clk still held low: the banks must not wait for the logic
+alterparam rstn=0
+reset
+op
+ac dec 100 1e4 1e7
+let gdb = db(v(outp)-v(outn))
+wrdata ac_lo_reset.txt gdb
+alterparam rlo=0
+reset
+op
+ac dec 100 1e4 1e7
+let gdb = db(v(outp)-v(outn))
+wrdata ac_hi_reset.txt gdb
+.endc
+.end

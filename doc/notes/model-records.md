@@ -1,6 +1,6 @@
 # model: long records at tt
 
-These records run the behavioural model outside CI with `make model-hd3`, `make model-im` and `make model-blocker`. The parameters come from the model bench at tt (`signoff sim signoff/baregm.toml model --corner tt`, schematic blocks, commit 32a9754), with the rail and each node's common mode as states. The model steps at 1 ns in the 4 MHz range, and every record starts 15 us after the tones, when the response has settled.
+These records run the behavioural model outside CI with `make model-hd3`, `make model-im` and `make model-blocker`. The parameters come from the model bench at tt (`signoff sim signoff/baregm.toml model --corner tt`, schematic blocks, commit 32a9754; `make model-hd3` at commit dc9fd51, with the logic in the top level, gave the same HD3 sweep), with the rail and each node's common mode as states. The model steps at 1 ns in the 4 MHz range, and every record starts 15 us after the tones, when the response has settled.
 
 ## HD3 against amplitude
 
