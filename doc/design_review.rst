@@ -51,7 +51,7 @@ Figures are at tt unless a corner is named.
      - Rows range_overlap, range_gap and range_rails (tb/range.sp): no overlap, 2.2 ns gap, gates
        on their rails, into the ladder's 20 bank units and 3 cancel cells. Row range_without_clock
        (tb/ac_reset.sp): the whole filter with the logic in its top level, clk held low, both ranges at
-       rst_n high and low; the passband moves by RESULT_R4 at most.
+       rst_n high and low; the passband moves by 8.4e-10 dB at most at the three corners (CI at 4d33c9b).
    * - R5
      - Input pole at 9 to 18 MHz against a 5.4 MHz edge at ss_cold; 33 mV of a 100 mV common-mode
        step reaches OTA1.

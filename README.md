@@ -20,7 +20,7 @@ The [datasheet](doc/datasheet.md) is the reference for an integrator: pins, oper
 
 ## Results
 
-Every figure below comes from the CI run of commit 2d93e59 (`.ci/run` in a fresh clone: `signoff run signoff/baregm.toml` and `signoff run signoff/core.toml`), unless the row names another run. baregm.toml simulates the drawn core (baregm_core: master, R_ref, R_L, error amplifier, pass device, OTA2 and OTA7) as its extracted netlist (Magic, capacitance only) and the rest of the filter on its schematic, with the tuning loop closed; signoff calls such a mixed run "on the schematic". The worst of tt, ss_cold (ss, 1.62 V, -40 C, passives low) and ff_hot (ff, 1.98 V, 85 C, passives high) is given; mismatch rows take eight fixed-seed samples at each corner named. baregm.toml ends SIGNOFF OPEN (every open row is on signoff/pending) and core.toml SIGNOFF PASS.
+Every figure below comes from the CI run of commit 4d33c9b (`.ci/run` in a fresh clone, 28.2 minutes on 8 cores: `signoff run signoff/baregm.toml` and `signoff run signoff/core.toml`), unless the row names another run. baregm.toml simulates the drawn core (baregm_core: master, R_ref, R_L, error amplifier, pass device, OTA2 and OTA7) as its extracted netlist (Magic, capacitance only) and the rest of the filter on its schematic, with the tuning loop closed; signoff calls such a mixed run "on the schematic". The worst of tt, ss_cold (ss, 1.62 V, -40 C, passives low) and ff_hot (ff, 1.98 V, 85 C, passives high) is given; mismatch rows take eight fixed-seed samples at each corner named. Both configurations end SIGNOFF PASS, and the four planted faults (a CMFF injection slip, a cmquadx slip that the model's ripple row catches, an R_ref short in the layout and a counter one bit short in the logic) are caught. The full table, with every row, is in the [datasheet](doc/datasheet.md).
 
 | Figure | Result | Limit | Worst at | Bench | Source and run |
 |---|---|---|---|---|---|
@@ -37,18 +37,22 @@ Every figure below comes from the CI run of commit 2d93e59 (`.ci/run` in a fresh
 | HD3, 200 mVpp at 1 MHz | -57.0 dBc | -40 dBc | ss_cold | hd3 | extracted core, CI |
 | Supply current | 0.89 mA | 1.8 mA | tt | startup | extracted core, CI |
 | Rejection of a tone at twice the edge | 48.4 dB | 40 dB | ff_hot | tone | extracted core, CI |
-| Tuning loop phase and gain margin | 81.4 deg, 33.8 dB | 45 deg, 10 dB | tt, ff_hot | loop | extracted core, CI (baregm.toml and core.toml) |
+| Tuning loop phase and gain margin | 82.2 deg, 33.4 dB | 45 deg, 10 dB | tt | loop | extracted core, CI (baregm.toml and core.toml) |
 | Start-up after a 10 us supply ramp | 21.4 us | 50 us | ff_hot | startup | extracted core, CI |
+| ready after VDDI has settled, clk at 16.368 MHz | 52.4 us later | after it | ff_hot | startup | extracted core, logic in d_cosim (Icarus), CI |
+| Passband change between rst_n low and high, clk held low | 8.4e-10 dB | 0.01 dB | ss_cold | ac_reset | extracted core, logic in d_cosim (Verilator), CI |
 | VDDI under a 1 MHz, 400 mVpp input burst | 1.7 mV step, settled in 2.0 us | 10 mV, 5 us | tt, ff_hot | burst | extracted core, CI |
 | Input pole over the edge | 32 | 10 | ss_cold | inpole | extracted core, CI |
 | Smallest node conductance over gm, both ranges | 0.0124 (0.0041 in 8 samples) | above 0 | ss_cold | nodeg | extracted core, CI |
 | Output noise, 10 kHz to 4 MHz (stretch) | 159 uVrms | 150 uVrms | ff_hot | noise | extracted core, CI, from .noise |
 | Core: DRC, LVS, extraction | clean, match, 3.47e5 um2 | | | | layout, CI (core.toml) |
 | Crossings (six, with mismatch at the worst) | every binding row met | | | ac, cm, hd3, startup, loop, latch, nodeg, burst, tune_op | extracted core, `make crossings` (doc/crossings.md) |
-| Model edge against the transistors, both ranges | 0.19% | 3% | ss_cold, 2 MHz range | model | model from the blocks, against the extracted core; `signoff sim` at each corner |
-| Control logic: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | logic | register level in Icarus, `signoff sim ... logic` |
-| Control logic: routing violations, setup and hold slack with 5% derates | 0; 8.07 and 0.63 ns (slow), 9.39 and 0.16 ns (fast) | 0; 0 ns | fast (hold) | flow | stock OpenROAD flow, final layout, `signoff sim ... flow` |
-| ready after rst_n, after a range_lo edge | 1027th and 1030th clk edge (62.7, 62.9 us) | 1024 cycles or more | | logic, tb/ctrl.sp | register level; d_cosim view in ngspice at tt, ss_cold, ff_hot |
+| Model edge against the transistors, both ranges | 0.19% | 3% | ss_cold | model | model from the schematic blocks at each corner, against the extracted core, CI |
+| Model ripple and common-mode change | 0.62 dB, 0.080 dB | 1.0 dB, 0.3 dB | ff_hot | model | model, CI |
+| Model HD3, 200 mVpp at 1 MHz | -64.4 dBc (transistors -68.7 dBc) | | tt | model-hd3 | model, `make model-hd3` (doc/notes/model-records.md) |
+| Control logic: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | logic | register level in Icarus, CI |
+| Control logic: routing violations, setup and hold slack with 5% derates | 0; 8.07 and 0.63 ns (slow), 9.39 and 0.16 ns (fast) | 0; 0 ns | fast (hold) | flow | stock OpenROAD flow, final layout, CI |
+| ready after rst_n, after a range_lo pulse | 1027 and 1029 clk cycles | 1024 to 1030, 1024 to 1033 | ff_hot, tt | ctrl | d_cosim view at its pins in ngspice, CI |
 
 The rows of the design review (R1 to R13 and the later cases) are rows of the same configurations, listed in doc/design_review.rst. Every figure that is not met yet, and every part not built yet, stands in signoff/pending, which CI prints.
 
@@ -56,7 +60,7 @@ The rows of the design review (R1 to R13 and the later cases) are rows of the sa
 
 ## Use
 
-The project needs ngspice (with d_cosim and Icarus's libvvp), xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog, vvp), OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh 8.6 with tcltest and tcllib, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool, which runs every bench at every corner and judges each figure against the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs ngspice (with d_cosim and Icarus's libvvp), xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog, vvp), Verilator with a C++ compiler (for the logic's d_cosim library, built through ngspice's vlnggen), python3 (the plot script's input checks), OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh 8.6 with tcltest and tcllib, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool, which runs every bench at every corner and judges each figure against the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 Build every netlist and the core's layout, and run the sign-off of each configuration in signoff/ (baregm.toml, the filter on its benches; core.toml, the drawn core's DRC, LVS and loop):
 
@@ -75,11 +79,11 @@ While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make
 | cells/ | xschem leaf cells: gmcell, gmin, cmquad, cmquadx, cancel, cmterm, capsw, rangedrv, mirrors, rref, rl, erramp, passdev, vcmgen |
 | rtl/ | baregm_ctrl, the control logic, and its wrapper for d_cosim |
 | flow/ | the OpenROAD flow's configuration, constraints and per-corner timing script for baregm_ctrl |
-| spice/ | the control logic's d_cosim view (ctrl.spice), the drawn core (baregm_core: master, R_ref, R_L, error amplifier, pass device, OTA2 and OTA7), the ladder and the top level (baregm), with the generated element values |
+| spice/ | the control logic's d_cosim view (ctrl.spice, with its Icarus and Verilator models), the drawn core (baregm_core: master, R_ref, R_L, error amplifier, pass device, OTA2 and OTA7), the ladder and the top level (baregm), with the generated element values |
 | layout/ | the Magic script that draws the core with the kit's generators, and the script of its picture |
 | tb/ | one ngspice deck a bench, and the fixture that they share; tb/ctrl/ holds the control logic's SystemVerilog bench and reset test |
 | model/ | the behavioural model of the ladder in SystemVerilog and its testbench (doc/model.md) |
-| scripts/ | Tcl synthesis and measurements, with their tcltest cases in scripts/tests/ |
+| scripts/ | Tcl synthesis, measurements, the model bench, the logic and flow benches and the datasheet's table, with their tcltest cases in scripts/tests/, and the datasheet's plot script |
 | tests/cases/, tests/faults/ | generated test inputs, and the planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review and design notes |
