@@ -147,7 +147,8 @@ proc model::value {values name {count 1}} {
 # least-squares polynomial through (x, y): coefficients of x^0 to x^order
 proc model::polyfit {xs ys order} {
     set size [expr {$order + 1}]
-    set a [lrepeat $size [lrepeat [expr {$size + 1}] 0.0]]
+    set a [lrepeat $size [lrepeat $size 0.0]]
+    set b [lrepeat $size 0.0]
     foreach x $xs y $ys {
         set powers {}
         set p 1.0
@@ -159,39 +160,10 @@ proc model::polyfit {xs ys order} {
             for {set c 0} {$c < $size} {incr c} {
                 lset a $r $c [expr {[lindex $a $r $c] + [lindex $powers $r]*[lindex $powers $c]}]
             }
-            lset a $r $size [expr {[lindex $a $r $size] + [lindex $powers $r]*$y}]
+            lset b $r [expr {[lindex $b $r] + [lindex $powers $r]*$y}]
         }
     }
-    model::solve $a
-}
-
-# gauss-jordan on an augmented matrix with partial pivoting
-proc model::solve {a} {
-    set n [llength $a]
-    for {set p 0} {$p < $n} {incr p} {
-        set best $p
-        for {set r [expr {$p + 1}]} {$r < $n} {incr r} {
-            if {abs([lindex $a $r $p]) > abs([lindex $a $best $p])} {
-                set best $r
-            }
-        }
-        set row [lindex $a $best]
-        lset a $best [lindex $a $p]
-        lset a $p $row
-        set pivot [lindex $a $p $p]
-        if {$pivot == 0.0} {
-            error "singular system"
-        }
-        lset a $p [lmap v [lindex $a $p] {expr {$v/$pivot}}]
-        for {set r 0} {$r < $n} {incr r} {
-            if {$r == $p} {
-                continue
-            }
-            set factor [lindex $a $r $p]
-            lset a $r [lmap v [lindex $a $r] w [lindex $a $p] {expr {$v - $factor*$w}}]
-        }
-    }
-    lmap row $a {lindex $row end}
+    filter::solve $a $b
 }
 
 # cells of a subcircuit body: {instance type nets} for each of the model's cells
@@ -615,27 +587,26 @@ proc model::probe_control {} {
     join $lines \n
 }
 
-# inverse of a complex matrix given as its real and imaginary parts
+# inverse of a complex matrix given as its real and imaginary parts, one
+# column at a time from the real system [re -im; im re]
 proc model::complex_inverse {re im} {
     set n [llength $re]
+    set a {}
+    for {set r 0} {$r < 2*$n} {incr r} {
+        set row {}
+        for {set c 0} {$c < 2*$n} {incr c} {
+            set x [lindex $re [expr {$r % $n}] [expr {$c % $n}]]
+            set y [lindex $im [expr {$r % $n}] [expr {$c % $n}]]
+            lappend row [expr {$r < $n ? ($c < $n ? $x : -$y) : ($c < $n ? $y : $x)}]
+        }
+        lappend a $row
+    }
     set inv_re [lrepeat $n [lrepeat $n 0.0]]
     set inv_im [lrepeat $n [lrepeat $n 0.0]]
     for {set col 0} {$col < $n} {incr col} {
-        set a {}
-        for {set r 0} {$r < 2*$n} {incr r} {
-            set row {}
-            for {set c 0} {$c < 2*$n} {incr c} {
-                set rr [expr {$r % $n}]
-                set cc [expr {$c % $n}]
-                set x [lindex $re $rr $cc]
-                set y [lindex $im $rr $cc]
-                # [re -im; im re]
-                lappend row [expr {$r < $n ? ($c < $n ? $x : -$y) : ($c < $n ? $y : $x)}]
-            }
-            lappend row [expr {$r == $col ? 1.0 : 0.0}]
-            lappend a $row
-        }
-        set x [model::solve $a]
+        set b [lrepeat [expr {2*$n}] 0.0]
+        lset b $col 1.0
+        set x [filter::solve $a $b]
         for {set r 0} {$r < $n} {incr r} {
             lset inv_re $r $col [lindex $x $r]
             lset inv_im $r $col [lindex $x [expr {$r + $n}]]

@@ -130,43 +130,6 @@ proc synth::residuals {values target zeros} {
     return $result
 }
 
-# gaussian elimination with partial pivoting
-proc synth::solve {matrix vector} {
-    set n [llength $vector]
-    for {set col 0} {$col < $n} {incr col} {
-        set pivot $col
-        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
-            if {abs([lindex $matrix $row $col]) > abs([lindex $matrix $pivot $col])} {
-                set pivot $row
-            }
-        }
-        if {[lindex $matrix $pivot $col] == 0.0} {
-            error "singular jacobian"
-        }
-        set swap [lindex $matrix $col]
-        lset matrix $col [lindex $matrix $pivot]
-        lset matrix $pivot $swap
-        set swap [lindex $vector $col]
-        lset vector $col [lindex $vector $pivot]
-        lset vector $pivot $swap
-        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
-            set factor [expr {[lindex $matrix $row $col]/[lindex $matrix $col $col]}]
-            for {set k $col} {$k < $n} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor*[lindex $matrix $col $k]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor*[lindex $vector $col]}]
-        }
-    }
-    set x [lrepeat $n 0.0]
-    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $vector $row]
-        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $row $k]*[lindex $x $k]}]
-        }
-        lset x $row [expr {$sum/[lindex $matrix $row $row]}]
-    }
-    return $x
-}
 
 proc synth::elements {} {
     variable start
@@ -193,7 +156,7 @@ proc synth::elements {} {
                 lset jacobian $row $col [expr {([lindex $ru $row] - [lindex $rd $row])/(2.0*$h)}]
             }
         }
-        set delta [synth::solve $jacobian [lmap x $r {expr {-$x}}]]
+        set delta [filter::solve $jacobian [lmap x $r {expr {-$x}}]]
         set values [lmap x $values d $delta {expr {$x + $d}}]
         foreach x $values {
             if {$x <= 0} {
