@@ -3,7 +3,7 @@
 * the control logic
 
 * the filter with its tuning loop closed: eaout and pgate are one net
-.subckt baregm inp inn outp outn vcm iref range_lo clk rst_n ready vdd vss
+.subckt baregm inp inn outp outn vcm iref range_lo range_vlo clk rst_n ready vdd vss
 xmirrors iref vdd vss rtop rbot mop mon taila tailb pgate su mirrors
 xvcm vcm vddi vss vcmgen
 xcore vdd vss vddi vcm rtop rbot mop mon taila tailb pgate pgate su v1p v1n outp outn baregm_core
@@ -14,7 +14,7 @@ xctrl clk rst_n range_lo ready vdd vss baregm_ctrl
 
 * the same filter with the loop opened between the error amplifier's output
 * (eaout) and the pass gate (pgate), for the loop bench only
-.subckt baregm_open inp inn outp outn vcm iref range_lo vdd vss eaout pgate
+.subckt baregm_open inp inn outp outn vcm iref range_lo range_vlo vdd vss eaout pgate
 xmirrors iref vdd vss rtop rbot mop mon taila tailb eaout su mirrors
 xvcm vcm vddi vss vcmgen
 xcore vdd vss vddi vcm rtop rbot mop mon taila tailb eaout pgate su v1p v1n outp outn baregm_core

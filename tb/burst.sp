@@ -5,7 +5,7 @@ burst: rail under a 1 MHz, 400 mVpp differential input burst switched on at 5 us
 .include $ROOT/spice/ctrl_verilator.spice
 .include $ROOT/spice/baregm.spice
 .include $ROOT/tb/fixture.spice
-xdut inp inn outp outn vcm iref range_lo clk rst_n ready vdd 0 baregm
+xdut inp inn outp outn vcm iref range_lo range_vlo clk rst_n ready vdd 0 baregm
 
 * the mixer's differential signal: 0.2 V amplitude from 5 us, from the tuned
 * operating point; burst.txt for scripts/burst_post.tcl has time and vddi

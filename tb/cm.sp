@@ -5,7 +5,7 @@ cm: passband gain against a 100 mV input common-mode step, both ranges
 .include $ROOT/spice/ctrl_verilator.spice
 .include $ROOT/spice/baregm.spice
 .include $ROOT/tb/fixture.spice
-xdut inp inn outp outn vcm iref range_lo clk rst_n ready vdd 0 baregm
+xdut inp inn outp outn vcm iref range_lo range_vlo clk rst_n ready vdd 0 baregm
 
 vsup vdd 0 {vdd}
 vsig vsig 0 dc 0 ac 1

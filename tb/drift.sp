@@ -5,7 +5,7 @@ drift: edge at the supply and temperature of the run against 1.8 V and 27 C, bot
 .include $ROOT/spice/ctrl_verilator.spice
 .include $ROOT/spice/baregm.spice
 .include $ROOT/tb/fixture.spice
-xdut inp inn outp outn vcm iref range_lo clk rst_n ready vdd 0 baregm
+xdut inp inn outp outn vcm iref range_lo range_vlo clk rst_n ready vdd 0 baregm
 
 .param vsupply={vdd}
 vsup vdd 0 {vsupply}

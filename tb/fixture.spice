@@ -5,15 +5,17 @@
 * clk starts at tclk and rst_n is released at trst; both default to 1 s, past
 * every run, since a pulse source puts breakpoints at its edges even with no
 * amplitude, and those cut the time step of every transient
-.param rlo=0 cmstep=0 clkon=0 tclk=1 rstn=1 trst=1
+.param rlo=0 rvlo=0 cmstep=0 clkon=0 tclk=1 rstn=1 trst=1
 
 * reference current
 iref vdd iref 10u
 rref vdd iref 10meg
 
-* static range pin through its driver's resistance
+* static range pins through their drivers' resistance
 vrange rng 0 {rlo*vdd}
 rrange rng range_lo 1k
+vrangev rngv 0 {rvlo*vdd}
+rrangev rngv range_vlo 1k
 
 * logic clock, 16.368 MHz with 1 ns edges through its driver's resistance
 * from tclk, held low unless clkon is 1

@@ -5,7 +5,7 @@ hd3: third harmonic of a 200 mVpp differential 1 MHz input, 4 MHz range
 .include $ROOT/spice/ctrl_verilator.spice
 .include $ROOT/spice/baregm.spice
 .include $ROOT/tb/fixture.spice
-xdut inp inn outp outn vcm iref range_lo clk rst_n ready vdd 0 baregm
+xdut inp inn outp outn vcm iref range_lo range_vlo clk rst_n ready vdd 0 baregm
 
 vsup vdd 0 {vdd}
 vsig vsig 0 dc 0 sin(0 0.1 1e6)

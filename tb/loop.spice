@@ -18,7 +18,7 @@
 
 * the whole filter, quiet, loaded by the fixture; the loop is opened between
 * the error amplifier's output and the pass gate inside the filter (R13)
-xdut inp inn outp outn vcm iref range_lo vdd 0 eaout pgate baregm_open
+xdut inp inn outp outn vcm iref range_lo range_vlo vdd 0 eaout pgate baregm_open
 vsup vdd 0 {vdd}
 vsig vsig 0 0
 vprobe pgate eaout dc 0 ac 1

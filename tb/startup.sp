@@ -5,7 +5,7 @@ startup: rail, supply current and ready after a 10 us supply ramp from 0 V, clk 
 .include $ROOT/spice/ctrl_icarus.spice
 .include $ROOT/spice/baregm.spice
 .include $ROOT/tb/fixture.spice
-xdut inp inn outp outn vcm iref range_lo clk rst_n ready vdd 0 baregm
+xdut inp inn outp outn vcm iref range_lo range_vlo clk rst_n ready vdd 0 baregm
 
 * the supply ramps from 0 V at 1 us through its source resistance
 vramp vdd_src 0 pwl(0 0 1u 0 11u {vdd})

@@ -5,7 +5,7 @@ tone: a 1 MHz tone and one at twice the edge, both ranges
 .include $ROOT/spice/ctrl_verilator.spice
 .include $ROOT/spice/baregm.spice
 .include $ROOT/tb/fixture.spice
-xdut inp inn outp outn vcm iref range_lo clk rst_n ready vdd 0 baregm
+xdut inp inn outp outn vcm iref range_lo range_vlo clk rst_n ready vdd 0 baregm
 
 .param ftone=8e6
 vsup vdd 0 {vdd}
