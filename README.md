@@ -97,9 +97,10 @@ While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make
 | vcm | out | Trip point of the ladder's nodes, for the mixer's output common mode (high-impedance load only) |
 | iref | in | 10 uA reference current flowing into the pin |
 | range_lo | in | Static, high for the 2 MHz range |
+| range_vlo | in | Static, high for the 1 MHz range, whatever range_lo is |
 | clk | in | Logic clock, 16.368 MHz nominal |
 | rst_n | in | Asynchronous reset of the logic, active low |
-| ready | out | High once the rail has had 1024 clk cycles to tune after reset or after any range_lo edge |
+| ready | out | High once the rail has had 1024 clk cycles to tune after reset or after any range_lo or range_vlo edge |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The element values come from a synthesis of the fifth-order elliptic prototype with 0.2 dB of ripple and its stopband from 1.5 times the edge (scripts/synth.tcl, after S. J. Orfanidis, "Lecture Notes on Elliptic Filter Design", the sections on the degree equation and on zeros and poles). The transconductor follows M.-H. Choi and Y.-S. Kim, "A Gm-C Filter using CMFF CMOS Inverter-type OTA" (J. of KIEEME, 2010), section 2.

@@ -33,9 +33,10 @@ The edge f_p is the -3 dB frequency times 0.935, the prototype's ratio of its ed
 | vcm | out | Trip point of the ladder's nodes, for the mixer's output common mode (high-impedance load only) |
 | iref | in | 10 uA reference current flowing into the pin |
 | range_lo | in | Static, high for the 2 MHz range |
+| range_vlo | in | Static, high for the 1 MHz range, whatever range_lo is |
 | clk | in | Logic clock, 16.368 MHz nominal |
 | rst_n | in | Asynchronous reset of the logic, active low |
-| ready | out | High once the rail has had 1024 clk cycles to tune after reset or after any range_lo edge |
+| ready | out | High once the rail has had 1024 clk cycles to tune after reset or after any range_lo or range_vlo edge |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Operating conditions
@@ -49,7 +50,7 @@ The edge f_p is the -3 dB frequency times 0.935, the prototype's ratio of its ed
 | Input amplitude at which HD3 is specified | 200 mVpp differential at 1 MHz |
 | Load | 1 pF a side |
 | Reference current | 10 uA into iref |
-| range_lo | static, at vss or vdd |
+| range_lo, range_vlo | static, at vss or vdd |
 | clk | 16.368 MHz nominal, rail to rail on vdd, and it may be stopped |
 | rst_n | low while vdd ramps, released once vdd is within its range |
 
