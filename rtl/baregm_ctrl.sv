@@ -1,12 +1,14 @@
 `timescale 1ns / 1ps
 
 // ready timer of the filter: low from reset and from any edge of range_lo
-// until the tuning loop has had 1024 clk cycles (62.6 us at 16.368 MHz)
-// to settle. the banks follow range_lo through rangedrv, never through here.
+// or range_vlo until the tuning loop has had 1024 clk cycles (62.6 us at
+// 16.368 MHz) to settle. the banks follow both pins through rangedrv, never
+// through here.
 module baregm_ctrl (
     input  logic clk,
     input  logic rst_n,     // asynchronous, active low
     input  logic range_lo,  // static pin, asynchronous to clk
+    input  logic range_vlo, // static pin, asynchronous to clk and to range_lo
     output logic ready
 );
 
@@ -25,23 +27,34 @@ module baregm_ctrl (
         end
     end
 
-    // range_lo edges, caught on range_lo itself so that a pulse shorter than
-    // a clock is not lost between two samples; each catcher holds until the
-    // clk side has seen it and cleared it (clear, the third stage below).
+    // range pin edges, each caught on its own pin so that a pulse shorter
+    // than a clock is not lost between two samples; each catcher holds until
+    // the clk side has seen it and cleared it (clear, the third stage below).
+    // one pair of catchers a pin: rangedrv retunes the banks on each pin on
+    // its own, and a gate that merged the pins first (an xor) would glitch
+    // and would miss both pins moving together (4 MHz to 1 MHz).
     // not caught: an edge while clear is high (the count then starts after
     // it), and a pulse narrower than the flops' minimum clock pulse width
     logic clear;
-    logic rose, fell;
+    logic rose_lo, fell_lo, rose_vlo, fell_vlo;
     always_ff @(posedge range_lo or posedge clear) begin
-        if (clear) rose <= 1'b0;
-        else rose <= 1'b1;
+        if (clear) rose_lo <= 1'b0;
+        else rose_lo <= 1'b1;
     end
     always_ff @(negedge range_lo or posedge clear) begin
-        if (clear) fell <= 1'b0;
-        else fell <= 1'b1;
+        if (clear) fell_lo <= 1'b0;
+        else fell_lo <= 1'b1;
+    end
+    always_ff @(posedge range_vlo or posedge clear) begin
+        if (clear) rose_vlo <= 1'b0;
+        else rose_vlo <= 1'b1;
+    end
+    always_ff @(negedge range_vlo or posedge clear) begin
+        if (clear) fell_vlo <= 1'b0;
+        else fell_vlo <= 1'b1;
     end
     logic caught;
-    assign caught = rose | fell;
+    assign caught = rose_lo | fell_lo | rose_vlo | fell_vlo;
 
     // caught into clk: two stages, then clear one cycle after ready_q has
     // dropped; clear is held high through reset so the catchers start empty
@@ -78,7 +91,7 @@ module baregm_ctrl (
         end
     end
 
-    // an edge of range_lo drops ready within a gate, before the clk side
+    // an edge of either pin drops ready within a gate, before the clk side
     // sees it; ready_q is already low when clear empties the catchers
     assign ready = ready_q & ~caught;
 

@@ -9,7 +9,7 @@ xvcm vcm vddi vss vcmgen
 xcore vdd vss vddi vcm rtop rbot mop mon taila tailb pgate pgate su v1p v1n outp outn baregm_core
 xrange range_lo conn connb park parkb vdd vss rangedrv
 xladder inp inn outp outn v1p v1n vddi vcm conn connb park parkb vdd vss ladder
-xctrl clk rst_n range_lo ready vdd vss baregm_ctrl
+xctrl clk rst_n range_lo range_vlo ready vdd vss baregm_ctrl
 .ends
 
 * the same filter with the loop opened between the error amplifier's output

@@ -2,29 +2,32 @@
 
 // reset test: every flop starts unknown; ready must be 0 or 1, never x or z,
 // from 1 ns after rst_n falls until the end, with the clock running or
-// stopped and range_lo at either level; prints "unknown_outputs = N"
+// stopped and range_lo and range_vlo at either level; prints
+// "unknown_outputs = N"
 module tb_ctrl_reset;
 
     localparam real PERIOD = 1000.0 / 16.368;
-    localparam int CASES = 4;
+    localparam int CASES = 8;
 
     logic clk = 1'b0;
     logic clk_stopped = 1'b0;
     logic rst_n = 1'bx;
     logic [CASES-1:0] range_lo = 'x;
+    logic [CASES-1:0] range_vlo = 'x;
     wire [CASES-1:0] ready;
     logic [CASES-1:0] watch = '0;
 
     always #(PERIOD / 2.0) clk = ~clk;
 
-    // 0: range_lo low; 1: range_lo high; 2: range_lo low, no clock;
-    // 3: range_lo high, no clock until after the release
+    // case bit 0: range_lo high; bit 1: range_vlo high; bit 2: no clock
+    // until after the release
     genvar i;
     for (i = 0; i < CASES; i++) begin : g
         baregm_ctrl dut (
-            .clk(i >= 2 ? clk_stopped : clk),
+            .clk(i >= 4 ? clk_stopped : clk),
             .rst_n(rst_n),
             .range_lo(range_lo[i]),
+            .range_vlo(range_vlo[i]),
             .ready(ready[i])
         );
     end
@@ -53,7 +56,8 @@ module tb_ctrl_reset;
 
     initial begin
         #(PERIOD * 3.3);
-        range_lo = 4'b1010;
+        range_lo = 8'b1010_1010;
+        range_vlo = 8'b1100_1100;
         #(PERIOD * 2.1);
         rst_n = 1'b0;
         #1;
@@ -72,7 +76,7 @@ module tb_ctrl_reset;
         join_none
         #(PERIOD * 1100);
         sample();
-        if (ready !== 4'b1111) begin
+        if (ready !== '1) begin
             unknown++;
             $display("UNKNOWN: ready %b after 1100 cycles", ready);
         end
