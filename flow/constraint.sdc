@@ -1,4 +1,4 @@
-# baregm_ctrl: clk at 16.368 MHz; rst_n and range_lo are asynchronous pins
+# baregm_ctrl: clk at 16.368 MHz; rst_n, range_lo and range_vlo are asynchronous pins
 current_design baregm_ctrl
 
 set period 61.095
@@ -6,9 +6,10 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# range_lo clocks its own edge catchers; as a clock of its own it lets the
-# crossings from the catchers into clk be bounded below
+# range_lo and range_vlo each clock their own edge catchers; as clocks of
+# their own they let the crossings from the catchers into clk be bounded below
 create_clock -name range_edge -period $period [get_ports range_lo]
+create_clock -name range_vlo_edge -period $period [get_ports range_vlo]
 
 # 5 % on every cell and net, early and late
 set_timing_derate -early -cell_delay 0.95
@@ -30,12 +31,14 @@ set_max_delay -ignore_clock_latency -from [get_ports rst_n] 10
 set_false_path -hold -from [get_ports rst_n]
 
 # the catchers cross into clk through two stages, clk clears them, and they
-# reach ready through one gate: each crossing bounded, with no hold check
-set_max_delay -ignore_clock_latency -from [get_clocks range_edge] -to [get_clocks clk] 10
-set_max_delay -ignore_clock_latency -from [get_clocks clk] -to [get_clocks range_edge] 10
-set_false_path -hold -from [get_clocks range_edge] -to [get_clocks clk]
+# reach ready through one gate: each crossing bounded, with no hold check.
 # the drop of ready is asynchronous to clk: bounded from the catchers to the
 # pin, on top of the output's budget
-set_max_delay -ignore_clock_latency -from [get_clocks range_edge] -to [get_ports ready] \
-    [expr {0.2 * $period + 10}]
-set_false_path -hold -from [get_clocks clk] -to [get_clocks range_edge]
+foreach edge {range_edge range_vlo_edge} {
+    set_max_delay -ignore_clock_latency -from [get_clocks $edge] -to [get_clocks clk] 10
+    set_max_delay -ignore_clock_latency -from [get_clocks clk] -to [get_clocks $edge] 10
+    set_false_path -hold -from [get_clocks $edge] -to [get_clocks clk]
+    set_max_delay -ignore_clock_latency -from [get_clocks $edge] -to [get_ports ready] \
+        [expr {0.2 * $period + 10}]
+    set_false_path -hold -from [get_clocks clk] -to [get_clocks $edge]
+}
