@@ -10,12 +10,16 @@ module baregm_model (
     input  real  vsig,      // mixer's differential source voltage
     input  real  vcm_step,  // mixer's common mode against vcm
     input  logic range_lo,
+    input  logic range_vlo, // 1 MHz range, whatever range_lo is
     output real  vout       // outp - outn
 );
     localparam int IN = 0, V1 = 1, X2 = 2, V3 = 3, X4 = 4, V5 = 5;
     // the rail, then the common mode of v1 to v5
     localparam int R = 6, CV1 = 7, N = 12;
-    localparam int COUNT = 124;
+    localparam int COUNT = 138;
+    // ranges: 4 MHz, 2 MHz (bank a and the cancel cells), 1 MHz (banks a and
+    // b, the cancel cells, and the gyrator cells' input lag)
+    localparam int HI = 0, LO = 1, VLO = 2;
 
     // source and input node
     real rs, c_in, g_in, cm_div;
@@ -24,14 +28,21 @@ module baregm_model (
     real gm1, g3_1, g5_1, cm_a1, cm_a2, cf_1, cr_1;
     // every other cell (gmcell)
     real gm, g3, g5, cf, cr;
-    // each node's capacitance and net conductance in the 4 MHz range, and what
-    // range_lo adds: banks, and the cancel cells at x2, v3 and x4
+    // each node's capacitance and net conductance in the 4 MHz range, what the
+    // 2 MHz range adds (bank a, the cancel cells at x2, v3 and x4) and what the
+    // 1 MHz range adds (banks a and b, the cancel cells, the gyrator cells'
+    // input networks)
     real c_node [0:N-1];
     real g_node [0:N-1];
     real c_bank [0:N-1];
     real g_bank [0:N-1];
+    real c_vlo [0:N-1];
+    real g_vlo [0:N-1];
     // c2 and c4 float between v1, v3 and v5
-    real c_2, c_4, cb_2, cb_4;
+    real c_2, c_4, cb_2, cb_4, cv_2, cv_4;
+    // transcapacitances of the gyrator cells (ota3a to ota6b) in the 1 MHz
+    // range, with the lag at their inputs
+    real cf_v, cr_v;
     // gm against the rail (gmcell, gmin) and the input common mode (gmcell)
     real a_r, a_i, a_r1;
     // even-order currents a volt squared of the sensed node: into a side of the
@@ -52,7 +63,7 @@ module baregm_model (
     real jac [0:N-1][0:N-1];
     real q [0:N-1][0:N-1];
     real vic, h, step_ns;
-    logic built_lo;
+    int range_now, built_range;
 
     // parameters: one "name value" pair a line, from the file named by +model_params
     function automatic int slot(input logic [8*16-1:0] name);
@@ -70,14 +81,17 @@ module baregm_model (
             "a_r": slot = 40;    "a_i": slot = 41;    "a_r1": slot = 42;   "e": slot = 43;
             "d": slot = 44;      "e_1": slot = 45;    "d_1": slot = 46;    "e_q": slot = 47;
             "d_q": slot = 48;    "e_x": slot = 49;    "d_x": slot = 50;
-            "d_t": slot = 51;
+            "d_t": slot = 51;    "cv_v1": slot = 52;  "cv_x2": slot = 53;  "cv_v3": slot = 54;
+            "cv_x4": slot = 55;  "cv_v5": slot = 56;  "gv_v1": slot = 57;  "gv_x2": slot = 58;
+            "gv_v3": slot = 59;  "gv_x4": slot = 60;  "gv_v5": slot = 61;  "cv_2": slot = 62;
+            "cv_4": slot = 63;   "cf_v": slot = 64;   "cr_v": slot = 65;
             // gy_kj and cy_kj, k and j from 0 to 5
             default: begin
                 slot = -1;
                 if (name[8*16-1:40] == 0 && (name[39:24] == "gy" || name[39:24] == "cy")
                         && name[23:16] == "_" && name[15:8] >= "0" && name[15:8] <= "5"
                         && name[7:0] >= "0" && name[7:0] <= "5")
-                    slot = (name[39:24] == "gy" ? 52 : 88) + 6*(name[15:8] - "0") + name[7:0] - "0";
+                    slot = (name[39:24] == "gy" ? 66 : 102) + 6*(name[15:8] - "0") + name[7:0] - "0";
             end
         endcase
     endfunction
@@ -123,21 +137,26 @@ module baregm_model (
         g_node[IN] = g_in;
         c_bank[IN] = 0.0;
         g_bank[IN] = 0.0;
+        c_vlo[IN] = 0.0;
+        g_vlo[IN] = 0.0;
         for (n = V1; n <= V5; n++) begin
             c_node[n] = p[16 + n - V1];
             g_node[n] = p[21 + n - V1];
             c_bank[n] = p[26 + n - V1];
             g_bank[n] = p[31 + n - V1];
+            c_vlo[n] = p[52 + n - V1];
+            g_vlo[n] = p[57 + n - V1];
         end
         c_2 = p[36];  c_4 = p[37];  cb_2 = p[38];  cb_4 = p[39];
         a_r = p[40];  a_i = p[41];  a_r1 = p[42];
         e = p[43];    d = p[44];    e_1 = p[45];   d_1 = p[46];
         e_q = p[47];  d_q = p[48];  e_x = p[49];   d_x = p[50];
         d_t = p[51];
+        cv_2 = p[62]; cv_4 = p[63]; cf_v = p[64];  cr_v = p[65];
         for (int k = 0; k < 6; k++)
             for (int j = 0; j < 6; j++) begin
-                gy[k][j] = p[52 + 6*k + j];
-                cy[k][j] = p[88 + 6*k + j];
+                gy[k][j] = p[66 + 6*k + j];
+                cy[k][j] = p[102 + 6*k + j];
             end
     endtask
 
@@ -157,8 +176,9 @@ module baregm_model (
     // into its output, e s[a]^2 into a side of that output's common mode, and
     // draws d s[a]^2 from the rail
     task currents(input real u);
-        real lo, gain1, ig [V1:V5];
-        lo = range_lo ? 1.0 : 0.0;
+        real lo, vlo, gain1, ig [V1:V5];
+        lo = range_now == LO ? 1.0 : 0.0;
+        vlo = range_now == VLO ? 1.0 : 0.0;
         gain1 = 1.0 + a_r1*s[R] + vic*(cm_a1 + vic*cm_a2);
         for (int n = V1; n <= V5; n++)
             ig[n] = (1.0 + a_r*s[R] + a_i*s[CV1 + n - V1])*icell(gm, g3, g5, s[n]);
@@ -175,7 +195,7 @@ module baregm_model (
         i[V5] = ig[X4]                                 // ota6b
               - ig[V5];                                // ota7, load termination
         for (int n = V1; n <= V5; n++)
-            i[n] -= (g_node[n] + lo*g_bank[n])*s[n];
+            i[n] -= (g_node[n] + lo*g_bank[n] + vlo*g_vlo[n])*s[n];
 
         // rail: ota1, cmterm, the ten gmcells (two on each node), the quads and cancel cells
         for (int n = IN; n <= V5; n++)
@@ -194,37 +214,49 @@ module baregm_model (
                 i[R + k] -= gy[k][j]*s[R + j];
     endtask
 
+    // the range that the pins select: range_vlo wins
+    function automatic int pin_range(input logic lo, input logic vlo);
+        if (lo !== 1'b0 && lo !== 1'b1)
+            $fatal(1, "baregm_model: range_lo is %b", lo);
+        if (vlo !== 1'b0 && vlo !== 1'b1)
+            $fatal(1, "baregm_model: range_vlo is %b", vlo);
+        return vlo ? VLO : lo ? LO : HI;
+    endfunction
+
     // capacitance matrix of the range, the node equations' jacobian at rest,
     // and the step matrix q = (m/h - jac/2)^-1
     task build;
-        real lo, pivot, factor, t, ip [0:N-1];
+        real lo, vlo, c2, c4, cfg, crg, pivot, factor, t, ip [0:N-1];
         real a [0:N-1][0:2*N-1];
         int best;
-        if (range_lo !== 1'b0 && range_lo !== 1'b1)
-            $fatal(1, "baregm_model: range_lo is %b", range_lo);
-        built_lo = range_lo;
-        lo = range_lo ? 1.0 : 0.0;
+        built_range = range_now;
+        lo = range_now == LO ? 1.0 : 0.0;
+        vlo = range_now == VLO ? 1.0 : 0.0;
         for (int r = 0; r < N; r++)
             for (int c = 0; c < N; c++)
                 m[r][c] = 0.0;
         for (int n = 0; n <= V5; n++)
-            m[n][n] = c_node[n] + lo*c_bank[n];
-        m[V1][V1] += c_2 + lo*cb_2;
-        m[V3][V3] += c_2 + lo*cb_2 + c_4 + lo*cb_4;
-        m[V5][V5] += c_4 + lo*cb_4;
-        m[V1][V3] -= c_2 + lo*cb_2;
-        m[V3][V1] -= c_2 + lo*cb_2;
-        m[V3][V5] -= c_4 + lo*cb_4;
-        m[V5][V3] -= c_4 + lo*cb_4;
+            m[n][n] = c_node[n] + lo*c_bank[n] + vlo*c_vlo[n];
+        c2 = c_2 + lo*cb_2 + vlo*cv_2;
+        c4 = c_4 + lo*cb_4 + vlo*cv_4;
+        m[V1][V1] += c2;
+        m[V3][V3] += c2 + c4;
+        m[V5][V5] += c4;
+        m[V1][V3] -= c2;
+        m[V3][V1] -= c2;
+        m[V3][V5] -= c4;
+        m[V5][V3] -= c4;
+        cfg = range_now == VLO ? cf_v : cf;
+        crg = range_now == VLO ? cr_v : cr;
         couple(IN, V1, +1.0, cf_1, cr_1);  // ota1
-        couple(V1, X2, +1.0, cf, cr);      // ota3a
-        couple(V3, X2, -1.0, cf, cr);      // ota3b
-        couple(X2, V1, -1.0, cf, cr);      // ota4a
-        couple(X2, V3, +1.0, cf, cr);      // ota4b
-        couple(V3, X4, +1.0, cf, cr);      // ota5a
-        couple(V5, X4, -1.0, cf, cr);      // ota5b
-        couple(X4, V3, -1.0, cf, cr);      // ota6a
-        couple(X4, V5, +1.0, cf, cr);      // ota6b
+        couple(V1, X2, +1.0, cfg, crg);    // ota3a
+        couple(V3, X2, -1.0, cfg, crg);    // ota3b
+        couple(X2, V1, -1.0, cfg, crg);    // ota4a
+        couple(X2, V3, +1.0, cfg, crg);    // ota4b
+        couple(V3, X4, +1.0, cfg, crg);    // ota5a
+        couple(V5, X4, -1.0, cfg, crg);    // ota5b
+        couple(X4, V3, -1.0, cfg, crg);    // ota6a
+        couple(X4, V5, +1.0, cfg, crg);    // ota6b
         for (int k = 0; k < 6; k++)
             for (int j = 0; j < 6; j++)
                 m[R + k][R + j] = cy[k][j];
@@ -282,7 +314,8 @@ module baregm_model (
     // the common modes linearly, so q is two blocks, each taken alone
     task advance;
         vic = cm_div*vcm_step;
-        if (range_lo !== built_lo)
+        range_now = pin_range(range_lo, range_vlo);
+        if (range_now != built_range)
             build();
         for (int n = 0; n < N; n++)
             s[n] = x[n];
@@ -305,7 +338,7 @@ module baregm_model (
             x[n] = 0.0;
         vout = 0.0;
         vic = 0.0;
-        built_lo = 1'bx;
+        built_range = -1;
         forever #(step_ns) advance();
     end
 endmodule

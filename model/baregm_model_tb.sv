@@ -4,22 +4,24 @@
 // input and output every +every steps from +from_us to +stop_us into +out:
 //   +pulse=V +sigma_ns= +center_ns=     pulse of peak V
 //   +f1= +a1= (+f2= +a2= +f3= +a3=)    tones in Hz, peak volts differential
-//   +range_lo=0|1 +cm=V                 range pin and mixer common mode step
+//   +range_lo=0|1 +range_vlo=0|1 +cm=V  range pins and mixer common mode step
 // each input value is taken at the middle of the model's step that uses it
 module baregm_model_tb;
     localparam real PI = 3.14159265358979324;
 
     real vsig = 0.0, vcm_step = 0.0, vout;
     logic range_lo = 1'b0;
+    logic range_vlo = 1'b0;
 
     baregm_model dut (
-        .vsig(vsig), .vcm_step(vcm_step), .range_lo(range_lo), .vout(vout));
+        .vsig(vsig), .vcm_step(vcm_step), .range_lo(range_lo), .range_vlo(range_vlo),
+        .vout(vout));
 
     real pulse = 0.0, sigma_ns = 1.0, center_ns = 0.0;
     real f1 = 0.0, a1 = 0.0, f2 = 0.0, a2 = 0.0, f3 = 0.0, a3 = 0.0;
     real cm = 0.0, stop_us = 0.0, from_us = 0.0;
     real t, applied;
-    int every = 1, lo = 0, fd, step;
+    int every = 1, lo = 0, vlo = 0, fd, step;
     string out;
 
     function automatic real source(input real time_ns);
@@ -47,6 +49,7 @@ module baregm_model_tb;
         void'($value$plusargs("a3=%f", a3));
         void'($value$plusargs("cm=%f", cm));
         void'($value$plusargs("range_lo=%d", lo));
+        void'($value$plusargs("range_vlo=%d", vlo));
         void'($value$plusargs("every=%d", every));
         void'($value$plusargs("from_us=%f", from_us));
         if (every < 1)
@@ -57,6 +60,7 @@ module baregm_model_tb;
             $fatal(1, "baregm_model_tb: cannot write %s", out);
         $fdisplay(fd, "time vsig vout");
         range_lo = lo != 0;
+        range_vlo = vlo != 0;
         vcm_step = cm;
 
         wait (dut.step_ns > 0.0);

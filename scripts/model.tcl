@@ -36,15 +36,6 @@ proc model::ngspice {deck} {
     return $log
 }
 
-proc model::vvp {vvp args} {
-    if {[catch {exec vvp -n $vvp {*}$args 2>@1} message]} {
-        error "vvp $args: $message"
-    }
-    if {[regexp -nocase {fatal|error} $message]} {
-        error "vvp $args: $message"
-    }
-}
-
 filter::main {
     set root [pwd]
     set dir [model::environment SIGNOFF_DIR]
@@ -53,10 +44,11 @@ filter::main {
     close $channel
     cd $dir
 
-    # the whole filter: tb/ac.sp with the probed ladder, its probes at rest;
-    # each operating point's range (from the pin), rail, vcm, input and
-    # ladder-node common modes; then the rail and the nodes' common mode driven
-    # in turn at twice the tone in the 4 MHz range
+    # the whole filter: tb/ac.sp with the probed ladder, its probes at rest,
+    # and the 1 MHz range's run unless tb/ac.sp has one; each operating
+    # point's range pins, rail, vcm, input and ladder-node common modes; then
+    # the rail and the nodes' common mode driven in turn at twice the tone in
+    # the 4 MHz range
     lassign [model::deck_text [file join $root tb ac.sp] $root] title body
     set channel [open ladder_probe.spice w]
     puts $channel [model::probed_ladder [model::read_text [file join $root spice ladder.spice]]]
@@ -67,28 +59,45 @@ filter::main {
         error "ac.sp has no '$include' line"
     }
     set body [string replace $body $at [expr {$at + [string length $include] - 1}] ".include ladder_probe.spice"]
+    if {[string first ac_vlo.txt $body] < 0} {
+        append body {
+.control
+alterparam rlo=0
+alterparam rvlo=1
+reset
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata ac_vlo.txt gdb
+.endc
+}
+    }
     append body {
 .control
-foreach plot op1 op2
+foreach plot op1 op2 op3
   let lo = {$plot}.v(range_lo) gt {$plot}.v(vdd)/2
+  let vlo = {$plot}.v(range_vlo) gt {$plot}.v(vdd)/2
   let vddi = {$plot}.v(xdut.vddi)
   let vcm = {$plot}.v(vcm)
   let vin = ({$plot}.v(inp) + {$plot}.v(inn))/2
   let vnode = ({$plot}.v(xdut.v1p) + {$plot}.v(xdut.v1n) + {$plot}.v(xdut.xladder.x2p) + {$plot}.v(xdut.xladder.x2n) + {$plot}.v(xdut.xladder.v3p) + {$plot}.v(xdut.xladder.v3n) + {$plot}.v(xdut.xladder.x4p) + {$plot}.v(xdut.xladder.x4n) + {$plot}.v(outp) + {$plot}.v(outn))/10
-  echo "{$plot} = $&lo $&vddi $&vcm $&vin $&vnode"
+  echo "{$plot} = $&lo $&vlo $&vddi $&vcm $&vin $&vnode"
 end
 .endc
 }
     # back to the 4 MHz range, whose operating point the probes' runs take
     # (KLU, faster on the whole filter, after tb/ac.sp's own runs)
-    append body ".control\noption klu\nalterparam rlo=0\nreset\n.endc\n" [model::probe_control] "\n.end\n"
+    append body ".control\noption klu\nalterparam rlo=0\nalterparam rvlo=0\nreset\n.endc\n" \
+        [model::probe_control] "\n.end\n"
     set log [model::ngspice [model::deck filter.sp $title $body]]
     set values [model::read_log $log]
     lassign [model::operating_point $values 0] vddi vcm vin vnode
     lassign [model::operating_point $values 1] vddi_lo
-    set transistor [dict create \
-        hi [filter::ac_figures [file join $dir ac_hi.txt]] \
-        lo [filter::ac_figures [file join $dir ac_lo.txt]]]
+    lassign [model::operating_point $values 2] vddi_vlo
+    set transistor {}
+    foreach range $model::ranges {
+        dict set transistor $range [filter::ac_figures [file join $dir ac_$range.txt]]
+    }
 
     # the blocks at the 4 MHz range's operating point
     set channel [open ladder_caps.spice w]
@@ -114,22 +123,26 @@ end
     set p [dict merge $p [model::ripple_parameters [model::read_log $log] $even $values]]
     model::write_parameters model_params.txt $p
 
-    # the model: pulse responses in both ranges, and with the mixer's common
+    # the model: pulse responses in each range, and with the mixer's common
     # mode 100 mV either way
     if {[catch {exec iverilog -g2012 -o model.vvp \
             [file join $root model baregm_model.sv] [file join $root model baregm_model_tb.sv] 2>@1} message]} {
         error "iverilog: $message"
     }
     set grid [model::log_grid 1e4 1e8 100]
-    set runs {hi {0 1 24 3 20} lo {1 2 48 6 40}}
+    # range pins, step (ns), length (us), the pulse's sigma and centre (ns),
+    # steps a sample: the step and the length follow the range's time
+    # constants; the 1 MHz range keeps the 2 MHz range's pulse for its content
+    # at 100 MHz, and every step for the sample rate
+    set runs {hi {0 0 1 24 3 20 2} lo {1 0 2 48 6 40 2} vlo {0 1 4 96 6 40 1}}
     set figures {}
-    foreach range {hi lo} {
-        lassign [dict get $runs $range] lo step stop sigma center
+    foreach range $model::ranges {
+        lassign [dict get $runs $range] lo vlo step stop sigma center every
         set gains {}
         foreach cm {0 0.1 -0.1} {
             set out pulse_${range}_$cm.txt
             model::vvp model.vvp +model_params=model_params.txt +model_step_ns=$step \
-                +out=$out +stop_us=$stop +every=2 +range_lo=$lo +cm=$cm \
+                +out=$out +stop_us=$stop +every=$every +range_lo=$lo +range_vlo=$vlo +cm=$cm \
                 +pulse=0.1 +sigma_ns=$sigma +center_ns=$center
             lassign [filter::read_time $out {vsig vout}] time vsig vout
             set frequencies $grid
@@ -152,23 +165,26 @@ end
             [filter::gain_change [dict get $gains 0] [dict get $gains -0.1] $fp])}]
     }
 
-    set error [model::edge_error \
-        [dict get $figures hi fp] [dict get $transistor hi fp] \
-        [dict get $figures lo fp] [dict get $transistor lo fp]]
+    set error [model::edge_error [lmap range $model::ranges {
+        list [dict get $figures $range fp] [dict get $transistor $range fp]}]]
     filter::emit edge_error_pct [lindex $error 0]
-    filter::emit edge_error_hi_pct [lindex $error 1]
-    filter::emit edge_error_lo_pct [lindex $error 2]
-    foreach range {hi lo} {
+    foreach range $model::ranges value [lrange $error 1 end] {
+        filter::emit edge_error_${range}_pct $value
+    }
+    foreach range $model::ranges {
         filter::emit edge_${range}_mhz [expr {[dict get $figures $range fp]/1e6}]
         filter::emit ripple_${range}_db [dict get $figures $range ripple]
         filter::emit stop_${range}_db [dict get $figures $range stop]
         filter::emit transistor_edge_${range}_mhz [expr {[dict get $transistor $range fp]/1e6}]
     }
-    filter::emit cm_gain_change_db [expr {max([dict get $figures hi cm], [dict get $figures lo cm])}]
+    filter::emit cm_gain_change_db [tcl::mathfunc::max {*}[lmap range $model::ranges {
+        dict get $figures $range cm}]]
     filter::emit gm_us [expr {1e6*[dict get $p gm]}]
     filter::emit gm1_us [expr {1e6*[dict get $p gm1]}]
     filter::emit node_loss_min [tcl::mathfunc::min {*}[lmap node {x2 v3 x4} {
-        expr {min([dict get $p g_$node], [dict get $p g_$node] + [dict get $p gb_$node])/[dict get $p gm]}}]]
+        set g [dict get $p g_$node]
+        expr {min($g, $g + [dict get $p gb_$node], $g + [dict get $p gv_$node])/[dict get $p gm]}}]]
     filter::emit vddi_v $vddi
     filter::emit vddi_lo_v $vddi_lo
+    filter::emit vddi_vlo_v $vddi_vlo
 }

@@ -4,7 +4,10 @@ namespace eval model {
     variable cells {gmcell gmin cmquad cmquadx cancel cmterm}
     variable nodes {v1 x2 v3 x4 v5}
     variable node_nets {v1 {v1p v1n} x2 {x2p x2n} v3 {v3p v3n} x4 {x4p x4n} v5 {outp outn} in {inp inn}}
-    variable ladder_ports {inp inn outp outn v1p v1n vddi vcm conn connb park parkb vdd vss}
+    variable ladder_ports [list inp inn outp outn v1p v1n vddi vcm conn connb park parkb \
+        connv connvb parkv parkvb vdd vss]
+    # ranges by index: 4 MHz, 2 MHz (range_lo), 1 MHz (range_vlo, whatever range_lo is)
+    variable ranges {hi lo vlo}
 }
 
 proc model::read_text {path} {
@@ -112,6 +115,16 @@ proc model::capacitor_network {text} {
     join [list ".subckt ladder_caps $ports $inner" {*}$kept ".ends" ""] \n
 }
 
+# runs the model in Icarus; a fatal or an error in its output fails
+proc model::vvp {vvp args} {
+    if {[catch {exec vvp -n $vvp {*}$args 2>@1} message]} {
+        error "vvp $args: $message"
+    }
+    if {[regexp -nocase {fatal|error} $message]} {
+        error "vvp $args: $message"
+    }
+}
+
 # "name = a b ..." lines of a log, as a dict of number lists
 proc model::read_log {path} {
     set values {}
@@ -217,8 +230,9 @@ proc model::couplings {} {
 }
 
 # each node's own admittance from the cells around it, in the 4 MHz range, and
-# what the cancel cells add in the 2 MHz range; checks that the cells couple the
-# nodes exactly as the model's equations do
+# what the cancel cells add in the 2 MHz and 1 MHz ranges (conn switches them in
+# both); checks that the cells couple the nodes exactly as the model's
+# equations do, so a gyrator cell's input sits on its node
 proc model::cell_admittance {instances values} {
     set own {}
     set extra {}
@@ -237,7 +251,7 @@ proc model::cell_admittance {instances values} {
                     continue
                 }
                 if {$input eq "" || $output eq ""} {
-                    error "$name: only one port pair on a ladder node"
+                    error "$name: only one port pair on a ladder node; a network between a cell and its node is not read"
                 }
                 set key [expr {$type eq "gmcell" ? "g" : "m"}]
                 set y11 [model::value $values y_${key}fi 2]
@@ -346,11 +360,13 @@ proc model::parameters {values dc instances fixture} {
     dict set p cf $c21
     dict set p cr [lindex [model::value $values y_gri 2] 1]
 
-    # each node: its cells, its share of the capacitor network, the load at v5
+    # each node: its cells, its share of the capacitor network, the load at v5;
+    # what each lower range adds to it: the banks that it connects, the cancel
+    # cells
     set index 0
     foreach node $nodes {
         incr index
-        foreach range {0 1} {
+        foreach range {0 1 2} {
             set shunt($range) {0.0 0.0}
             for {set j 1} {$j <= 5} {incr j} {
                 set shunt($range) [model::yadd $shunt($range) [model::net $values $range $index $j]]
@@ -362,9 +378,11 @@ proc model::parameters {values dc instances fixture} {
         }
         dict set p c_$node $c
         dict set p g_$node $g
-        lassign [model::yadd [model::yadd $shunt(1) $shunt(0) -1.0] [dict get $extra $node]] g c
-        dict set p cb_$node $c
-        dict set p gb_$node $g
+        foreach range {1 2} prefix {b v} {
+            lassign [model::yadd [model::yadd $shunt($range) $shunt(0) -1.0] [dict get $extra $node]] g c
+            dict set p c${prefix}_$node $c
+            dict set p g${prefix}_$node $g
+        }
     }
 
     # c2 and c4 float; nothing else in the network may couple two nodes
@@ -373,7 +391,7 @@ proc model::parameters {values dc instances fixture} {
             if {$j == $k || "$j$k" in {13 31 35 53}} {
                 continue
             }
-            foreach range {0 1} {
+            foreach range {0 1 2} {
                 lassign [model::net $values $range $j $k] g c
                 if {abs($c) > 1e-16 || abs($g) > 1e-9} {
                     error "the capacitor network couples nodes $j and $k ($g S, $c F)"
@@ -385,8 +403,16 @@ proc model::parameters {values dc instances fixture} {
     set c4 [expr {-[lindex [model::net $values 0 3 5] 1]}]
     dict set p c_2 $c2
     dict set p c_4 $c4
-    dict set p cb_2 [expr {-[lindex [model::net $values 1 1 3] 1] - $c2}]
-    dict set p cb_4 [expr {-[lindex [model::net $values 1 3 5] 1] - $c4}]
+    foreach range {1 2} prefix {b v} {
+        dict set p c${prefix}_2 [expr {-[lindex [model::net $values $range 1 3] 1] - $c2}]
+        dict set p c${prefix}_4 [expr {-[lindex [model::net $values $range 3 5] 1] - $c4}]
+    }
+
+    # the gyrator cells in the 1 MHz range: cell_admittance has found each
+    # cell's input on its node, with no lag network between, so they keep
+    # their transcapacitances
+    dict set p cf_v [dict get $p cf]
+    dict set p cr_v [dict get $p cr]
     return $p
 }
 
@@ -482,27 +508,42 @@ proc model::ac_figures {frequency gain} {
         stop [filter::stopband $frequency $gain $fp [dict get $edge g0]]
 }
 
-# |model - transistors| / transistors in percent: the worst of the two ranges,
-# then each range's
-proc model::edge_error {model_hi transistor_hi model_lo transistor_lo} {
-    foreach value [list $model_hi $transistor_hi $model_lo $transistor_lo] {
-        if {![filter::is_number $value] || $value <= 0} {
-            error "edge '$value' is not a positive number"
-        }
+# |model - transistors| / transistors in percent, from pairs of the model's and
+# the transistors' edge, one a range: the worst range's, then each range's
+proc model::edge_error {pairs} {
+    if {![llength $pairs]} {
+        error "no edges"
     }
-    set hi [expr {100.0*abs($model_hi - $transistor_hi)/$transistor_hi}]
-    set lo [expr {100.0*abs($model_lo - $transistor_lo)/$transistor_lo}]
-    list [expr {max($hi, $lo)}] $hi $lo
+    set errors {}
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "edge pair '$pair' is not a model's and a transistors' edge"
+        }
+        foreach value $pair {
+            if {![filter::is_number $value] || $value <= 0} {
+                error "edge '$value' is not a positive number"
+            }
+        }
+        lassign $pair model transistor
+        lappend errors [expr {100.0*abs($model - $transistor)/$transistor}]
+    }
+    list [tcl::mathfunc::max {*}$errors] {*}$errors
 }
 
-# the operating point of one range from the filter's log: rail, vcm, input
-# and node common modes
+# the operating point of one range (0 to 2) from the filter's log, whose lines
+# op1 to op3 give range_lo, range_vlo (each 0 or 1), rail, vcm, input and node
+# common modes: rail, vcm, input and node common modes
 proc model::operating_point {values range} {
+    variable ranges
     set found {}
-    foreach plot {1 2} {
-        set point [model::value $values op$plot 5]
-        if {[lindex $point 0] == $range} {
-            lappend found [lrange $point 1 end]
+    for {set plot 1} {$plot <= [llength $ranges]} {incr plot} {
+        set point [model::value $values op$plot 6]
+        lassign $point lo vlo
+        if {($lo != 0 && $lo != 1) || ($vlo != 0 && $vlo != 1)} {
+            error "op$plot: range pins '$lo $vlo' are not 0 or 1"
+        }
+        if {($vlo ? 2 : $lo ? 1 : 0) == $range} {
+            lappend found [lrange $point 2 end]
         }
     }
     if {[llength $found] != 1} {

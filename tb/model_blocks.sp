@@ -7,7 +7,7 @@ model_blocks: small-signal and cubic parameters of the ladder's blocks at the tu
 .include $ROOT/spice/caps.spice
 .include ladder_caps.spice
 
-.param vddi_set=1.17 vnode_set=0.56 vin_set=0.6 lo=0
+.param vddi_set=1.17 vnode_set=0.56 vin_set=0.6 rng=0
 vddi vddi 0 {vddi_set}
 vsup vdd 0 {vdd}
 vnode node 0 {vnode_set}
@@ -137,12 +137,17 @@ vmvop mvop node 0
 vmvon node mvon 0
 xmv mvip mvin mvop mvon vddiv 0 gmin
 
-* the ladder's capacitor network in the range that lo selects: node k (n1 to
-* n5 for V1, X2, V3, X4, V5) driven, every node held
-vconn conn 0 {lo*vdd}
-vconnb connb 0 {(1-lo)*vdd}
-vpark park 0 {(1-lo)*vdd}
-vparkb parkb 0 {lo*vdd}
+* the ladder's capacitor network in the range that rng selects (0: 4 MHz, 1:
+* 2 MHz, bank a; 2: 1 MHz, banks a and b): node k (n1 to n5 for V1, X2, V3,
+* X4, V5) driven, every node held
+vconn conn 0 {min(rng, 1)*vdd}
+vconnb connb 0 {(1-min(rng, 1))*vdd}
+vpark park 0 {(1-min(rng, 1))*vdd}
+vparkb parkb 0 {min(rng, 1)*vdd}
+vconnv connv 0 {max(rng-1, 0)*vdd}
+vconnvb connvb 0 {(1-max(rng-1, 0))*vdd}
+vparkv parkv 0 {(1-max(rng-1, 0))*vdd}
+vparkvb parkvb 0 {max(rng-1, 0)*vdd}
 vn1p n1p node dc 0 ac 0
 vn1n node n1n dc 0 ac 0
 vn2p n2p node dc 0 ac 0
@@ -153,7 +158,8 @@ vn4p n4p node dc 0 ac 0
 vn4n node n4n dc 0 ac 0
 vn5p n5p node dc 0 ac 0
 vn5n node n5n dc 0 ac 0
-xnet in in n5p n5n n1p n1n vddi node conn connb park parkb vdd 0 n2p n2n n3p n3n n4p n4n ladder_caps
+xnet in in n5p n5n n1p n1n vddi node conn connb park parkb connv connvb parkv parkvb vdd 0
++ n2p n2n n3p n3n n4p n4n ladder_caps
 
 * each admittance is printed as its conductance and its capacitance at 1 MHz
 .control
@@ -241,8 +247,8 @@ let quadx_sup = i(vsxl) + i(vscl)
 let cmterm_sup = i(vstl)
 wrdata model_even.txt gmcell_cm gmcell_sup gmin_cm gmin_sup quad_cm quad_sup quadx_cm quadx_sup cmterm_sup
 
-foreach range 0 1
-  alterparam lo=$range
+foreach range 0 1 2
+  alterparam rng=$range
   reset
   op
   foreach k 1 2 3 4 5

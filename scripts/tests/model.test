@@ -31,7 +31,7 @@ proc block_parameters {{change {}}} {
     set table [filter::read_table [case model_dc.txt]]
     set dc [list [filter::scale $table] [filter::column $table gmcell_i] [filter::column $table gmin_i]]
     set instances [concat \
-        [model::cell_instances [model::read_text [file join $::root spice ladder.spice]] ladder] \
+        [model::cell_instances [model::read_text [case model_ladder.spice]] ladder] \
         [model::cell_instances [model::read_text [file join $::root spice core.spice]] baregm_core]]
     model::parameters $values $dc $instances [model::read_text [file join $::root tb fixture.spice]]
 }
@@ -77,36 +77,52 @@ test model-1.7 {goertzel gives a tone's amplitude and phase} -body {
     list [format %.6f [expr {2*hypot($re, $im)/400}]] [format %.6f [expr {atan2($im, $re)}]]
 } -result {0.300000 0.500000}
 
-# worst of the two ranges, in both orders, against the transistors
-test model-2.1 {edge error is the worse range, 4 MHz range worse} -body {
-    lmap value [model::edge_error 4.04e6 4.0e6 2.01e6 2.0e6] {format %.4f $value}
-} -result {1.0000 1.0000 0.5000}
+# worst of the three ranges, each range the worst in turn, against the transistors
+test model-2.1 {edge error is the worst range, 4 MHz range worst} -body {
+    lmap value [model::edge_error {{4.04e6 4.0e6} {2.01e6 2.0e6} {1.002e6 1.0e6}}] {format %.4f $value}
+} -result {1.0000 1.0000 0.5000 0.2000}
 
-test model-2.2 {edge error is the worse range, 2 MHz range worse} -body {
-    lmap value [model::edge_error 4.02e6 4.0e6 2.02e6 2.0e6] {format %.4f $value}
-} -result {1.0000 0.5000 1.0000}
+test model-2.2 {edge error is the worst range, 2 MHz range worst} -body {
+    lmap value [model::edge_error {{4.02e6 4.0e6} {2.02e6 2.0e6} {1.002e6 1.0e6}}] {format %.4f $value}
+} -result {1.0000 0.5000 1.0000 0.2000}
 
-test model-2.3 {edge error counts a low model as a high one} -body {
-    format %.4f [lindex [model::edge_error 3.96e6 4.0e6 2.0e6 2.0e6] 0]
+test model-2.3 {edge error is the worst range, 1 MHz range worst} -body {
+    lmap value [model::edge_error {{4.02e6 4.0e6} {2.002e6 2.0e6} {1.01e6 1.0e6}}] {format %.4f $value}
+} -result {1.0000 0.5000 0.1000 1.0000}
+
+test model-2.4 {edge error counts a low model as a high one} -body {
+    format %.4f [lindex [model::edge_error {{3.96e6 4.0e6} {2.0e6 2.0e6} {0.995e6 1.0e6}}] 0]
 } -result 1.0000
 
-test model-2.4 {edge error is over the transistors' edge, not the model's} -body {
-    format %.4f [lindex [model::edge_error 4.0e6 4.04e6 2.0e6 2.0e6] 0]
+test model-2.5 {edge error is over the transistors' edge, not the model's} -body {
+    format %.4f [lindex [model::edge_error {{4.0e6 4.04e6} {2.0e6 2.0e6} {1.0e6 1.0e6}}] 0]
 } -result 0.9901
 
-test model-2.5 {a missing edge fails} -body {
-    model::edge_error 4.0e6 {} 2.0e6 2.0e6
+test model-2.6 {a missing edge fails} -body {
+    model::edge_error {{4.0e6 4.0e6} {2.0e6 2.0e6} {1.0e6 {}}}
 } -returnCodes error -result {edge '' is not a positive number}
 
-test model-2.6 {a zero edge fails} -body {
-    model::edge_error 4.0e6 4.0e6 0 2.0e6
+test model-2.10 {a range with one edge fails} -body {
+    model::edge_error {{4.0e6 4.0e6} {2.0e6 2.0e6} {1.0e6}}
+} -returnCodes error -result {edge pair '1.0e6' is not a model's and a transistors' edge}
+
+test model-2.7 {a zero edge fails} -body {
+    model::edge_error {{4.0e6 4.0e6} {0 2.0e6} {1.0e6 1.0e6}}
 } -returnCodes error -result {edge '0' is not a positive number}
+
+test model-2.8 {a garbled edge fails} -body {
+    model::edge_error {{4.0e6 4.0e6} {2.0e6 2.0e6} {nan 1.0e6}}
+} -returnCodes error -result {edge 'nan' is not a positive number}
+
+test model-2.9 {no edges fail} -body {
+    model::edge_error {}
+} -returnCodes error -result {no edges}
 
 # the block log and the large-signal fit
 test model-3.1 {log values are read as number lists} -body {
     set values [model::read_log [case model_blocks_log.txt]]
-    list [model::value $values y_gfo 2] [model::value [model::read_log [case model_filter_log.txt]] op2 5]
-} -result {{-0.0001 6e-14} {1.0 1.172 0.562 0.602 0.563}}
+    list [model::value $values y_gfo 2] [model::value [model::read_log [case model_filter_log.txt]] op2 6]
+} -result {{-0.0001 6e-14} {1.0 0.0 1.172 0.562 0.602 0.563}}
 
 test model-3.2 {a missing value fails} -body {
     model::value [model::read_log [case model_blocks_log.txt]] y_nothing 2
@@ -148,17 +164,36 @@ test model-3.8 {a table too short for the fit fails} -body {
     model::odd_terms {-0.1 0 0.1} {-1e-5 0 1e-5}
 } -returnCodes error -result {large-signal table has 3 points, too few for a fit of order 5}
 
-test model-3.9 {operating points are picked by range, in either order} -body {
+test model-3.9 {operating points are picked by range pins, in any order} -body {
     set values [model::read_log [case model_filter_log.txt]]
-    set swapped [dict create op1 [dict get $values op2] op2 [dict get $values op1]]
-    list [model::operating_point $values 0] [model::operating_point $swapped 0] [model::operating_point $swapped 1]
-} -result {{1.17 0.56 0.6 0.561} {1.17 0.56 0.6 0.561} {1.172 0.562 0.602 0.563}}
+    set turned [dict create op1 [dict get $values op3] op2 [dict get $values op1] op3 [dict get $values op2]]
+    list [model::operating_point $values 0] [model::operating_point $turned 0] \
+        [model::operating_point $turned 1] [model::operating_point $turned 2]
+} -result {{1.17 0.56 0.6 0.561} {1.17 0.56 0.6 0.561} {1.172 0.562 0.602 0.563} {1.174 0.564 0.604 0.565}}
 
 test model-3.10 {two operating points of one range fail} -body {
     set values [model::read_log [case model_filter_log.txt]]
     dict set values op2 [dict get $values op1]
     model::operating_point $values 1
 } -returnCodes error -result {the filter deck has 0 operating points in range 1, not one}
+
+test model-3.11 {range_vlo selects the 1 MHz range whatever range_lo is} -body {
+    set values [model::read_log [case model_filter_log.txt]]
+    dict set values op3 {0.0 1.0 1.18 0.57 0.61 0.571}
+    model::operating_point $values 2
+} -result {1.18 0.57 0.61 0.571}
+
+test model-3.12 {a range pin that is not 0 or 1 fails} -body {
+    set values [model::read_log [case model_filter_log.txt]]
+    dict set values op3 {1.0 0.5 1.18 0.57 0.61 0.571}
+    model::operating_point $values 2
+} -returnCodes error -result {op3: range pins '1.0 0.5' are not 0 or 1}
+
+test model-3.13 {an operating point without its range pins fails} -body {
+    set values [model::read_log [case model_filter_log.txt]]
+    dict set values op2 {1.0 1.172 0.562 0.602 0.563}
+    model::operating_point $values 0
+} -returnCodes error -result {op2 has 5 values, expected 6}
 
 # the model's parameters from the round values of the block log
 test model-4.1 {nodes sum their cells and their share of the network} -body {
@@ -175,6 +210,40 @@ test model-4.2 {the low range adds banks and the cancel cells} -body {
         [within [dict get $p c_2] 0.6e-12 1e-6] [within [dict get $p cb_2] 0.6e-12 1e-6] \
         [within [dict get $p c_4] 1.75e-12 1e-6]
 } -result {1 1 1 1 1 1 1}
+
+test model-4.8 {the 1 MHz range adds both banks and the cancel cells} -body {
+    set p [block_parameters]
+    list [within [dict get $p cv_x2] 9.75e-12 1e-6] [within [dict get $p gv_x2] -0.98e-6 1e-6] \
+        [within [dict get $p cv_v1] 10.2e-12 1e-6] [within [dict get $p gv_v1] 2e-8 1e-6] \
+        [within [dict get $p cv_2] 1.8e-12 1e-6] [within [dict get $p cv_4] 5.25e-12 1e-6] \
+        [within [dict get $p cv_v5] 4.65e-12 1e-6]
+} -result {1 1 1 1 1 1 1}
+
+test model-4.9 {gyrator cells on their nodes keep their transcapacitances in the 1 MHz range} -body {
+    set p [block_parameters]
+    list [within [dict get $p cf_v] 6e-14 1e-9] [within [dict get $p cr_v] 2e-15 1e-9]
+} -result {1 1}
+
+test model-4.10 {a coupling in the 1 MHz range's network fails} -body {
+    block_parameters {y_net2_15 {0 1e-13}}
+} -returnCodes error -result {the capacitor network couples nodes 1 and 5 (0 S, 1e-13 F)}
+
+test model-4.11 {a missing 1 MHz network value fails} -body {
+    set values [model::read_log [case model_blocks_log.txt]]
+    dict unset values y_net2_33
+    set table [filter::read_table [case model_dc.txt]]
+    set dc [list [filter::scale $table] [filter::column $table gmcell_i] [filter::column $table gmin_i]]
+    set instances [concat [model::cell_instances [model::read_text [case model_ladder.spice]] ladder] \
+        [model::cell_instances [model::read_text [file join $root spice core.spice]] baregm_core]]
+    model::parameters $values $dc $instances [model::read_text [file join $root tb fixture.spice]]
+} -returnCodes error -result {no y_net2_33 in the log}
+
+test model-4.12 {a gyrator cell behind a network at its input fails} -body {
+    set text [string map {"xota5a v3p v3n x4p x4n" "xota5a v3lp v3ln x4p x4n"} \
+        [model::read_text [case model_ladder.spice]]]
+    set instances [model::cell_instances $text ladder]
+    model::cell_admittance $instances [model::read_log [case model_blocks_log.txt]]
+} -returnCodes error -result {xota5a: only one port pair on a ladder node; a network between a cell and its node is not read}
 
 test model-4.3 {input node, cells and the common-mode coefficient} -body {
     set p [block_parameters]
@@ -198,29 +267,34 @@ test model-4.5 {a coupling between nodes other than c2 and c4 fails} -body {
 test model-4.6 {a missing block value fails} -body {
     set values [model::read_log [case model_blocks_log.txt]]
     dict unset values y_cn
-    set instances [model::cell_instances [model::read_text [file join $root spice ladder.spice]] ladder]
+    set instances [model::cell_instances [model::read_text [case model_ladder.spice]] ladder]
     model::cell_admittance $instances $values
 } -returnCodes error -result {no y_cn in the log}
 
 test model-4.7 {a ladder whose cells couple other nodes than the model's fails} -body {
     set text [string map {"xota3b v3p v3n x2n x2p" "xota3b v3p v3n x2p x2n"} \
-        [model::read_text [file join $root spice ladder.spice]]]
+        [model::read_text [case model_ladder.spice]]]
     set instances [concat [model::cell_instances $text ladder] \
         [model::cell_instances [model::read_text [file join $root spice core.spice]] baregm_core]]
     model::cell_admittance $instances [model::read_log [case model_blocks_log.txt]]
 } -returnCodes error -match glob -result {the ladder's cells couple *gmcell v3 x2 1*}
 
 # the ladder's capacitor network
-test model-5.1 {the network keeps capacitors and banks and drops the cells} -body {
-    set network [model::capacitor_network [model::read_text [file join $root spice ladder.spice]]]
+test model-5.1 {the network keeps capacitors and both banks and drops the cells} -body {
+    set network [model::capacitor_network [model::read_text [case model_ladder.spice]]]
     list [lindex [split $network \n] 0] [regexp {gmcell|cmquad|cancel|gmin|cmterm} $network] \
         [regexp -line {^xc1a v1p v1n sky130_fd_pr__cap_mim_m3_1} $network] \
-        [regexp -line {^xbl2u1 x2p x2n } $network]
-} -result {{.subckt ladder_caps inp inn outp outn v1p v1n vddi vcm conn connb park parkb vdd vss x2p x2n v3p v3n x4p x4n} 0 1 1}
+        [regexp -line {^xbl2u1 x2p x2n .* conn connb park parkb } $network] \
+        [regexp -line {^xvl2u1 x2p x2n .* connv connvb parkv parkvb } $network]
+} -result {{.subckt ladder_caps inp inn outp outn v1p v1n vddi vcm conn connb park parkb connv connvb parkv parkvb vdd vss x2p x2n v3p v3n x4p x4n} 0 1 1 1}
 
 test model-5.2 {a ladder with other ports fails} -body {
     model::capacitor_network ".subckt ladder inp inn outp outn vddi\nxc1a v1p v1n cap\n.ends\n"
-} -returnCodes error -result {ladder ports are 'inp inn outp outn vddi', the capacitor network expects 'inp inn outp outn v1p v1n vddi vcm conn connb park parkb vdd vss'}
+} -returnCodes error -result {ladder ports are 'inp inn outp outn vddi', the capacitor network expects 'inp inn outp outn v1p v1n vddi vcm conn connb park parkb connv connvb parkv parkvb vdd vss'}
+
+test model-5.6 {a ladder of two ranges fails} -body {
+    model::capacitor_network ".subckt ladder inp inn outp outn v1p v1n vddi vcm conn connb park parkb vdd vss\nxc1a v1p v1n cap\n.ends\n"
+} -returnCodes error -match glob -result {ladder ports are 'inp inn outp outn v1p v1n vddi vcm conn connb park parkb vdd vss', *}
 
 test model-5.3 {a text with no ladder fails} -body {
     model::capacitor_network ".subckt other a b\n.ends\n"
@@ -351,7 +425,7 @@ test model-7.10 {a table too short for the even fit fails} -body {
 } -returnCodes error -result {large-signal table has 3 points, too few for a fit of order 4}
 
 test model-7.11 {the probed ladder has its probes before its .ends, at rest} -body {
-    set text [model::probed_ladder [model::read_text [file join $root spice ladder.spice]]]
+    set text [model::probed_ladder [model::read_text [case model_ladder.spice]]]
     set lines [split $text \n]
     set at [lsearch -regexp $lines {^\.ends}]
     list [llength [lsearch -all -regexp $lines {^iprobe_\S+ vss \S+ dc 0 ac 0$}]] \
@@ -359,7 +433,7 @@ test model-7.11 {the probed ladder has its probes before its .ends, at rest} -bo
 } -result {11 {iprobe_r vss vddi dc 0 ac 0} {iprobe_outn vss outn dc 0 ac 0}}
 
 test model-7.12 {a ladder without a node net fails the probes} -body {
-    model::probed_ladder ".subckt ladder inp inn outp outn v1p v1n vddi vcm conn connb park parkb vdd vss\nxa v1p v1n x2p x2n vddi vss gmcell\n.ends\n"
+    model::probed_ladder ".subckt ladder inp inn outp outn v1p v1n vddi vcm conn connb park parkb connv connvb parkv parkvb vdd vss\nxa v1p v1n x2p x2n vddi vss gmcell\n.ends\n"
 } -returnCodes error -result {ladder has no net v3p}
 
 test model-7.13 {the probes' control drives each port in turn and prints twelve values} -body {
@@ -397,5 +471,110 @@ test model-8.2 {deck text fails on a missing include} -body {
     close $channel
     list [catch {model::deck_text [file join $folder deck.sp] $folder} message] $message
 } -result {1 {none.spice: missing file}}
+
+# the model in Icarus: a linear ladder whose 2 MHz and 1 MHz ranges double
+# and quadruple every capacitance, stepped at twice and four times the step
+# with the pulse stretched as much, answers with the 4 MHz range's samples
+
+proc model_vvp {} {
+    set vvp [file join $::scratch_dir model.vvp]
+    if {![file exists $vvp]} {
+        file mkdir $::scratch_dir
+        exec iverilog -g2012 -o $vvp [file join $::root model baregm_model.sv] \
+            [file join $::root model baregm_model_tb.sv] 2>@1
+    }
+    return $vvp
+}
+
+# parameters of a linear ladder, with the changes given; gyrator cells'
+# transcapacitances cf, cr in the 4 and 2 MHz ranges, cf_v, cr_v in the 1 MHz
+proc model_params {name change} {
+    set p [dict create rs 1e4 c_in 0 g_in 1e-5 cm_div 0.1 gm1 1e-4 g3_1 0 g5_1 0 \
+        cm_a1 0 cm_a2 0 cf_1 0 cr_1 0 gm 1e-4 g3 0 g5 0 cf 0 cr 0 cf_v 0 cr_v 0 \
+        c_2 0.6e-12 c_4 1.75e-12 a_r 0 a_i 0 a_r1 0 e 0 d 0 e_1 0 d_1 0 e_q 0 d_q 0 \
+        e_x 0 d_x 0 d_t 0]
+    foreach node {v1 x2 v3 x4 v5} c {4.8e-12 4.8e-12 7.2e-12 4.8e-12 4.0e-12} {
+        dict set p c_$node $c
+        dict set p g_$node 1e-6
+        dict set p cb_$node $c
+        dict set p gb_$node 0
+        dict set p cv_$node [expr {3*$c}]
+        dict set p gv_$node 0
+    }
+    foreach k {2 4} {
+        dict set p cb_$k [dict get $p c_$k]
+        dict set p cv_$k [expr {3*[dict get $p c_$k]}]
+    }
+    for {set k 0} {$k < 6} {incr k} {
+        for {set j 0} {$j < 6} {incr j} {
+            dict set p gy_$k$j [expr {$k == $j ? 1e-3 : 0}]
+            dict set p cy_$k$j [expr {$k == $j ? 1e-12 : 0}]
+        }
+    }
+    set p [dict merge $p $change]
+    set path [file join $::scratch_dir $name]
+    model::write_parameters $path $p
+    return $path
+}
+
+# the model's output samples for range pins lo and vlo, stepped at scale ns
+# with the pulse scaled as much
+proc model_pulse {params lo vlo scale} {
+    set out [file join $::scratch_dir pulse[incr ::run_count].txt]
+    model::vvp [model_vvp] +model_params=$params +model_step_ns=$scale +out=$out \
+        +stop_us=[expr {2*$scale}] +range_lo=$lo +range_vlo=$vlo \
+        +pulse=0.1 +sigma_ns=[expr {3*$scale}] +center_ns=[expr {20*$scale}]
+    lindex [filter::read_time $out {vsig vout}] 2
+}
+
+# largest difference of two records over the first one's peak
+proc model_apart {a b} {
+    if {[llength $a] != [llength $b]} {
+        error "records of [llength $a] and [llength $b] samples"
+    }
+    set peak 0.0
+    set worst 0.0
+    foreach x $a y $b {
+        set peak [expr {max($peak, abs($x))}]
+        set worst [expr {max($worst, abs($x - $y))}]
+    }
+    expr {$worst/$peak}
+}
+
+test model-9.1 {each range's capacitances scale the 4 MHz range's response in time} -body {
+    set params [model_params linear.txt {}]
+    set hi [model_pulse $params 0 0 1]
+    list [expr {[model_apart $hi [model_pulse $params 1 0 2]] < 1e-9}] \
+        [expr {[model_apart $hi [model_pulse $params 0 1 4]] < 1e-9}] \
+        [expr {[model_apart $hi [model_pulse $params 1 1 4]] < 1e-9}]
+} -result {1 1 1}
+
+test model-9.2 {the wrong range's capacitances do not scale it} -body {
+    set params [model_params linear.txt {}]
+    set hi [model_pulse $params 0 0 1]
+    list [expr {[model_apart $hi [model_pulse $params 1 0 4]] > 0.01}] \
+        [expr {[model_apart $hi [model_pulse $params 0 1 2]] > 0.01}] \
+        [expr {[model_apart $hi [model_pulse $params 0 0 4]] > 0.01}]
+} -result {1 1 1}
+
+test model-9.3 {the gyrator cells take cf_v and cr_v in the 1 MHz range only} -body {
+    set params [model_params lag.txt {cf 6e-14 cr 2e-15 cf_v 2.4e-13 cr_v 8e-15}]
+    set same [model_params nolag.txt {cf 6e-14 cr 2e-15 cf_v 6e-14 cr_v 2e-15}]
+    set hi [model_pulse $params 0 0 1]
+    list [expr {[model_apart $hi [model_pulse $params 0 1 4]] < 1e-9}] \
+        [expr {[model_apart $hi [model_pulse $same 0 1 4]] > 1e-4}] \
+        [expr {[model_apart $hi [model_pulse $same 0 0 1]] < 1e-12}]
+} -result {1 1 1}
+
+test model-9.4 {a parameter file without the 1 MHz range's values fails} -body {
+    set path [model_params short.txt {}]
+    set channel [open $path r]
+    set lines [lsearch -all -inline -not [split [read $channel] \n] {cv_x4 *}]
+    close $channel
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    model_pulse $path 0 1 4
+} -returnCodes error -match glob -result {vvp *parameter 55 of 138 missing*}
 
 finish

@@ -11,7 +11,7 @@ baregm_model (model/baregm_model.sv) is a real-number state-space model of the l
 | X4 | OTA5a from V3, OTA5b from -V5 | cells, cmquadx, L4, cancel cell |
 | V5 | OTA6b from X4, OTA7 (termination) | cells, cmquad, C5, C4 to V3, 1 pF load |
 
-A cell pushes gm v + g3 v^3 + g5 v^5 into the node that it drives, where v is the node that it senses, and it couples the two nodes through its forward and reverse transcapacitances. The forward transcapacitance is the lag of the long devices, about 65 fF against 100 uS at tt. range_lo adds each bank's capacitance, and at X2, V3 and X4 the cancel cell's negative conductance. The input common mode is the mixer's common-mode step divided by cmterm and gmin's input against R_s at DC, and it scales OTA1's gm by 1 + a1 v + a2 v^2.
+A cell pushes gm v + g3 v^3 + g5 v^5 into the node that it drives, where v is the node that it senses, and it couples the two nodes through its forward and reverse transcapacitances. The forward transcapacitance is the lag of the long devices, about 65 fF against 100 uS at tt. The model has three ranges, which its pins select as the filter's do: range_lo high adds bank A at each node and at C2 and C4, and at X2, V3 and X4 the cancel cell's negative conductance (2 MHz); range_vlo high, whatever range_lo is, adds banks A and B and the cancel cells, and gives the gyrator cells (OTA3a to OTA6b) the transcapacitances of the 1 MHz range, with the lag at their inputs (1 MHz). The input common mode is the mixer's common-mode step divided by cmterm and gmin's input against R_s at DC, and it scales OTA1's gm by 1 + a1 v + a2 v^2.
 
 The rail and the nodes' common mode carry the blocks' even-order currents. A cell that senses a node at v pushes e v^2 into each side of the node that it drives and draws d v^2 from the rail; each quad and cancel cell does the same on its own node, and cmterm and OTA1 draw from the rail with the input's v. These currents drive the six ports (r, c_V1 to c_V5) through the whole filter's admittance between them, i = Y z with Y = G + s C taken at twice the tone. Every gmcell that senses node a is scaled by 1 + a_r r + a_i c_a, and OTA1 by 1 + a_r1 r as well as by its input common mode. At 200 mVpp and 1 MHz at tt, the model's rail ripple is 452 uV at 2 MHz (the transistors' 452.5 uV, 2 deg apart) and the nodes' common mode 0.20 to 0.29 mV (the transistors' 0.20 to 0.33 mV, within 7 deg).
 
@@ -31,27 +31,35 @@ Every parameter is simulated at each corner by the model bench (scripts/model.tc
 | cf_1, cr_1 | OTA1's forward and reverse transcapacitance | gmin, y21 and y12 at 1 MHz |
 | gm, g3, g5, cf, cr | every other cell | gmcell, as for gmin |
 | c_NODE, g_NODE | capacitance and net conductance of each node, 4 MHz range | the cells at the node (y11, y22, a termination's whole two-port less its gm), cmquad or cmquadx, the cancel cell off, and the node's share of the ladder's capacitor network |
-| cb_NODE, gb_NODE | what range_lo adds at each node | the capacitor network in both ranges, the cancel cell on and off |
-| c_2, c_4, cb_2, cb_4 | floating C2 and C4, and what range_lo adds to them | the capacitor network |
+| cb_NODE, gb_NODE | what the 2 MHz range adds at each node | the capacitor network in the 4 and 2 MHz ranges, the cancel cell on and off |
+| cv_NODE, gv_NODE | what the 1 MHz range adds at each node | the capacitor network in the 4 and 1 MHz ranges, the cancel cell on and off |
+| c_2, c_4, cb_2, cb_4, cv_2, cv_4 | floating C2 and C4, and what the 2 MHz and the 1 MHz range add to them | the capacitor network |
+| cf_v, cr_v | the gyrator cells' forward and reverse transcapacitance in the 1 MHz range | cf and cr while each gyrator cell's input sits on its node (see below) |
 | a_r, a_i, a_r1 | gm against the rail (gmcell, gmin) and against the input common mode (gmcell) | gm at 1 MHz with the rail, or the input common mode, 5 mV either side |
 | e, d, e_1, d_1 | even-order current a V^2 into a side of the driven node, and from the rail; gmcell and gmin | the order-2 term of a fit of order 4 to the large-signal sweep, outputs held |
 | e_q, d_q, e_x, d_x, d_t | the same for cmquad (V1, V5), cmquadx with the cancel cell off (X2, V3, X4), and cmterm's rail current | the same sweep, each block driven as its node |
 | gy_kj, cy_kj | admittance between ports k and j (0 the rail, 1 to 5 the common mode of V1 to V5) as conductance and capacitance | the whole filter, 4 MHz range: 1 A at 2 MHz into each port in turn (each side of a node), the inverse of the impedances |
 
-The capacitor network is the ladder subcircuit with its cells left out, so its banks, switches and gate loads are the ladder's own. The probed ladder is the ladder with an AC current source on VDDI and on each side of each node, at rest except in the probes' runs. The rail and common-mode parameters are taken in the 4 MHz range, and the 2 MHz range uses them too. The bench fails if the ladder's cells couple the nodes otherwise than the equations above, or if the network couples nodes other than through C2 and C4.
+The capacitor network is the ladder subcircuit with its cells left out, so its banks, switches and gate loads are the ladder's own. The probed ladder is the ladder with an AC current source on VDDI and on each side of each node, at rest except in the probes' runs. The rail and common-mode parameters are taken in the 4 MHz range, and the 2 MHz and 1 MHz ranges use them too. The bench fails if the ladder's cells couple the nodes otherwise than the equations above, or if the network couples nodes other than through C2 and C4.
 
 ## Model bench
 
 The model bench runs once a corner:
-1. tb/ac.sp on the whole filter with the probed ladder, with the rail, vcm and the input and node common modes read from its two operating points, then the six probes' runs at 2 MHz in the 4 MHz range (KLU);
-2. tb/model_blocks.sp at that rail and those common modes;
-3. the model's response to a gaussian pulse in each range (R_s and the load of the fixture, a 1 ns step in the 4 MHz range and 2 ns in the 2 MHz range), and again with the mixer's common mode 100 mV either way.
+1. tb/ac.sp on the whole filter with the probed ladder, and a run of the 1 MHz range (range_lo low, range_vlo high) unless tb/ac.sp writes ac_vlo.txt itself; the range pins, the rail, vcm and the input and node common modes read from the three operating points; then the six probes' runs at 2 MHz in the 4 MHz range (KLU);
+2. tb/model_blocks.sp at that rail and those common modes, with the capacitor network in each of the three ranges;
+3. the model's response to a gaussian pulse in each range (R_s and the load of the fixture, a 1 ns step in the 4 MHz range, 2 ns in the 2 MHz range and 4 ns in the 1 MHz range), and again with the mixer's common mode 100 mV either way.
 
-The gain is the spectrum of the output over that of the input, at 100 points a decade from 10 kHz to 100 MHz. The edge, ripple and stopband follow scripts/filter.tcl. edge_error_pct is the larger of the two ranges' |model - transistors| / transistors. The bench also prints the model's edges, ripple, stopband and common-mode gain change, gm and gm1, the smallest node conductance over gm and the rail.
+The gain is the spectrum of the output over that of the input, at 100 points a decade from 10 kHz to 100 MHz. The edge, ripple and stopband follow scripts/filter.tcl. edge_error_pct is the largest of the three ranges' |model - transistors| / transistors (edge_error_hi_pct, edge_error_lo_pct, edge_error_vlo_pct), and cm_gain_change_db the largest of the three ranges' common-mode change. The bench also prints each range's model edge, ripple and stopband (edge_vlo_mhz, ripple_vlo_db, stop_vlo_db for the 1 MHz range) and the transistors' edge, gm and gm1, the smallest node conductance over gm in any range, and the rail in each range.
+
+## The 1 MHz range
+
+The model, its bench and their tests take three ranges. The bench needs the ladder with the ports of the third range, `ladder inp inn outp outn v1p v1n vddi vcm conn connb park parkb connv connvb parkv parkvb vdd vss`, and fails on the ladder of two ranges. The range's lag at the gyrator cells' inputs is not read yet: model::cell_admittance requires every cell's input on a ladder node and fails on a cell behind a network ("a network between a cell and its node is not read"), and while the inputs sit on their nodes cf_v and cr_v are cf and cr. Once the ladder has its series res_high_po at the gyrator inputs, tb/model_blocks.sp needs a gyrator unit, a gmcell with the ladder's input network, driven at its node in the 4 and 1 MHz ranges, for cf_v, cr_v and its input admittance's change (into cv_NODE, gv_NODE), and cell_admittance must take that unit as the cell between its nodes.
+
+What was run: `signoff sim signoff/baregm.toml model --corner tt --samples 0`, and at ss_cold, on a throw-away ladder that was not committed, the ladder with the four ports and a copy of bank A on connv as its bank B, in a top level whose bank A driver took the OR of the two pins and a second rangedrv took range_vlo. The model and the transistors then agreed in every range: edges 3.941, 1.981 and 1.331 MHz against 3.935, 1.978 and 1.329 MHz (edge error 0.15%), ripple 0.40, 0.26 and 0.39 dB, common-mode change 0.018 dB at tt; edge error 0.19%, ripple 0.59, 0.32 and 0.25 dB and common-mode change 0.045 dB at ss_cold. These are not the filter's figures, only the plumbing's. The bench took 200 s at tt on that ladder, about 45 s of it the third range's (its AC run of the whole filter 14 s, its capacitor network 3 s, its three model runs 28 s). The Tcl cases (scripts/tests/model.test) run the model in Icarus on a linear ladder whose 2 MHz and 1 MHz ranges double and quadruple every capacitance: at twice and four times the step the two ranges give the 4 MHz range's samples to 1e-9, range_vlo wins whatever range_lo is, and the gyrator cells take cf_v and cr_v in the 1 MHz range only.
 
 ## Results
 
-From `signoff sim signoff/baregm.toml model` at each corner, the model from the schematic blocks against the whole filter with the extracted core:
+From `signoff sim signoff/baregm.toml model` at each corner before the 1 MHz range, the model from the schematic blocks against the whole filter with the extracted core:
 
 | Corner | Model edge, 4 MHz | Transistors | Model edge, 2 MHz | Transistors | Edge error | Model ripple, 4 / 2 MHz | Model common-mode change | Bench CPU |
 |---|---|---|---|---|---|---|---|---|

@@ -8,4 +8,6 @@ The files are in the format of ngspice's wrdata (a header row of vector names, t
 
 The folders flow/ and logic/ are written by hand. flow/ holds excerpts in the formats of the stock OpenROAD flow's detailed-route log and DRC report and of the timing report that flow/sta.tcl writes, with known slacks and violation counts; logic/ holds a module that does not compile and two benches that end without their summary, for scripts/tests/logic.test.
 
+model_ladder.spice is a ladder with the ports of the three ranges, its cells, a capacitor pair a node, C2, C4 and a unit of bank A and of bank B, for the model's tests.
+
 The files named ds_* and startup_ready.txt stand in for the inputs of the datasheet's scripts. ds_config.toml with ds_limits.toml, its decks (ds_deck.sp, ds_unit.sp, ds_top.spice), ds_pending, ds_doc.md and the ds_values*.csv files, in signoff's values.csv format, serve scripts/datasheet.tcl. ds_values_corners.csv, ds_values_temp.csv, ds_hd3_amplitude.csv (the behavioural model's HD3 sweep) and startup_ready.txt serve scripts/plots.py. cases.test compares every file here, except this one, with what the generator writes.
