@@ -566,6 +566,9 @@ proc cases::model {} {
         "y_mxo_down = -0.000109 1.2e-14" "y_mxo_up = -0.0001112 1.2e-14"
         "gm_rail_down = -9.825e-05 -0.000108" "gm_rail_up = -0.00010175 -0.000112"
         "gm_cm_down = -9.95e-05" "gm_cm_up = -0.0001005"
+        "y_u0fi = 0 3e-13" "y_u0fo = -1e-4 6e-14" "y_u0ri = 0 2e-15" "y_u0ro = 2e-06 3e-14"
+        "y_u1fi = 0 3e-13" "y_u1fo = -1e-4 6e-14" "y_u1ri = 0 2e-15" "y_u1ro = 2e-06 3e-14"
+        "y_u2fi = 1e-9 2.9e-13" "y_u2fo = -0.99e-4 1.2e-13" "y_u2ri = 0 3e-15" "y_u2ro = 2e-06 3e-14"
     }
     set diagonal {1 4e-12 2 3.2e-12 3 8e-12 4 2.2e-12 5 3.3e-12}
     set floating {13 6e-13 31 6e-13 35 1.75e-12 53 1.75e-12}

@@ -99,9 +99,14 @@ end
         dict set transistor $range [filter::ac_figures [file join $dir ac_$range.txt]]
     }
 
-    # the blocks at the 4 MHz range's operating point
+    # the blocks at the 4 MHz range's operating point, with the ladder's
+    # capacitor network and a gyrator cell with its input network
+    set ladder [model::read_text [file join $root spice ladder.spice]]
     set channel [open ladder_caps.spice w]
-    puts -nonewline $channel [model::capacitor_network [model::read_text [file join $root spice ladder.spice]]]
+    puts -nonewline $channel [model::capacitor_network $ladder]
+    close $channel
+    set channel [open gyrator_unit.spice w]
+    puts -nonewline $channel [model::gyrator_unit $ladder]
     close $channel
     lassign [model::deck_text [file join $root tb model_blocks.sp] $root] title body
     if {![regsub -line {^\.param vddi_set=\S+ vnode_set=\S+ vin_set=\S+} $body \
@@ -111,8 +116,7 @@ end
     set log [model::ngspice [model::deck blocks.sp $title "$body\n.end\n"]]
     set table [filter::read_table [file join $dir model_dc.txt]]
     set dc [list [filter::scale $table] [filter::column $table gmcell_i] [filter::column $table gmin_i]]
-    set instances [concat \
-        [model::cell_instances [model::read_text [file join $root spice ladder.spice]] ladder] \
+    set instances [concat [model::ladder_instances $ladder] \
         [model::cell_instances [model::read_text [file join $root spice core.spice]] baregm_core]]
     set p [model::parameters [model::read_log $log] $dc $instances \
         [model::read_text [file join $root tb fixture.spice]]]

@@ -81,8 +81,9 @@ proc model::subckt_body {text name} {
     error "no subcircuit $name"
 }
 
-# the ladder with its cells left out: its capacitors, bank switches and their
-# gate loads, with the internal nodes brought out as ports
+# the ladder with its cells and the gyrator cells' input networks left out:
+# its capacitors, bank switches and their gate loads, with the internal nodes
+# brought out as ports
 proc model::capacitor_network {text} {
     variable cells
     variable ladder_ports
@@ -90,6 +91,7 @@ proc model::capacitor_network {text} {
     if {$ports ne $ladder_ports} {
         error "ladder ports are '$ports', the capacitor network expects '$ladder_ports'"
     }
+    set networks [concat {*}[lmap network [model::gyrator_networks $text] {lindex $network 3}]]
     set kept {}
     set dropped 0
     foreach line $body {
@@ -99,6 +101,9 @@ proc model::capacitor_network {text} {
         }
         if {[string tolower [string index [lindex $words 0] 0]] eq "x" && [lindex $words end] in $cells} {
             incr dropped
+            continue
+        }
+        if {$line in $networks} {
             continue
         }
         lappend kept $line
@@ -113,6 +118,168 @@ proc model::capacitor_network {text} {
         }
     }
     join [list ".subckt ladder_caps $ports $inner" {*}$kept ".ends" ""] \n
+}
+
+# an element line as {name nets rest}: an x line (a subcircuit or a device of
+# the kit) has its nets before its model and parameters, an r or c line two
+# nets, an m line four; rest is the model and the parameters
+proc model::element {line} {
+    set words [regexp -all -inline {\S+} $line]
+    set name [lindex $words 0]
+    switch -- [string tolower [string index $name 0]] {
+        x {
+            set plain {}
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                lappend plain $word
+            }
+            if {[llength $plain] < 2} {
+                error "$name: no nets before its model"
+            }
+            set count [expr {[llength $plain] - 1}]
+        }
+        r - c {
+            set count 2
+        }
+        m {
+            set count 4
+        }
+        default {
+            error "$name: element not read"
+        }
+    }
+    list $name [lrange $words 1 $count] [join [lrange $words [expr {$count + 1}] end]]
+}
+
+# the ladder's gyrator cells (its gmcells: OTA2 and OTA7 are in the core) and
+# the network at each one's input: from each input net, the ladder's other
+# elements reached through nets that are neither ladder ports nor node nets,
+# up to the one node net where the side ends. a cell whose inputs are node
+# nets has none. one {name nets cell lines} a cell: nets with the inputs
+# replaced by the node nets that they reach, the cell's own line, and the
+# network's lines
+proc model::gyrator_networks {text} {
+    variable cells
+    variable ladder_ports
+    variable node_nets
+    lassign [model::subckt_body $text ladder] ports body
+    set node [concat {*}[dict values $node_nets]]
+    set elements {}
+    set gyrators {}
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] in {* .}} {
+            continue
+        }
+        if {[string tolower [string index [lindex $words 0] 0]] eq "x" && [lindex $words end] in $cells} {
+            if {[lindex $words end] eq "gmcell"} {
+                lappend gyrators $line
+            }
+            continue
+        }
+        lappend elements [list {*}[model::element $line] $line]
+    }
+    set result {}
+    foreach cell $gyrators {
+        set words [regexp -all -inline {\S+} $cell]
+        set name [lindex $words 0]
+        set nets [lrange $words 1 end-1]
+        set lines {}
+        set reached {}
+        foreach input [lrange $nets 0 1] {
+            if {$input in $node} {
+                lappend reached $input
+                continue
+            }
+            if {$input in $ladder_ports} {
+                error "$name: input $input is a ladder port"
+            }
+            set inside [list $input]
+            set frontier [list $input]
+            set found {}
+            while {[llength $frontier]} {
+                set net [lindex $frontier 0]
+                set frontier [lrange $frontier 1 end]
+                foreach element $elements {
+                    lassign $element - enets - eline
+                    if {$net ni $enets || $eline in $lines} {
+                        continue
+                    }
+                    lappend lines $eline
+                    foreach other $enets {
+                        if {$other in $node} {
+                            if {$other ni $found} {
+                                lappend found $other
+                            }
+                        } elseif {$other ni $ladder_ports && $other ni $inside} {
+                            lappend inside $other
+                            lappend frontier $other
+                        }
+                    }
+                }
+            }
+            if {[llength $found] != 1} {
+                error "$name: input $input reaches the node nets '$found', not one"
+            }
+            lappend reached [lindex $found 0]
+        }
+        lappend result [list $name [list {*}$reached {*}[lrange $nets 2 end]] $cell $lines]
+    }
+    if {![llength $result]} {
+        error "ladder has no gmcell"
+    }
+    return $result
+}
+
+# a gyrator cell with its input network as one subcircuit, gyrator_unit, with
+# the input at ip, in (the node nets), the output at op, on, and the ladder's
+# other ports; every gyrator cell's network must be the same, in its devices
+# and their sizes
+proc model::gyrator_unit {text} {
+    variable ladder_ports
+    variable node_nets
+    set networks [model::gyrator_networks $text]
+    set signature {}
+    foreach network $networks {
+        lassign $network name - - lines
+        set devices [lsort [lmap line $lines {lindex [model::element $line] 2}]]
+        if {[llength $signature] && $devices ne [lindex $signature 1]} {
+            error "the gyrator cells' input networks differ: [lindex $signature 0] and $name"
+        }
+        set signature [list $name $devices]
+    }
+    lassign [lindex $networks 0] name nets cell lines
+    set map [dict create {*}[concat {*}[lmap net [lrange $nets 0 3] port {ip in op on} {list $net $port}]]]
+    set renamed {}
+    foreach line [list $cell {*}$lines] {
+        lappend renamed [join [lmap word [regexp -all -inline {\S+} $line] {
+            expr {[dict exists $map $word] ? [dict get $map $word] : $word}}]]
+    }
+    set others [lmap port $ladder_ports {
+        if {$port in [concat {*}[dict values $node_nets]]} continue
+        set port
+    }]
+    join [list "* $name with its input network, from the ladder" \
+        ".subckt gyrator_unit ip in op on $others" {*}$renamed ".ends" ""] \n
+}
+
+# the ladder's cells, {instance type nets}, each gmcell as a gyrator whose
+# inputs are the node nets that its network reaches
+proc model::ladder_instances {text} {
+    set resolved {}
+    foreach network [model::gyrator_networks $text] {
+        dict set resolved [lindex $network 0] [lindex $network 1]
+    }
+    lmap instance [model::cell_instances $text ladder] {
+        lassign $instance name type nets
+        if {$type eq "gmcell"} {
+            list $name gyrator [dict get $resolved $name]
+        } else {
+            set instance
+        }
+    }
 }
 
 # runs the model in Icarus; a fatal or an error in its output fails
@@ -223,37 +390,41 @@ proc model::yadd {a b {k 1.0}} {
 # {type from to sign}; every other cell term is a node's own admittance
 proc model::couplings {} {
     return {
-        {gmin in v1 1} {gmcell v1 x2 1} {gmcell v3 x2 -1} {gmcell x2 v1 -1} {gmcell x2 v3 1}
-        {gmcell v3 x4 1} {gmcell v5 x4 -1} {gmcell x4 v3 -1} {gmcell x4 v5 1}
+        {gmin in v1 1} {gyrator v1 x2 1} {gyrator v3 x2 -1} {gyrator x2 v1 -1} {gyrator x2 v3 1}
+        {gyrator v3 x4 1} {gyrator v5 x4 -1} {gyrator x4 v3 -1} {gyrator x4 v5 1}
         {gmcell v1 v1 -1} {gmcell v5 v5 -1}
     }
 }
 
-# each node's own admittance from the cells around it, in the 4 MHz range, and
-# what the cancel cells add in the 2 MHz and 1 MHz ranges (conn switches them in
-# both); checks that the cells couple the nodes exactly as the model's
-# equations do, so a gyrator cell's input sits on its node
+# each node's own admittance from the cells around it, in the 4 MHz range;
+# what the cancel cells add in the 2 MHz and 1 MHz ranges (conn switches them
+# in both); and what the gyrator cells' input networks add in the 1 MHz range
+# (gyrator: a gmcell with its network, y_u0 in the 4 MHz range, y_u2 in the
+# 1 MHz range); checks that the cells couple the nodes exactly as the model's
+# equations do
 proc model::cell_admittance {instances values} {
     set own {}
     set extra {}
+    set extra_v {}
     foreach node {in v1 x2 v3 x4 v5} {
         dict set own $node {0.0 0.0}
         dict set extra $node {0.0 0.0}
+        dict set extra_v $node {0.0 0.0}
     }
     set found {}
     foreach instance $instances {
         lassign $instance name type nets
         switch -- $type {
-            gmcell - gmin {
+            gmcell - gmin - gyrator {
                 set input [model::node_of {*}[lrange $nets 0 1]]
                 set output [model::node_of {*}[lrange $nets 2 3]]
                 if {$input eq "" && $output eq ""} {
                     continue
                 }
                 if {$input eq "" || $output eq ""} {
-                    error "$name: only one port pair on a ladder node; a network between a cell and its node is not read"
+                    error "$name: only one port pair on a ladder node"
                 }
-                set key [expr {$type eq "gmcell" ? "g" : "m"}]
+                set key [dict get {gmcell g gmin m gyrator u0} $type]
                 set y11 [model::value $values y_${key}fi 2]
                 set y21 [model::value $values y_${key}fo 2]
                 set y12 [model::value $values y_${key}ri 2]
@@ -264,6 +435,12 @@ proc model::cell_admittance {instances values} {
                 lappend found [list $type $a $b $sign]
                 dict set own $a [model::yadd [dict get $own $a] $y11]
                 dict set own $b [model::yadd [dict get $own $b] $y22]
+                if {$type eq "gyrator"} {
+                    dict set extra_v $a [model::yadd [dict get $extra_v $a] \
+                        [model::yadd [model::value $values y_u2fi 2] $y11 -1.0]]
+                    dict set extra_v $b [model::yadd [dict get $extra_v $b] \
+                        [model::yadd [model::value $values y_u2ro 2] $y22 -1.0]]
+                }
                 if {$a eq $b} {
                     # its gm is the model's explicit term; its transcapacitances are the node's
                     dict set own $a [model::yadd [dict get $own $a] [list [lindex $y12 0] [expr {[lindex $y12 1] + [lindex $y21 1]}]] $sign]
@@ -295,7 +472,7 @@ proc model::cell_admittance {instances values} {
     if {[lsort $found] ne $expected} {
         error "the ladder's cells couple [lsort $found], the model's equations $expected"
     }
-    list $own $extra
+    list $own $extra $extra_v
 }
 
 # admittance of the capacitor network between nodes j and k in range r
@@ -323,7 +500,7 @@ proc model::spice_value {text pattern} {
 # netlists: a dict of name and value, in ohms, siemens, farads and volts
 proc model::parameters {values dc instances fixture} {
     variable nodes
-    lassign [model::cell_admittance $instances $values] own extra
+    lassign [model::cell_admittance $instances $values] own extra extra_v
     set p {}
 
     # mixer model and sampling load: the fixture's, a side
@@ -352,13 +529,17 @@ proc model::parameters {values dc instances fixture} {
     dict set p cf_1 $c21
     dict set p cr_1 [lindex [model::value $values y_mri 2] 1]
 
-    lassign [model::value $values y_gfo 2] g21 c21
+    # gm of every cell from the gmcell; the gyrator cells' transcapacitances
+    # with their input networks, in the 4 and 2 MHz ranges, then the 1 MHz
+    lassign [model::value $values y_gfo 2] g21
     dict set p gm [expr {-$g21}]
     lassign [model::odd_terms [lindex $dc 0] [lindex $dc 1]] g3 g5
     dict set p g3 $g3
     dict set p g5 $g5
-    dict set p cf $c21
-    dict set p cr [lindex [model::value $values y_gri 2] 1]
+    dict set p cf [lindex [model::value $values y_u0fo 2] 1]
+    dict set p cr [lindex [model::value $values y_u0ri 2] 1]
+    dict set p cf_v [lindex [model::value $values y_u2fo 2] 1]
+    dict set p cr_v [lindex [model::value $values y_u2ri 2] 1]
 
     # each node: its cells, its share of the capacitor network, the load at v5;
     # what each lower range adds to it: the banks that it connects, the cancel
@@ -378,8 +559,9 @@ proc model::parameters {values dc instances fixture} {
         }
         dict set p c_$node $c
         dict set p g_$node $g
-        foreach range {1 2} prefix {b v} {
-            lassign [model::yadd [model::yadd $shunt($range) $shunt(0) -1.0] [dict get $extra $node]] g c
+        foreach range {1 2} prefix {b v} lag [list {0.0 0.0} [dict get $extra_v $node]] {
+            lassign [model::yadd [model::yadd [model::yadd $shunt($range) $shunt(0) -1.0] \
+                [dict get $extra $node]] $lag] g c
             dict set p c${prefix}_$node $c
             dict set p g${prefix}_$node $g
         }
@@ -407,12 +589,6 @@ proc model::parameters {values dc instances fixture} {
         dict set p c${prefix}_2 [expr {-[lindex [model::net $values $range 1 3] 1] - $c2}]
         dict set p c${prefix}_4 [expr {-[lindex [model::net $values $range 3 5] 1] - $c4}]
     }
-
-    # the gyrator cells in the 1 MHz range: cell_admittance has found each
-    # cell's input on its node, with no lag network between, so they keep
-    # their transcapacitances
-    dict set p cf_v [dict get $p cf]
-    dict set p cr_v [dict get $p cr]
     return $p
 }
 

@@ -2,10 +2,13 @@ model_blocks: small-signal and cubic parameters of the ladder's blocks at the tu
 * scripts/model.tcl runs this deck after the whole filter's operating point and
 * sets vddi_set (the rail), vnode_set (the ladder nodes' common mode) and vin_set
 * (the input common mode). ladder_caps is the ladder's own capacitor network,
-* written by scripts/model.tcl from the ladder with its cells left out.
+* written by scripts/model.tcl from the ladder with its cells and the gyrator
+* cells' input networks left out, and gyrator_unit a gyrator cell with its
+* input network (a bare gmcell where the ladder has none).
 * Every port pair is driven or held as a half circuit: p at +v, n at -v.
 .include $ROOT/spice/caps.spice
 .include ladder_caps.spice
+.include gyrator_unit.spice
 
 .param vddi_set=1.17 vnode_set=0.56 vin_set=0.6 rng=0
 vddi vddi 0 {vddi_set}
@@ -28,6 +31,19 @@ vgrin node grin 0
 vgrop grop node dc 0 ac 0.5
 vgron node gron dc 0 ac 0.5
 xgr grip grin grop gron vddi 0 gmcell
+
+* the gyrator unit in the range that rng selects, input driven (ufi, ufo),
+* then output driven (uri, uro)
+vufip ufip node dc 0 ac 0.5
+vufin node ufin dc 0 ac 0.5
+vufop ufop node 0
+vufon node ufon 0
+xuf ufip ufin ufop ufon vddi node conn connb park parkb connv connvb parkv parkvb vdd 0 gyrator_unit
+vurip urip node 0
+vurin node urin 0
+vurop urop node dc 0 ac 0.5
+vuron node uron dc 0 ac 0.5
+xur urip urin urop uron vddi node conn connb park parkb connv connvb parkv parkvb vdd 0 gyrator_unit
 
 * gmin at the input common mode, input driven (mfi, mfo), then output driven
 * (mri, mro)
@@ -251,6 +267,13 @@ foreach range 0 1 2
   alterparam rng=$range
   reset
   op
+  ac lin 1 1e6 1e6
+  foreach pair fi fo ri ro
+    let y = -i(vu{$pair}p) - i(vu{$pair}n)
+    let g = real(y)
+    let c = imag(y)/w
+    echo "y_u{$range}{$pair} = $&g $&c"
+  end
   foreach k 1 2 3 4 5
     alter vn{$k}p acmag=0.5
     alter vn{$k}n acmag=0.5

@@ -31,7 +31,7 @@ proc block_parameters {{change {}}} {
     set table [filter::read_table [case model_dc.txt]]
     set dc [list [filter::scale $table] [filter::column $table gmcell_i] [filter::column $table gmin_i]]
     set instances [concat \
-        [model::cell_instances [model::read_text [case model_ladder.spice]] ladder] \
+        [model::ladder_instances [model::read_text [case model_ladder.spice]]] \
         [model::cell_instances [model::read_text [file join $::root spice core.spice]] baregm_core]]
     model::parameters $values $dc $instances [model::read_text [file join $::root tb fixture.spice]]
 }
@@ -211,18 +211,20 @@ test model-4.2 {the low range adds banks and the cancel cells} -body {
         [within [dict get $p c_4] 1.75e-12 1e-6]
 } -result {1 1 1 1 1 1 1}
 
-test model-4.8 {the 1 MHz range adds both banks and the cancel cells} -body {
+test model-4.8 {the 1 MHz range adds both banks, the cancel cells and its gyrator inputs} -body {
     set p [block_parameters]
-    list [within [dict get $p cv_x2] 9.75e-12 1e-6] [within [dict get $p gv_x2] -0.98e-6 1e-6] \
-        [within [dict get $p cv_v1] 10.2e-12 1e-6] [within [dict get $p gv_v1] 2e-8 1e-6] \
+    list [within [dict get $p cv_x2] 9.73e-12 1e-6] [within [dict get $p gv_x2] -0.978e-6 1e-6] \
+        [within [dict get $p cv_v1] 10.19e-12 1e-6] [within [dict get $p gv_v1] 2.1e-8 1e-6] \
         [within [dict get $p cv_2] 1.8e-12 1e-6] [within [dict get $p cv_4] 5.25e-12 1e-6] \
-        [within [dict get $p cv_v5] 4.65e-12 1e-6]
-} -result {1 1 1 1 1 1 1}
+        [within [dict get $p cv_v5] 4.64e-12 1e-6] [within [dict get $p cv_v3] 17.08e-12 1e-6]
+} -result {1 1 1 1 1 1 1 1}
 
-test model-4.9 {gyrator cells on their nodes keep their transcapacitances in the 1 MHz range} -body {
+test model-4.9 {the gyrator cells' transcapacitances come from the unit in each range} -body {
     set p [block_parameters]
-    list [within [dict get $p cf_v] 6e-14 1e-9] [within [dict get $p cr_v] 2e-15 1e-9]
-} -result {1 1}
+    list [within [dict get $p cf] 6e-14 1e-9] [within [dict get $p cr] 2e-15 1e-9] \
+        [within [dict get $p cf_v] 1.2e-13 1e-9] [within [dict get $p cr_v] 3e-15 1e-9] \
+        [within [dict get $p gm] 1e-4 1e-9]
+} -result {1 1 1 1 1}
 
 test model-4.10 {a coupling in the 1 MHz range's network fails} -body {
     block_parameters {y_net2_15 {0 1e-13}}
@@ -233,7 +235,7 @@ test model-4.11 {a missing 1 MHz network value fails} -body {
     dict unset values y_net2_33
     set table [filter::read_table [case model_dc.txt]]
     set dc [list [filter::scale $table] [filter::column $table gmcell_i] [filter::column $table gmin_i]]
-    set instances [concat [model::cell_instances [model::read_text [case model_ladder.spice]] ladder] \
+    set instances [concat [model::ladder_instances [model::read_text [case model_ladder.spice]]] \
         [model::cell_instances [model::read_text [file join $root spice core.spice]] baregm_core]]
     model::parameters $values $dc $instances [model::read_text [file join $root tb fixture.spice]]
 } -returnCodes error -result {no y_net2_33 in the log}
@@ -241,9 +243,9 @@ test model-4.11 {a missing 1 MHz network value fails} -body {
 test model-4.12 {a gyrator cell behind a network at its input fails} -body {
     set text [string map {"xota5a v3p v3n x4p x4n" "xota5a v3lp v3ln x4p x4n"} \
         [model::read_text [case model_ladder.spice]]]
-    set instances [model::cell_instances $text ladder]
+    set instances [model::ladder_instances $text]
     model::cell_admittance $instances [model::read_log [case model_blocks_log.txt]]
-} -returnCodes error -result {xota5a: only one port pair on a ladder node; a network between a cell and its node is not read}
+} -returnCodes error -result {xota5a: input v3lp reaches the node nets '', not one}
 
 test model-4.3 {input node, cells and the common-mode coefficient} -body {
     set p [block_parameters]
@@ -267,17 +269,17 @@ test model-4.5 {a coupling between nodes other than c2 and c4 fails} -body {
 test model-4.6 {a missing block value fails} -body {
     set values [model::read_log [case model_blocks_log.txt]]
     dict unset values y_cn
-    set instances [model::cell_instances [model::read_text [case model_ladder.spice]] ladder]
+    set instances [model::ladder_instances [model::read_text [case model_ladder.spice]]]
     model::cell_admittance $instances $values
 } -returnCodes error -result {no y_cn in the log}
 
 test model-4.7 {a ladder whose cells couple other nodes than the model's fails} -body {
     set text [string map {"xota3b v3p v3n x2n x2p" "xota3b v3p v3n x2p x2n"} \
         [model::read_text [case model_ladder.spice]]]
-    set instances [concat [model::cell_instances $text ladder] \
+    set instances [concat [model::ladder_instances $text] \
         [model::cell_instances [model::read_text [file join $root spice core.spice]] baregm_core]]
     model::cell_admittance $instances [model::read_log [case model_blocks_log.txt]]
-} -returnCodes error -match glob -result {the ladder's cells couple *gmcell v3 x2 1*}
+} -returnCodes error -match glob -result {the ladder's cells couple *gyrator v3 x2 1*}
 
 # the ladder's capacitor network
 test model-5.1 {the network keeps capacitors and both banks and drops the cells} -body {
@@ -471,6 +473,82 @@ test model-8.2 {deck text fails on a missing include} -body {
     close $channel
     list [catch {model::deck_text [file join $folder deck.sp] $folder} message] $message
 } -result {1 {none.spice: missing file}}
+
+# the gyrator cells' input networks: a series resistor a side with a switch
+# across it, as the 1 MHz range's lag would be drawn
+
+# the test ladder with that network at the input of each cell named, each as
+# wide as its switch width says
+proc lag_ladder {names {width 2}} {
+    set text [model::read_text [case model_ladder.spice]]
+    set added {}
+    foreach name $names {
+        if {![regexp -line "^$name (\\S+) (\\S+) (.*)\$" $text -> p n rest]} {
+            error "no $name"
+        }
+        set text [regsub -line "^$name .*\$" $text "$name ${name}_p ${name}_n $rest"]
+        foreach side {p n} net [list $p $n] {
+            lappend added "xr$name$side $net ${name}_$side vss sky130_fd_pr__res_high_po_0p35 l=3.5 mult=1" \
+                "xs$name$side $net connvb ${name}_$side vss sky130_fd_pr__nfet_01v8 L=0.15 W=$width nf=1"
+        }
+    }
+    string map [list ".ends" "[join $added \n]\n.ends"] $text
+}
+
+set gyrators {xota3a xota3b xota4a xota4b xota5a xota5b xota6a xota6b}
+
+test model-10.1 {networks resolve each gyrator cell's input to its node} -body {
+    set plain [model::ladder_instances [model::read_text [case model_ladder.spice]]]
+    set lag [model::ladder_instances [lag_ladder $gyrators]]
+    list [expr {$plain eq $lag}] [lsearch -inline -index 0 $lag xota3b] \
+        [llength [lindex [model::cell_admittance [concat $lag [model::cell_instances \
+            [model::read_text [file join $root spice core.spice]] baregm_core]] \
+            [model::read_log [case model_blocks_log.txt]]] 2]]
+} -result {1 {xota3b gyrator {v3p v3n x2n x2p vddi vss}} 12}
+
+test model-10.2 {the unit is the first gyrator cell with its network, at its ports} -body {
+    set lines [split [model::gyrator_unit [lag_ladder $gyrators]] \n]
+    list [lindex $lines 1] [lindex $lines 2] [lsort [lrange $lines 3 6]] [lindex $lines 7]
+} -result {{.subckt gyrator_unit ip in op on vddi vcm conn connb park parkb connv connvb parkv parkvb vdd vss} {xota3a xota3a_p xota3a_n op on vddi vss gmcell} {{xrxota3an in xota3a_n vss sky130_fd_pr__res_high_po_0p35 l=3.5 mult=1} {xrxota3ap ip xota3a_p vss sky130_fd_pr__res_high_po_0p35 l=3.5 mult=1} {xsxota3an in connvb xota3a_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1} {xsxota3ap ip connvb xota3a_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1}} .ends}
+
+test model-10.3 {with no network the unit is a bare gmcell} -body {
+    lrange [split [model::gyrator_unit [model::read_text [case model_ladder.spice]]] \n] 2 3
+} -result {{xota3a ip in op on vddi vss gmcell} .ends}
+
+test model-10.4 {the capacitor network leaves the input networks out} -body {
+    set network [model::capacitor_network [lag_ladder $gyrators]]
+    list [regexp -line {^x[rs]xota} $network] [regexp -line {^xvl2u1 } $network]
+} -result {0 1}
+
+test model-10.5 {gyrator cells with different networks fail} -body {
+    model::gyrator_unit [string map {"xsxota5bp outp connvb xota5b_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=2"
+        "xsxota5bp outp connvb xota5b_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=4"} [lag_ladder $gyrators]]
+} -returnCodes error -result {the gyrator cells' input networks differ: xota5a and xota5b}
+
+test model-10.6 {some gyrator cells without a network fail} -body {
+    model::gyrator_unit [lag_ladder {xota4a xota4b}]
+} -returnCodes error -result {the gyrator cells' input networks differ: xota3b and xota4a}
+
+test model-10.7 {a network that crosses its sides gives the cell the other sign} -body {
+    set text [string map {"xrxota3ap v1p " "xrxota3ap v1n " "xsxota3ap v1p " "xsxota3ap v1n "
+        "xrxota3an v1n " "xrxota3an v1p " "xsxota3an v1n " "xsxota3an v1p "} [lag_ladder $gyrators]]
+    lsearch -inline -index 0 [model::ladder_instances $text] xota3a
+} -result {xota3a gyrator {v1n v1p x2p x2n vddi vss}}
+
+test model-10.8 {a network that reaches both sides of a node fails} -body {
+    model::gyrator_networks [string map {".ends" "xcq xota3a_p v1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n.ends"} \
+        [lag_ladder $gyrators]]
+} -returnCodes error -result {xota3a: input xota3a_p reaches the node nets 'v1p v1n', not one}
+
+test model-10.9 {element lines: subcircuit, resistor, transistor} -body {
+    list [model::element "xr a b vss sky130_fd_pr__res_high_po_0p35 l=3.5 mult=1"] \
+        [model::element "r1 a b 2.3k"] [model::element "m1 d g s b nch w=1u"] \
+        [model::element "xu a b vdd vss capsw"]
+} -result {{xr {a b vss} {sky130_fd_pr__res_high_po_0p35 l=3.5 mult=1}} {r1 {a b} 2.3k} {m1 {d g s b} {nch w=1u}} {xu {a b vdd vss} capsw}}
+
+test model-10.10 {an element that the network reader does not know fails} -body {
+    model::element "q1 c b e npn"
+} -returnCodes error -result {q1: element not read}
 
 # the model in Icarus: a linear ladder whose 2 MHz and 1 MHz ranges double
 # and quadruple every capacitance, stepped at twice and four times the step

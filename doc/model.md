@@ -29,12 +29,13 @@ Every parameter is simulated at each corner by the model bench (scripts/model.tc
 | gm1, g3_1, g5_1 | OTA1 | gmin: gm at 1 MHz, the terms of order 3 and 5 of a fit to its DC transfer over +-150 mV a side |
 | cm_a1, cm_a2 | OTA1's gm against its input common mode | gmin's gm with the input common mode 25 mV either side |
 | cf_1, cr_1 | OTA1's forward and reverse transcapacitance | gmin, y21 and y12 at 1 MHz |
-| gm, g3, g5, cf, cr | every other cell | gmcell, as for gmin |
+| gm, g3, g5 | every other cell | gmcell, as for gmin |
+| cf, cr | the gyrator cells' forward and reverse transcapacitance in the 4 and 2 MHz ranges | a gyrator cell with its input network, y21 and y12 at 1 MHz |
 | c_NODE, g_NODE | capacitance and net conductance of each node, 4 MHz range | the cells at the node (y11, y22, a termination's whole two-port less its gm), cmquad or cmquadx, the cancel cell off, and the node's share of the ladder's capacitor network |
 | cb_NODE, gb_NODE | what the 2 MHz range adds at each node | the capacitor network in the 4 and 2 MHz ranges, the cancel cell on and off |
 | cv_NODE, gv_NODE | what the 1 MHz range adds at each node | the capacitor network in the 4 and 1 MHz ranges, the cancel cell on and off |
 | c_2, c_4, cb_2, cb_4, cv_2, cv_4 | floating C2 and C4, and what the 2 MHz and the 1 MHz range add to them | the capacitor network |
-| cf_v, cr_v | the gyrator cells' forward and reverse transcapacitance in the 1 MHz range | cf and cr while each gyrator cell's input sits on its node (see below) |
+| cf_v, cr_v | the gyrator cells' forward and reverse transcapacitance in the 1 MHz range | a gyrator cell with its input network, y21 and y12 at 1 MHz in that range (see below) |
 | a_r, a_i, a_r1 | gm against the rail (gmcell, gmin) and against the input common mode (gmcell) | gm at 1 MHz with the rail, or the input common mode, 5 mV either side |
 | e, d, e_1, d_1 | even-order current a V^2 into a side of the driven node, and from the rail; gmcell and gmin | the order-2 term of a fit of order 4 to the large-signal sweep, outputs held |
 | e_q, d_q, e_x, d_x, d_t | the same for cmquad (V1, V5), cmquadx with the cancel cell off (X2, V3, X4), and cmterm's rail current | the same sweep, each block driven as its node |
@@ -53,9 +54,18 @@ The gain is the spectrum of the output over that of the input, at 100 points a d
 
 ## The 1 MHz range
 
-The model, its bench and their tests take three ranges. The bench needs the ladder with the ports of the third range, `ladder inp inn outp outn v1p v1n vddi vcm conn connb park parkb connv connvb parkv parkvb vdd vss`, and fails on the ladder of two ranges. The range's lag at the gyrator cells' inputs is not read yet: model::cell_admittance requires every cell's input on a ladder node and fails on a cell behind a network ("a network between a cell and its node is not read"), and while the inputs sit on their nodes cf_v and cr_v are cf and cr. Once the ladder has its series res_high_po at the gyrator inputs, tb/model_blocks.sp needs a gyrator unit, a gmcell with the ladder's input network, driven at its node in the 4 and 1 MHz ranges, for cf_v, cr_v and its input admittance's change (into cv_NODE, gv_NODE), and cell_admittance must take that unit as the cell between its nodes.
+The model, its bench and their tests take three ranges. The bench needs the ladder with the ports of the third range, `ladder inp inn outp outn v1p v1n vddi vcm conn connb park parkb connv connvb parkv parkvb vdd vss`, and fails on the ladder of two ranges.
 
-What was run: `signoff sim signoff/baregm.toml model --corner tt --samples 0`, and at ss_cold, on a throw-away ladder that was not committed, the ladder with the four ports and a copy of bank A on connv as its bank B, in a top level whose bank A driver took the OR of the two pins and a second rangedrv took range_vlo. The model and the transistors then agreed in every range: edges 3.941, 1.981 and 1.331 MHz against 3.935, 1.978 and 1.329 MHz (edge error 0.15%), ripple 0.40, 0.26 and 0.39 dB, common-mode change 0.018 dB at tt; edge error 0.19%, ripple 0.59, 0.32 and 0.25 dB and common-mode change 0.045 dB at ss_cold. These are not the filter's figures, only the plumbing's. The bench took 200 s at tt on that ladder, about 45 s of it the third range's (its AC run of the whole filter 14 s, its capacitor network 3 s, its three model runs 28 s). The Tcl cases (scripts/tests/model.test) run the model in Icarus on a linear ladder whose 2 MHz and 1 MHz ranges double and quadruple every capacitance: at twice and four times the step the two ranges give the 4 MHz range's samples to 1e-9, range_vlo wins whatever range_lo is, and the gyrator cells take cf_v and cr_v in the 1 MHz range only.
+The lag of the 1 MHz range sits at the gyrator cells' inputs, so the bench reads each gyrator cell (each gmcell of the ladder; OTA2 and OTA7 are in the core) with its input network: from each input net, the ladder's elements other than the cells, followed through nets that are neither ladder ports nor node nets, up to the one node net where that side ends. A cell whose inputs are node nets has no network. Every gyrator cell's network must be the same in its devices and sizes, or the bench fails. The first cell with its network is written out as the subcircuit gyrator_unit, which tb/model_blocks.sp drives at its node in each range (y_u0 in the 4 MHz range, y_u2 in the 1 MHz range): its transfer gives cf, cr and cf_v, cr_v, and the change of its input and output admittance in the 1 MHz range goes into cv_NODE and gv_NODE at the nodes that the cells sense and drive. The networks are left out of the capacitor network, so nothing is counted twice. gm stays the bare gmcell's, since every cell, OTA2 and OTA7 too, pushes gm v in the model's equations.
+
+What was run: `signoff sim signoff/baregm.toml model --samples 0` at tt and at ss_cold on a throw-away ladder that was not committed: the ladder with the four ports, a copy of bank A on connv as its bank B, and at each gyrator cell's input a res_high_po (0.35 x 0.5 um) a side with an nfet_01v8 (W = 4 um) across it whose gate is connvb, in a top level whose bank A driver took the OR of the two pins and a second rangedrv took range_vlo. The bench read the eight networks as one unit, and the model followed the transistors in every range:
+
+| Corner | Model edge, 4 / 2 / 1 MHz range | Transistors | Model ripple | Transistors' ripple (filter::ac_figures on the bench's AC runs) |
+|---|---|---|---|---|
+| tt | 3.939 / 1.980 / 1.337 MHz | 3.932 / 1.977 / 1.335 MHz | 0.55 / 0.27 / 0.25 dB | 0.54 / 0.26 / 0.25 dB |
+| ss_cold | 5.313 / 2.679 / 1.808 MHz | 5.302 / 2.674 / 1.805 MHz | 1.01 / 0.52 / 0.40 dB | 0.97 / 0.44 / 0.34 dB |
+
+These are the plumbing's figures, not the filter's: that ladder's bank B and its lag are not sized. With its bypass switches the transistors' ripple in the 4 MHz range at ss_cold was 0.97 dB, against 0.60 dB from the ac bench on the committed ladder: a switch in series with the gyrator inputs lags the 4 and 2 MHz ranges too. Without the lag network the same ladder gave an edge error of 0.15% at tt and 0.19% at ss_cold. The bench took 208 s at tt and 260 s at ss_cold on that ladder. About 45 s of each is the third range's: its AC run of the whole filter (14 s at tt), its capacitor network and the gyrator unit (3 s), and its three model runs (28 s). The Tcl cases (scripts/tests/model.test) run the model in Icarus on a linear ladder whose 2 MHz and 1 MHz ranges double and quadruple every capacitance: at twice and four times the step the two ranges give the 4 MHz range's samples to 1e-9, range_vlo wins whatever range_lo is, and the gyrator cells take cf_v and cr_v in the 1 MHz range only. Other cases give the network reader a ladder with such a network at every gyrator cell: it resolves each cell to its node and sign, writes the unit, leaves the networks out of the capacitor network, and fails on networks that differ from cell to cell or that reach both sides of a node.
 
 ## Results
 
