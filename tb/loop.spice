@@ -10,6 +10,9 @@
 *   ii_re ii_im   i(vprobe) current injection
 * vprobe runs from pgate (+, the loop input) to eaout (the driver) and
 * iprobe drives its current into pgate, so T/(1 + T) = ii - vv.
+* the deck prints vddi_op_v (the converged operating point that the loop is
+* linearised at), vddi_settled_v (the end of a transient from a supply ramp
+* at the same corner) and their difference, vddi_op_error_mv.
 
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
@@ -19,14 +22,20 @@
 * the whole filter, quiet, loaded by the fixture; the loop is opened between
 * the error amplifier's output and the pass gate inside the filter (R13)
 xdut inp inn outp outn vcm iref range_lo range_vlo vdd 0 eaout pgate baregm_open
-vsup vdd 0 {vdd}
+vsup vdd 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
 vsig vsig 0 0
 vprobe pgate eaout dc 0 ac 1
 iprobe 0 pgate dc 0 ac 0
 
+* the logic input that ready drives, in baregm, leaks to ground
+rready ready 0 1g
+
 .control
+option klu
 set wr_singlescale
 set wr_vecnames
+op
+let vddi_op_v = v(xdut.vddi)
 ac dec 20 1 1g
 alter vprobe acmag=0
 alter iprobe acmag=1
@@ -44,5 +53,13 @@ let yi_im = imag(v(eaout))
 let ii_re = real(i(vprobe))
 let ii_im = imag(i(vprobe))
 wrdata loop.txt vv_re vv_im yv_re yv_im iv_re iv_im vi_re vi_im yi_re yi_im ii_re ii_im
+
+* the same corner from a 10 us supply ramp, with the loop closed through vprobe
+save xdut.vddi
+tran 100n 60u uic
+let vddi_settled_v = v(xdut.vddi)[length(v(xdut.vddi)) - 1]
+let vddi_op_v = op1.vddi_op_v
+let vddi_op_error_mv = 1e3*(vddi_op_v - vddi_settled_v)
+print vddi_op_v vddi_settled_v vddi_op_error_mv
 .endc
 .end
