@@ -9,28 +9,52 @@ C {devices/iopin.sym} -400 -340 0 0 {name=p2 lab=vddi}
 C {devices/iopin.sym} -400 -310 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=vss}
 C {devices/iopin.sym} -400 -250 0 0 {name=p5 lab=su}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 W=100 L=0.5 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 W=1000 L=1 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=vddi}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=gate}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=pg}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {pass, 20 fingers of 5 um
-1.4 mA at 0.1 V dropout at ss, cold
-with the gate at 0.1 V
+T {pass, 80 fingers of 12.5 um
+vsd - vdsat 65 mV at ss, cold, 0.7 mA
+L = 1 for its gds at 0.2 V of vsd
 well on vdd} -40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 0 0 0 {name=MPD W=12.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -280 -30 0 0 {name=l75 lab=vdd}
+C {devices/lab_pin.sym} -280 30 0 0 {name=l76 lab=pg}
+C {devices/lab_pin.sym} -320 0 0 0 {name=l77 lab=pg}
+C {devices/lab_pin.sym} -280 0 0 0 {name=l78 lab=vdd}
+T {diode, one pass finger
+1/80 of the pass current
+holds pg on vdd at every frequency} -340 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MN4 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l79 lab=pg}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l80 lab=vss}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l81 lab=gate}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l82 lab=vss}
+T {driver, 5 to 15 uA into the diode
+L = 8: its gds adds no supply path
+gm x 80 near the old pass gm} 960 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MN1 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=su}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=vddi}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
 T {senses vddi, trips near 0.5 V
-against the 0.6 uA pull-up} 360 50 0 0 0.2 0.2 {}
+against the pull-ups} 360 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MP3 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -30 0 0 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 1320 30 0 0 {name=l86 lab=su}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l87 lab=vddi}
+C {devices/lab_pin.sym} 1320 0 0 0 {name=l88 lab=vdd}
+T {pull-up before the bias is up
+off while vddi is near vdd
+under 1 uA at ff, hot} 1260 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MN2 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l9 lab=gate}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l9 lab=pg}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l11 lab=su}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l12 lab=vss}
-T {pulls the pass gate low
+T {pulls pg low
 while vddi is low} 660 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CD1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l13 lab=vddi}
@@ -120,6 +144,9 @@ C {devices/lab_pin.sym} 2600 680 0 0 {name=l68 lab=vss}
 C {devices/capa.sym} 0 1100 0 0 {name=cwire_gate m=1 value=20f}
 C {devices/lab_pin.sym} 0 1070 0 0 {name=l69 lab=gate}
 C {devices/lab_pin.sym} 0 1130 0 0 {name=l70 lab=vss}
+C {devices/capa.sym} 360 1100 0 0 {name=cwire_pg m=1 value=20f}
+C {devices/lab_pin.sym} 360 1070 0 0 {name=l83 lab=pg}
+C {devices/lab_pin.sym} 360 1130 0 0 {name=l84 lab=vss}
 C {devices/capa.sym} 120 1100 0 0 {name=cwire_vddi m=1 value=50f}
 C {devices/lab_pin.sym} 120 1070 0 0 {name=l71 lab=vddi}
 C {devices/lab_pin.sym} 120 1130 0 0 {name=l72 lab=vss}

@@ -1,6 +1,6 @@
 * baregm_core: the part of the filter that is drawn (layout/core.tcl)
 * the master transconductor with its cmquad and R_L, R_ref with dummies, the
-* error amplifier, the pass device with its start-up path and decoupling, and
+* error amplifier, the pass device with its driver, start-up path and decoupling, and
 * the ladder's two terminating cells OTA2 and OTA7 in one row with the master
 * eaout and pgate are one net at the top level; only the loop bench opens them
 
@@ -36,8 +36,9 @@ xquad11 mop mon vddi vss cmquad
 xquad12 mop mon vddi vss cmquad
 xrl mop mon vss rl
 
-* mop above mon means gm is high, so the gate must rise
-xerramp mop mon eaout taila tailb vss erramp
+* mop above mon means gm is high, so the driver must sink less and the
+* pass gate rise: mon is the amplifier's non-inverting input
+xerramp mon mop eaout taila tailb vss erramp
 xpass pgate vddi vdd vss su passdev
 
 * the ladder's source and load terminations, beside the master

@@ -56,7 +56,7 @@ wrdata loop.txt vv_re vv_im yv_re yv_im iv_re iv_im vi_re vi_im yi_re yi_im ii_r
 
 * the same corner from a 10 us supply ramp, with the loop closed through vprobe
 save xdut.vddi
-tran 100n 60u uic
+tran 100n 40u uic
 let vddi_settled_v = v(xdut.vddi)[length(v(xdut.vddi)) - 1]
 let vddi_op_v = op1.vddi_op_v
 let vddi_op_error_mv = 1e3*(vddi_op_v - vddi_settled_v)
