@@ -9,16 +9,16 @@ C {devices/iopin.sym} -400 -340 0 0 {name=p2 lab=vddi}
 C {devices/iopin.sym} -400 -310 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=vss}
 C {devices/iopin.sym} -400 -250 0 0 {name=p5 lab=su}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 W=1000 L=1 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 W=960 L=1 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=vddi}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=pg}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {pass, 80 fingers of 12.5 um
+T {pass, 80 fingers of 12 um
 vsd - vdsat 65 mV at ss, cold, 0.7 mA
 L = 1 for its gds at 0.2 V of vsd
 well on vdd} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 0 0 0 {name=MPD W=12.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 0 0 0 {name=MPD W=12 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -280 -30 0 0 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} -280 30 0 0 {name=l76 lab=pg}
 C {devices/lab_pin.sym} -320 0 0 0 {name=l77 lab=pg}

@@ -233,7 +233,7 @@ foreach column $columns {
     }
 }
 # the blocks to the right: R_ref, R_L, error amplifier, pass device
-foreach net {vddi vcm rtop rbot mop mon rl_c ea_d1 ea_s1 ea_s2 ea_o1 ea_cz eaout taila tailb pgate su} {
+foreach net {vddi vcm rtop rbot mop mon rl_c ea_d1 ea_s1 ea_s2 ea_o1 ea_cz eaout taila tailb pgate pd_pg su} {
     use_net $net
 }
 set tracks [llength $nets]
@@ -521,7 +521,7 @@ proc nfet_row {devices cell prefix names ports x} {
 
 set x [expr {$vddi_rail_end + 4.0}]
 set ea_start $x
-set ea_ports {inp mop inn mon out eaout taila taila tailb tailb vss vss}
+set ea_ports {inp mon inn mop out eaout taila taila tailb tailb vss vss}
 proc ea_net {net} {
     global ea_ports
     port_net $ea_ports ea_ $net
@@ -569,15 +569,26 @@ set ea_end $x
 set x [expr {$ea_end + 6.0}]
 set pass_start $x
 set pd_ports {gate pgate vddi vddi vdd vdd vss vss su su}
-# start-up branch in the nfet band
-set x [nfet_row $passdev passdev pd_ {mn1 mn2} $pd_ports $x]
-# pass device in the pfet band, in a well of its own on VDD
+# start-up branch and driver in the nfet band
+set x [nfet_row $passdev passdev pd_ {mn1 mn2 mn4} $pd_ports $x]
+# in the pfet band, in one well on VDD: the start-up pull-up, the diode and
+# the pass device
+set pfets_start [expr {$x + 1.0}]
+set x [expr {$pfets_start + 1.0}]
+foreach {name pins} {mp3 {su vdd vddi} mpd {pd_pg vdd pd_pg}} {
+    set dev [find_device $passdev passdev $name]
+    set l [dict get $dev l]
+    set xc [expr {$x + 1.2 + $l/2.0}]
+    set g [draw::mos p pd_$name [dict get $dev w] $l $xc $dp0 bottom]
+    mos_terminals $g p {*}$pins {vdd}
+    set x [expr {$xc + $l/2.0 + 1.5}]
+}
 set dev [find_device $passdev passdev mp1]
 set nf [dict get $dev nf]
 set l [dict get $dev l]
 set wf [expr {[dict get $dev w]/$nf}]
 set half [expr {$nf*($l + 0.29)/2.0 + 0.325}]
-set xc [expr {$x + 2.0 + $half}]
+set xc [expr {$x + 1.0 + $half}]
 set g [draw::mos p pd_mp1 $wf $l $xc $dp0 bottom $nf]
 set bar_y [expr {$yt + 1.9}]
 set k 0
@@ -593,8 +604,8 @@ foreach xs [dict get $g strips] {
 }
 set gates [dict get $g gates]
 draw::rect metal1 [lindex $gates 0] [dict get $g g0] [lindex $gates end] [dict get $g g1]
-terminal pgate [lindex $gates 0] [expr {([dict get $g g0] + [dict get $g g1])/2.0}]
-set pass_l [expr {[dict get $g xl] - 1.0}]
+terminal pd_pg [lindex $gates 0] [expr {([dict get $g g0] + [dict get $g g1])/2.0}]
+set pass_l [expr {$pfets_start - 0.5}]
 set pass_r [expr {[dict get $g xr] + 1.0}]
 draw::rect nwell [expr {$pass_l - 0.5}] [expr {$dp0 - 0.6}] [expr {$pass_r + 0.5}] [expr {$yt + 1.3}]
 draw::tap n $pass_l [expr {$yt + 0.15}] $pass_r [expr {$yt + 0.85}]
