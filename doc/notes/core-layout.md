@@ -51,3 +51,13 @@ extraction and netgen for LVS; KLayout's deck and Magic's full rules for DRC).
   interleaved among themselves in the middle, OTA7 at the right end; each
   track stops at its last riser and its port label sits on it. stopband_hi is
   then 45.5 dB and stopband_lo 46.0 dB at tt on the extracted core.
+
+## Pass fingers drawn narrower than asked
+- Failure: with the regulator's wider pass device (80 fingers of 12.5 um),
+  LVS found xpass/XMP1 at W = 960 in the layout against 1000 in the
+  schematic; the diode beside it, one finger of 12.5 um, matched.
+- Cause: every one of the 80 fingers extracted at 12.0 um. The generator's
+  reason for it was not found.
+- Fix: fingers of 12 um in the schematic (W = 960, and the diode 12 um, so
+  that the ratio stays 80). DRC and LVS then pass (signoff run
+  signoff/core.toml --only drc,lvs).
