@@ -25,7 +25,15 @@ Above the loop's crossover VDDI/vdd is gds/(gds + g_load) of the pass device aga
 | 2 x 1000/1 | 0.098 V | 0.53 mS | 16.4 dB |
 | 2 x 1000/2 | 0.137 V | 0.49 mS | 15.6 dB (phase margin 65 deg) |
 
-Width beyond 1000 um at L = 1 gains little, since the loop's own peaking just above crossover sets the worst point, so the design stays at 960/1. The aim of 20 dB for the rail itself is met at tt and ff_hot, not at ss_cold. The differential output, which the row judges, meets 40 dB at every corner in 8 samples, with 0.95 dB to spare at ss_cold.
+Width beyond 1000 um at L = 1 gains little, since the loop's own peaking just above crossover sets the worst point, so the design stays at 960/1. Two trials with the final driver (schematic, nominal, worst of the rail's rejection at tt, ss_cold and ff_hot) did not change that:
+
+| trial | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| final, 960/1 | 27.8 dB | 15.9 dB | 29.1 dB |
+| 2 x 960/1, same diode (ratio 160) | 25.3 dB | 16.8 dB | 26.4 dB |
+| 960/1 with feed-forward: 267 kOhm from vdd, mirrored twice into pg | 24.0 dB | 17.7 dB | 27.0 dB |
+
+The second device raises the loop's crossover to 105 to 130 kHz, and its peaking costs more at tt and ff_hot than the lower gds gains at ss_cold. The feed-forward current, (vdd - Vgs)/R into pg, lowers the diode's current as vdd rises and so cancels 0.3 mS of the pass device's gds, but gds is 0.68 mS at ss_cold and 0.08 to 0.11 mS elsewhere, so it over-cancels at tt and ff_hot, and above 4 MHz at ss_cold the cancellation lags. Neither reaches 20 dB at ss_cold, and neither is built. The aim of 20 dB for the rail itself is met at tt and ff_hot, not at ss_cold. The differential output, which the rows judge, meets 40 dB at every corner in the 8 samples of the row, with 0.95 dB to spare at ss_cold. Another draw of 16 samples at ss_cold (signoff sim --seed 2, extracted core) read 40.14 to 58.74 dB (sigma 4.45 dB), so the row holds at ss_cold with little margin, and a larger population would have samples under 40 dB. The rail's own rejection is printed by the stretch row vddi_psrr.
 
 ## Runs
 
