@@ -33,7 +33,7 @@ Width beyond 1000 um at L = 1 gains little, since the loop's own peaking just ab
 | 2 x 960/1, same diode (ratio 160) | 25.3 dB | 16.8 dB | 26.4 dB |
 | 960/1 with feed-forward: 267 kOhm from vdd, mirrored twice into pg | 24.0 dB | 17.7 dB | 27.0 dB |
 
-The second device raises the loop's crossover to 105 to 130 kHz, and its peaking costs more at tt and ff_hot than the lower gds gains at ss_cold. The feed-forward current, (vdd - Vgs)/R into pg, lowers the diode's current as vdd rises and so cancels 0.3 mS of the pass device's gds, but gds is 0.68 mS at ss_cold and 0.08 to 0.11 mS elsewhere, so it over-cancels at tt and ff_hot, and above 4 MHz at ss_cold the cancellation lags. Neither reaches 20 dB at ss_cold, and neither is built. The aim of 20 dB for the rail itself is met at tt and ff_hot, not at ss_cold. The differential output, which the rows judge, meets 40 dB at every corner in the 8 samples of the row, with 0.95 dB to spare at ss_cold. Another draw of 16 samples at ss_cold (signoff sim --seed 2, extracted core) read 40.14 to 58.74 dB (sigma 4.45 dB), so the row holds at ss_cold with little margin, and a larger population would have samples under 40 dB. The rail's own rejection is printed by the stretch row vddi_psrr.
+The second device raises the loop's crossover to 105 to 130 kHz, and its peaking costs more at tt and ff_hot than the lower gds gains at ss_cold. The feed-forward current, (vdd - Vgs)/R into pg, lowers the diode's current as vdd rises and so cancels 0.3 mS of the pass device's gds, but gds is 0.68 mS at ss_cold and 0.08 to 0.11 mS elsewhere, so it over-cancels at tt and ff_hot, and above 4 MHz at ss_cold the cancellation lags. Neither reaches 20 dB at ss_cold, and neither is built. A MIM capacitor from VDDI to pg (two to six units, 3.6 to 10.8 pF) made the rail worse, 6.6 to 4.7 dB at ss_cold: pg carries vdd's ripple, so the capacitor couples it into VDDI and lowers the pass device's source-gate swing exactly as a larger gds would. The aim of 20 dB for the rail itself is met at tt and ff_hot, not at ss_cold. The differential output, which the rows judge, meets 40 dB at every corner in the 8 samples of the row, with 0.95 dB to spare at ss_cold. Another draw of 16 samples at ss_cold (signoff sim --seed 2, extracted core) read 40.14 to 58.74 dB (sigma 4.45 dB), so the row holds at ss_cold with little margin, and a larger population would have samples under 40 dB. The rail's own rejection is printed by the stretch row vddi_psrr.
 
 ## Runs
 
