@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l81 lab=gate}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l82 lab=vss}
 T {driver, 5 to 15 uA into the diode
 L = 8: its gds adds no supply path
-gm x 80 near the old pass gm} 960 50 0 0 0.2 0.2 {}
+80 gm: crossover 56 to 82 kHz} 960 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MN1 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=su}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l6 lab=vss}
