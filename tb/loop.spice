@@ -22,7 +22,7 @@
 * the whole filter, quiet, loaded by the fixture; the loop is opened between
 * the error amplifier's output and the pass gate inside the filter (R13)
 xdut inp inn outp outn vcm iref range_lo range_vlo vdd 0 eaout pgate baregm_open
-vsup vdd 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
+vsup vdd 0 dc {vdd} pwl(0 0 1u 0 3u {vdd})
 vsig vsig 0 0
 vprobe pgate eaout dc 0 ac 1
 iprobe 0 pgate dc 0 ac 0
@@ -54,7 +54,8 @@ let ii_re = real(i(vprobe))
 let ii_im = imag(i(vprobe))
 wrdata loop.txt vv_re vv_im yv_re yv_im iv_re iv_im vi_re vi_im yi_re yi_im ii_re ii_im
 
-* the same corner from a 10 us supply ramp, with the loop closed through vprobe
+* the same corner from a 2 us supply ramp, with the loop closed through vprobe;
+* a slower ramp only adds time steps at low supply
 save xdut.vddi
 tran 100n 40u uic
 let vddi_settled_v = v(xdut.vddi)[length(v(xdut.vddi)) - 1]
