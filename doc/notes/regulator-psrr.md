@@ -53,4 +53,6 @@ signoff sim signoff/baregm.toml, extracted core, the rest on its schematic:
 
 edge_hi at tt moved from 3.976 to 3.973 MHz. The loop's DC gain is kept, and the shift is the error amplifier's systematic input offset, about 0.3 mV, which adds to the forced gm now that the inputs are exchanged where it subtracted before (tune_op ea_input_mv -0.32 mV at tt against +0.33 mV, gm_error_pct -1.05% against -0.98%).
 
+`signoff run signoff/core.toml` passes on the redrawn core: DRC clean, LVS match, the planted R_ref short caught, core_loop_phase_margin 83.3 to 85.2 deg at the three corners.
+
 The psrr bench costs about 15 s a run (one ac sweep of the whole filter, 61 points); its rows take 27 runs in CI, about 7 CPU-minutes.
