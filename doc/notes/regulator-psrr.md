@@ -53,6 +53,19 @@ signoff sim signoff/baregm.toml, extracted core, the rest on its schematic:
 
 edge_hi at tt moved from 3.976 to 3.973 MHz. The loop's DC gain is kept, and the shift is the error amplifier's systematic input offset, about 0.3 mV, which adds to the forced gm now that the inputs are exchanged where it subtracted before (tune_op ea_input_mv -0.32 mV at tt against +0.33 mV, gm_error_pct -1.05% against -0.98%).
 
+At the six crossings of doc/crossings.md (a scratch copy of signoff/baregm.toml with those corners, extracted core, nominal, outside CI):
+
+| crossing | loop margins | startup_us | idd_ma | vddi_psrr_db | psrr_db |
+|---|---|---|---|---|---|
+| ss_m40_198 | 83.8 deg, 31.0 dB | 11.4 us | 0.781 mA | 22.9 dB | 87.8 dB |
+| ff_85_162 | 84.0 deg, 32.8 dB | 19.2 us | 0.977 mA | 23.8 dB | 89.4 dB |
+| ss_85 | 83.0 deg, 31.3 dB | 16.1 us | 0.965 mA | 23.4 dB | 88.5 dB |
+| ff_m40 | 84.9 deg, 29.5 dB | 12.4 us | 0.806 mA | 23.4 dB | 88.5 dB |
+| ss_cold_phigh | 86.5 deg, 29.0 dB | 13.1 us | 0.698 mA | 20.5 dB | 85.8 dB |
+| ff_hot_plow | 83.5 deg, 30.0 dB | 18.3 us | 1.169 mA | 24.3 dB | 89.4 dB |
+
+The loop bench's operating VDDI is within 0.004 mV of its settled VDDI at each of them. Mismatch was not run at the crossings.
+
 `signoff run signoff/core.toml` passes on the redrawn core: DRC clean, LVS match, the planted R_ref short caught, core_loop_phase_margin 83.3 to 85.2 deg at the three corners.
 
 The psrr bench costs about 15 s a run (one ac sweep of the whole filter, 61 points); its rows take 27 runs in CI, about 7 CPU-minutes.
