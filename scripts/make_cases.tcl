@@ -78,6 +78,7 @@ proc cases::ac {elements} {
     set proto2 [cases::ladder_rows $elements 2e6 $grid]
     cases::write proto_4mhz.txt $header $proto4
     cases::write proto_2mhz.txt $header $proto2
+    cases::write proto_1mhz.txt $header [cases::ladder_rows $elements 1e6 $grid]
 
     # edges moved by +5% and -8% for the drift measurement
     cases::write proto_4p2mhz.txt $header [cases::ladder_rows $elements 4.2e6 $grid]
@@ -490,9 +491,10 @@ proc cases::plots {} {
     cases::values ds_values_corners.csv {
         edge_hi,tt,4.0,MHz,schematic edge_hi,ss_cold,5.3,MHz,schematic edge_hi,ff_hot,3.0,MHz,schematic
         edge_lo,tt,2.0,MHz,schematic edge_lo,ss_cold,2.65,MHz,schematic edge_lo,ff_hot,1.5,MHz,schematic
+        edge_vlo,tt,1.0,MHz,schematic edge_vlo,ss_cold,1.33,MHz,schematic edge_vlo,ff_hot,0.75,MHz,schematic
     }
     set rows {}
-    foreach span {hi lo} nominal {4.0 2.0} {
+    foreach span {hi lo vlo} nominal {4.0 2.0 1.0} {
         foreach vdd {1.62 1.8 1.98} {
             foreach temp {-40.0 27.0 85.0} {
                 set drift [expr {-0.04*($temp - 27.0)/67.0 + ($vdd - 1.8)*0.01/0.18}]

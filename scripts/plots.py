@@ -5,8 +5,10 @@ import os
 import re
 import sys
 
-PLOTS = ("response", "edge_temperature", "hd3_amplitude", "startup")
+PLOTS = ("response", "edge_temperature", "hd3_amplitude", "startup", "supply_rejection")
 CORNERS = ("tt", "ss_cold", "ff_hot")
+SPANS = {"hi": "4 MHz", "lo": "2 MHz", "vlo": "1 MHz"}
+SAMPLES = 8
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red",
            1.62: "tab:blue", 1.8: "black", 1.98: "tab:red"}
 SOURCE = "schematic, drawn core extracted"
@@ -95,9 +97,9 @@ def figures(folder, row):
 def response_data(runs):
     folder = os.path.join(runs, "ac_corners")
     data = {"run": run_name(folder), "curves": {}}
-    edges = {"hi": figures(folder, "edge_hi"), "lo": figures(folder, "edge_lo")}
+    edges = {span: figures(folder, f"edge_{span}") for span in SPANS}
     for corner in CORNERS:
-        for span in ("hi", "lo"):
+        for span in SPANS:
             path = os.path.join(folder, "ac", corner, f"ac_{span}.txt")
             _, table = read_table(path, ("frequency", "gdb"))
             increasing(table["frequency"], f"{path}: frequency")
@@ -121,7 +123,7 @@ def condition(where):
 def edge_temperature_data(runs):
     folder = os.path.join(runs, "ac_temp")
     data = {"run": run_name(folder), "spans": {}}
-    for span in ("hi", "lo"):
+    for span in SPANS:
         points = {}
         for where, value in figures(folder, f"edge_{span}").items():
             found = condition(where)
@@ -170,6 +172,26 @@ def startup_data(runs, ready):
             "ready": table["ready"] if ready else None}
 
 
+# the rejection of the rail and of the differential output at each corner:
+# the nominal run and the worst of the mismatch samples at each frequency
+def supply_rejection_data(runs):
+    folder = os.path.join(runs, "psrr_corners")
+    data = {"run": run_name(folder), "corners": {}}
+    for corner in CORNERS:
+        curves = []
+        for where in [corner] + [f"{corner}_sample_{k}" for k in range(1, SAMPLES + 1)]:
+            path = os.path.join(folder, "psrr", where, "psrr_curves.txt")
+            _, table = read_table(path, ("frequency", "out_db", "vddi_db"))
+            increasing(table["frequency"], f"{path}: frequency")
+            if curves and table["frequency"] != curves[0]["frequency"]:
+                raise InputError(f"{path}: frequencies differ from {corner}'s nominal run")
+            curves.append(table)
+        worst = [max(values) for values in zip(*(curve["out_db"] for curve in curves[1:]))]
+        data["corners"][corner] = {"frequency": curves[0]["frequency"], "vddi": curves[0]["vddi_db"],
+                                   "out": curves[0]["out_db"], "out_worst": worst}
+    return data
+
+
 def summary(name, data):
     if name == "response":
         for (corner, span), (frequency, gain, edge) in data["curves"].items():
@@ -180,6 +202,10 @@ def summary(name, data):
                 print(f"edge_temperature {span} {vdd:g} V {temp:g} C: drift {drift:+.2f}%")
     elif name == "hd3_amplitude":
         print(f"hd3_amplitude: {len(data['amplitude'])} points, {data['at200']:.2f} dBc at 200 mVpp")
+    elif name == "supply_rejection":
+        for corner, one in data["corners"].items():
+            print(f"supply_rejection {corner}: {len(one['frequency'])} points, vddi at most {max(one['vddi']):.2f} dB, "
+                  f"output at most {max(one['out']):.2f} dB nominal, {max(one['out_worst']):.2f} dB in {SAMPLES} samples")
     elif name == "startup":
         ready = "no ready" if data["ready"] is None else f"ready {data['ready'][-1]:.3g} V at the end"
         print(f"startup: {len(data['time'])} points to {1e6 * data['time'][-1]:.3g} us, vddi {data['vddi'][-1]:.4g} V, "
@@ -198,32 +224,32 @@ def caption(figure, text):
 def draw_response(data, plt):
     figure, (whole, passband) = plt.subplots(1, 2, figsize=(9, 4.2))
     for (corner, span), (frequency, gain, edge) in data["curves"].items():
-        style = "-" if span == "hi" else "--"
-        label = f"{corner}, {'4' if span == 'hi' else '2'} MHz range, edge {edge:.3f} MHz"
+        style = {"hi": "-", "lo": "--", "vlo": ":"}[span]
+        label = f"{corner}, {SPANS[span]} range, edge {edge:.3f} MHz"
         whole.semilogx(frequency, gain, style, color=COLOURS[corner], lw=1, label=label)
         relative = [g - gain[0] for g in gain]
         passband.semilogx(frequency, relative, style, color=COLOURS[corner], lw=1)
     whole.set(xlabel="frequency (Hz)", ylabel="gain, outp - outn over source (dB)", ylim=(-90, 0), xlim=(1e4, 1e8))
-    passband.set(xlabel="frequency (Hz)", ylabel="gain against 10 kHz (dB)", ylim=(-3, 0.5), xlim=(1e5, 8e6))
+    passband.set(xlabel="frequency (Hz)", ylabel="gain against 10 kHz (dB)", ylim=(-3, 0.5), xlim=(3e4, 8e6))
     passband.axhline(-1.0, color="0.5", lw=0.6, ls=":")
     for axes in (whole, passband):
         axes.grid(True, which="both", lw=0.3, color="0.85")
     whole.legend(fontsize=6.5, loc="lower left")
-    whole.set_title("Response, both ranges, three corners", fontsize=9)
+    whole.set_title("Response, three ranges, three corners", fontsize=9)
     passband.set_title("Passband (ripple limit 1.0 dB dotted)", fontsize=9)
     return figure
 
 
 def draw_edge_temperature(data, plt):
-    figure, axes = plt.subplots(1, 2, figsize=(9, 4.2))
-    for panel, span in zip(axes, ("hi", "lo")):
+    figure, axes = plt.subplots(1, 3, figsize=(12, 4.2))
+    for panel, span in zip(axes, SPANS):
         one = data["spans"][span]
         for vdd, line in sorted(one["lines"].items()):
             panel.plot([t for t, _ in line], [v for _, v in line], "o-", ms=3, lw=1, color=COLOURS[vdd], label=f"VDD {vdd:g} V")
         for bound in (0.9, 1.1):
             panel.axhline(bound * one["nominal"], color="0.5", lw=0.6, ls=":")
         panel.set(xlabel="temperature (C)", ylabel="passband edge (MHz)")
-        panel.set_title(f"{'4' if span == 'hi' else '2'} MHz range at tt (drift limit +-10% dotted)", fontsize=9)
+        panel.set_title(f"{SPANS[span]} range at tt (drift limit +-10% dotted)", fontsize=9)
         panel.grid(True, lw=0.3, color="0.85")
         panel.legend(fontsize=7)
     return figure
@@ -258,6 +284,25 @@ def draw_startup(data, plt):
     return figure
 
 
+def draw_supply_rejection(data, plt):
+    figure, (rail, output) = plt.subplots(1, 2, figsize=(9, 4.2))
+    for corner, one in data["corners"].items():
+        rail.semilogx(one["frequency"], one["vddi"], color=COLOURS[corner], lw=1, label=corner)
+        output.semilogx(one["frequency"], one["out"], ":", color=COLOURS[corner], lw=1, label=f"{corner}, nominal")
+        output.semilogx(one["frequency"], one["out_worst"], "-", color=COLOURS[corner], lw=1,
+                        label=f"{corner}, worst of {SAMPLES} samples")
+    rail.axhline(-20, color="0.5", lw=0.6, ls=":")
+    output.axhline(-40, color="0.5", lw=0.6, ls=":")
+    rail.set(xlabel="frequency (Hz)", ylabel="VDDI over vdd (dB)", xlim=(1e4, 1e7))
+    output.set(xlabel="frequency (Hz)", ylabel="outp - outn over vdd (dB)", xlim=(1e4, 1e7))
+    rail.set_title("Rail, nominal (aim -20 dB dotted)", fontsize=9)
+    output.set_title("Differential output (limit -40 dB dotted)", fontsize=9)
+    for axes in (rail, output):
+        axes.grid(True, which="both", lw=0.3, color="0.85")
+        axes.legend(fontsize=6.5)
+    return figure
+
+
 # a 64-colour palette keeps the line plots small without visible loss
 def save(figure, path, comment):
     import io
@@ -289,9 +334,11 @@ def main():
         "edge_temperature": lambda: edge_temperature_data(args.runs),
         "hd3_amplitude": lambda: hd3_data(args.model),
         "startup": lambda: startup_data(args.runs, not args.no_ready),
+        "supply_rejection": lambda: supply_rejection_data(args.runs),
     }
     drawers = {"response": draw_response, "edge_temperature": draw_edge_temperature,
-               "hd3_amplitude": draw_hd3, "startup": draw_startup}
+               "hd3_amplitude": draw_hd3, "startup": draw_startup,
+               "supply_rejection": draw_supply_rejection}
     failed = []
     plt = None
     for name in args.plots or PLOTS:
