@@ -4,25 +4,20 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=range_lo}
-C {devices/opin.sym} -400 -370 0 0 {name=p2 lab=conn}
-C {devices/opin.sym} -400 -340 0 0 {name=p3 lab=connb}
-C {devices/opin.sym} -400 -310 0 0 {name=p4 lab=park}
-C {devices/opin.sym} -400 -280 0 0 {name=p5 lab=parkb}
-C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=vss}
-T {range_lo high: park off, then connect on} -400 -500 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Mi0p W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -430 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 20 -370 0 0 {name=l2 lab=rlb}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 lab=range_lo}
-C {devices/lab_pin.sym} 20 -400 0 0 {name=l4 lab=vdd}
+C {devices/ipin.sym} -700 -560 0 0 {name=p1 lab=range_lo}
+C {devices/ipin.sym} -700 -520 0 0 {name=p2 lab=range_vlo}
+C {devices/opin.sym} -700 -480 0 0 {name=p3 lab=conn}
+C {devices/opin.sym} -700 -440 0 0 {name=p4 lab=connb}
+C {devices/opin.sym} -700 -400 0 0 {name=p5 lab=park}
+C {devices/opin.sym} -700 -360 0 0 {name=p6 lab=parkb}
+C {devices/opin.sym} -700 -320 0 0 {name=p7 lab=connv}
+C {devices/opin.sym} -700 -280 0 0 {name=p8 lab=connvb}
+C {devices/opin.sym} -700 -240 0 0 {name=p9 lab=parkv}
+C {devices/opin.sym} -700 -200 0 0 {name=p10 lab=parkvb}
+C {devices/iopin.sym} -700 -160 0 0 {name=p11 lab=vdd}
+C {devices/iopin.sym} -700 -120 0 0 {name=p12 lab=vss}
+T {range_lo or range_vlo high: bank A and cancel cells parked off, then connected} -400 -500 0 0 0 0.3 0.3 {}
 T {minimum: light load on range_lo} 50 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -280 0 0 {name=Mi0n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -310 0 0 {name=l5 lab=rlb}
-C {devices/lab_pin.sym} -20 -280 0 0 {name=l6 lab=range_lo}
-C {devices/lab_pin.sym} 20 -250 0 0 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 20 -280 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Mi1p W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l10 lab=rl}
@@ -189,3 +184,195 @@ C {devices/capa.sym} 300 400 0 0 {name=cwire_pn m=1 value=1f}
 C {devices/lab_pin.sym} 300 370 0 0 {name=l123 lab=pn}
 C {devices/lab_pin.sym} 300 430 0 0 {name=l124 lab=vss}
 T {estimated wiring} 330 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Mi0p W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -430 0 0 {name=l1001 lab=vdd}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l1002 lab=range_lo}
+C {devices/lab_pin.sym} 20 -370 0 0 {name=l1003 lab=xrl}
+C {devices/lab_pin.sym} 20 -400 0 0 {name=l1004 lab=vdd}
+T {nor of both pins: bank a and the cancel cells in either low range} 50 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -340 0 0 {name=Mi0q W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -340 0 0 {name=l1006 lab=range_vlo}
+C {devices/lab_pin.sym} 20 -310 0 0 {name=l1007 lab=rlb}
+C {devices/lab_pin.sym} 20 -340 0 0 {name=l1008 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -280 0 0 {name=Mi0n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -280 0 0 {name=l1010 lab=range_lo}
+C {devices/lab_pin.sym} 20 -250 0 0 {name=l1011 lab=vss}
+C {devices/lab_pin.sym} 20 -280 0 0 {name=l1012 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -280 0 0 {name=Mi0m W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -180 -310 0 0 {name=l1013 lab=rlb}
+C {devices/lab_pin.sym} -220 -280 0 0 {name=l1014 lab=range_vlo}
+C {devices/lab_pin.sym} -180 -250 0 0 {name=l1015 lab=vss}
+C {devices/lab_pin.sym} -180 -280 0 0 {name=l1016 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=Mv0p W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l1017 lab=vdd}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l1018 lab=range_vlo}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l1019 lab=rvb}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l1020 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1220 0 0 {name=Mv0n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1190 0 0 {name=l1021 lab=rvb}
+C {devices/lab_pin.sym} -20 1220 0 0 {name=l1022 lab=range_vlo}
+C {devices/lab_pin.sym} 20 1250 0 0 {name=l1023 lab=vss}
+C {devices/lab_pin.sym} 20 1220 0 0 {name=l1024 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=Mv1p W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l1025 lab=vdd}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l1026 lab=rvb}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l1027 lab=rv}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=l1028 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1520 0 0 {name=Mv1n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1490 0 0 {name=l1029 lab=rv}
+C {devices/lab_pin.sym} -20 1520 0 0 {name=l1030 lab=rvb}
+C {devices/lab_pin.sym} 20 1550 0 0 {name=l1031 lab=vss}
+C {devices/lab_pin.sym} 20 1520 0 0 {name=l1032 lab=vss}
+T {range_vlo high: bank B parked off, then connected; the lag bypass opens with it} 0 1000 0 0 0 0.3 0.3 {}
+T {connvect enable cv = nor(rvb, pvd)} 400 1000 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1340 0 0 {name=Mncav W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1310 0 0 {name=l1033 lab=cv}
+C {devices/lab_pin.sym} 380 1340 0 0 {name=l1034 lab=rvb}
+C {devices/lab_pin.sym} 420 1370 0 0 {name=l1035 lab=vss}
+C {devices/lab_pin.sym} 420 1340 0 0 {name=l1036 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1340 0 0 {name=Mncbv W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 1310 0 0 {name=l1037 lab=cv}
+C {devices/lab_pin.sym} 540 1340 0 0 {name=l1038 lab=pvd}
+C {devices/lab_pin.sym} 580 1370 0 0 {name=l1039 lab=vss}
+C {devices/lab_pin.sym} 580 1340 0 0 {name=l1040 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1100 0 0 {name=Mnpav W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1070 0 0 {name=l1041 lab=vdd}
+C {devices/lab_pin.sym} 420 1130 0 0 {name=l1042 lab=xcv}
+C {devices/lab_pin.sym} 380 1100 0 0 {name=l1043 lab=rvb}
+C {devices/lab_pin.sym} 420 1100 0 0 {name=l1044 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1220 0 0 {name=Mnpbv W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1190 0 0 {name=l1045 lab=xcv}
+C {devices/lab_pin.sym} 420 1250 0 0 {name=l1046 lab=cv}
+C {devices/lab_pin.sym} 380 1220 0 0 {name=l1047 lab=pvd}
+C {devices/lab_pin.sym} 420 1220 0 0 {name=l1048 lab=vdd}
+T {parkv enable pv = nor(rv, cvd)} 400 1500 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1740 0 0 {name=Mpnav W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1710 0 0 {name=l1049 lab=pv}
+C {devices/lab_pin.sym} 380 1740 0 0 {name=l1050 lab=rv}
+C {devices/lab_pin.sym} 420 1770 0 0 {name=l1051 lab=vss}
+C {devices/lab_pin.sym} 420 1740 0 0 {name=l1052 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1740 0 0 {name=Mpnbv W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 1710 0 0 {name=l1053 lab=pv}
+C {devices/lab_pin.sym} 540 1740 0 0 {name=l1054 lab=cvd}
+C {devices/lab_pin.sym} 580 1770 0 0 {name=l1055 lab=vss}
+C {devices/lab_pin.sym} 580 1740 0 0 {name=l1056 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=Mppav W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1470 0 0 {name=l1057 lab=vdd}
+C {devices/lab_pin.sym} 420 1530 0 0 {name=l1058 lab=xpv}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=l1059 lab=rv}
+C {devices/lab_pin.sym} 420 1500 0 0 {name=l1060 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1620 0 0 {name=Mppbv W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1590 0 0 {name=l1061 lab=xpv}
+C {devices/lab_pin.sym} 420 1650 0 0 {name=l1062 lab=pv}
+C {devices/lab_pin.sym} 380 1620 0 0 {name=l1063 lab=cvd}
+C {devices/lab_pin.sym} 420 1620 0 0 {name=l1064 lab=vdd}
+T {connvect: cv, connv, then connvvb, then the delay back to nor_pv} 900 1000 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1100 0 0 {name=Mcppv W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {taper, 32 um of driver gate} 950 1090 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 1070 0 0 {name=l1065 lab=vdd}
+C {devices/lab_pin.sym} 920 1130 0 0 {name=l1066 lab=cvp}
+C {devices/lab_pin.sym} 880 1100 0 0 {name=l1067 lab=cv}
+C {devices/lab_pin.sym} 920 1100 0 0 {name=l1068 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1220 0 0 {name=Mcpnv W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1190 0 0 {name=l1069 lab=cvp}
+C {devices/lab_pin.sym} 880 1220 0 0 {name=l1070 lab=cv}
+C {devices/lab_pin.sym} 920 1250 0 0 {name=l1071 lab=vss}
+C {devices/lab_pin.sym} 920 1220 0 0 {name=l1072 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1100 0 0 {name=Mcdpv W=24 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {40 units x 92 fF and 16 lag gates, 4 pF} 1350 1090 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1320 1070 0 0 {name=l1073 lab=vdd}
+C {devices/lab_pin.sym} 1320 1130 0 0 {name=l1074 lab=connv}
+C {devices/lab_pin.sym} 1280 1100 0 0 {name=l1075 lab=cvp}
+C {devices/lab_pin.sym} 1320 1100 0 0 {name=l1076 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1220 0 0 {name=Mcdnv W=8 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1190 0 0 {name=l1077 lab=connv}
+C {devices/lab_pin.sym} 1280 1220 0 0 {name=l1078 lab=cvp}
+C {devices/lab_pin.sym} 1320 1250 0 0 {name=l1079 lab=vss}
+C {devices/lab_pin.sym} 1320 1220 0 0 {name=l1080 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1100 0 0 {name=Mcbpv W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {40 x 10 fF and 16 lag gates, 1 pF} 1750 1090 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1720 1070 0 0 {name=l1081 lab=vdd}
+C {devices/lab_pin.sym} 1720 1130 0 0 {name=l1082 lab=connvb}
+C {devices/lab_pin.sym} 1680 1100 0 0 {name=l1083 lab=connv}
+C {devices/lab_pin.sym} 1720 1100 0 0 {name=l1084 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1220 0 0 {name=Mcbnv W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1190 0 0 {name=l1085 lab=connvb}
+C {devices/lab_pin.sym} 1680 1220 0 0 {name=l1086 lab=connv}
+C {devices/lab_pin.sym} 1720 1250 0 0 {name=l1087 lab=vss}
+C {devices/lab_pin.sym} 1720 1220 0 0 {name=l1088 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1100 0 0 {name=Mclpv W=0.84 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1070 0 0 {name=l1089 lab=vdd}
+C {devices/lab_pin.sym} 2120 1130 0 0 {name=l1090 lab=cvd}
+C {devices/lab_pin.sym} 2080 1100 0 0 {name=l1091 lab=connvb}
+C {devices/lab_pin.sym} 2120 1100 0 0 {name=l1092 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1220 0 0 {name=Mclnv W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1190 0 0 {name=l1093 lab=cvd}
+C {devices/lab_pin.sym} 2080 1220 0 0 {name=l1094 lab=connvb}
+C {devices/lab_pin.sym} 2120 1250 0 0 {name=l1095 lab=vss}
+C {devices/lab_pin.sym} 2120 1220 0 0 {name=l1096 lab=vss}
+T {parkv: pv, parkv, then parkvvb, then the delay back to nor_v} 900 1500 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1600 0 0 {name=Mkppv W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1570 0 0 {name=l1097 lab=vdd}
+C {devices/lab_pin.sym} 920 1630 0 0 {name=l1098 lab=pvp}
+C {devices/lab_pin.sym} 880 1600 0 0 {name=l1099 lab=pv}
+C {devices/lab_pin.sym} 920 1600 0 0 {name=l1100 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1720 0 0 {name=Mkpnv W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1690 0 0 {name=l1101 lab=pvp}
+C {devices/lab_pin.sym} 880 1720 0 0 {name=l1102 lab=pv}
+C {devices/lab_pin.sym} 920 1750 0 0 {name=l1103 lab=vss}
+C {devices/lab_pin.sym} 920 1720 0 0 {name=l1104 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=Mkdpv W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {40 x 5.5 fF, 0.22 pF} 1350 1590 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1320 1570 0 0 {name=l1105 lab=vdd}
+C {devices/lab_pin.sym} 1320 1630 0 0 {name=l1106 lab=parkv}
+C {devices/lab_pin.sym} 1280 1600 0 0 {name=l1107 lab=pvp}
+C {devices/lab_pin.sym} 1320 1600 0 0 {name=l1108 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1720 0 0 {name=Mkdnv W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1690 0 0 {name=l1109 lab=parkv}
+C {devices/lab_pin.sym} 1280 1720 0 0 {name=l1110 lab=pvp}
+C {devices/lab_pin.sym} 1320 1750 0 0 {name=l1111 lab=vss}
+C {devices/lab_pin.sym} 1320 1720 0 0 {name=l1112 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1600 0 0 {name=Mkbpv W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1570 0 0 {name=l1113 lab=vdd}
+C {devices/lab_pin.sym} 1720 1630 0 0 {name=l1114 lab=parkvb}
+C {devices/lab_pin.sym} 1680 1600 0 0 {name=l1115 lab=parkv}
+C {devices/lab_pin.sym} 1720 1600 0 0 {name=l1116 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1720 0 0 {name=Mkbnv W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1690 0 0 {name=l1117 lab=parkvb}
+C {devices/lab_pin.sym} 1680 1720 0 0 {name=l1118 lab=parkv}
+C {devices/lab_pin.sym} 1720 1750 0 0 {name=l1119 lab=vss}
+C {devices/lab_pin.sym} 1720 1720 0 0 {name=l1120 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1600 0 0 {name=Mklpv W=0.84 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1570 0 0 {name=l1121 lab=vdd}
+C {devices/lab_pin.sym} 2120 1630 0 0 {name=l1122 lab=pvd}
+C {devices/lab_pin.sym} 2080 1600 0 0 {name=l1123 lab=parkvb}
+C {devices/lab_pin.sym} 2120 1600 0 0 {name=l1124 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1720 0 0 {name=Mklnv W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1690 0 0 {name=l1125 lab=pvd}
+C {devices/lab_pin.sym} 2080 1720 0 0 {name=l1126 lab=parkvb}
+C {devices/lab_pin.sym} 2120 1750 0 0 {name=l1127 lab=vss}
+C {devices/lab_pin.sym} 2120 1720 0 0 {name=l1128 lab=vss}
+C {devices/capa.sym} 400 2900 0 0 {name=cwire_connv m=1 value=20f}
+C {devices/lab_pin.sym} 400 2870 0 0 {name=l1129 lab=connv}
+C {devices/lab_pin.sym} 400 2930 0 0 {name=l1130 lab=vss}
+T {estimated wiring} 430 2890 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 2900 0 0 {name=cwire_connvb m=1 value=10f}
+C {devices/lab_pin.sym} 500 2870 0 0 {name=l1131 lab=connvb}
+C {devices/lab_pin.sym} 500 2930 0 0 {name=l1132 lab=vss}
+T {estimated wiring} 530 2890 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 2900 0 0 {name=cwire_parkv m=1 value=10f}
+C {devices/lab_pin.sym} 600 2870 0 0 {name=l1133 lab=parkv}
+C {devices/lab_pin.sym} 600 2930 0 0 {name=l1134 lab=vss}
+T {estimated wiring} 630 2890 0 0 0.2 0.2 {}
+C {devices/capa.sym} 700 2900 0 0 {name=cwire_parkvb m=1 value=10f}
+C {devices/lab_pin.sym} 700 2870 0 0 {name=l1135 lab=parkvb}
+C {devices/lab_pin.sym} 700 2930 0 0 {name=l1136 lab=vss}
+T {estimated wiring} 730 2890 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 2900 0 0 {name=cwire_cv m=1 value=1f}
+C {devices/lab_pin.sym} 800 2870 0 0 {name=l1137 lab=cv}
+C {devices/lab_pin.sym} 800 2930 0 0 {name=l1138 lab=vss}
+T {estimated wiring} 830 2890 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 2900 0 0 {name=cwire_pv m=1 value=1f}
+C {devices/lab_pin.sym} 900 2870 0 0 {name=l1139 lab=pv}
+C {devices/lab_pin.sym} 900 2930 0 0 {name=l1140 lab=vss}
+T {estimated wiring} 930 2890 0 0 0.2 0.2 {}

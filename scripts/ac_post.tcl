@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] filter.tcl]
 
-# ac_hi.txt and ac_lo.txt with rst_n high; with -reset 1, ac_hi_reset.txt and
-# ac_lo_reset.txt with rst_n low, from 10 kHz to past the edge; clk is held
-# low in all four
+# ac_hi.txt, ac_lo.txt and ac_vlo.txt with rst_n high; with -reset 1,
+# ac_RANGE_reset.txt with rst_n low for each, from 10 kHz to past the edge; clk
+# is held low in all
 filter::main {
     set options [filter::options $argv {reset 1}]
     set reset [dict get $options reset]
@@ -10,7 +10,7 @@ filter::main {
         error "option -reset is 0 or 1, got $reset"
     }
     set worst 0.0
-    foreach range {hi lo} {
+    foreach range {hi lo vlo} {
         set path [filter::input ac_${range}.txt]
         set $range [filter::ac_figures $path]
         if {!$reset} {
@@ -25,13 +25,14 @@ filter::main {
         set worst [expr {max($worst, $change)}]
     }
 
-    foreach range {hi lo} {
+    foreach range {hi lo vlo} {
         set figures [set $range]
         filter::emit edge_${range}_mhz [expr {[dict get $figures fp]/1e6}]
         filter::emit ripple_${range}_db [dict get $figures ripple]
         filter::emit stop_${range}_db [dict get $figures stop]
     }
     filter::emit edge_ratio [expr {[dict get $hi fp]/[dict get $lo fp]}]
+    filter::emit edge_ratio_vlo [expr {[dict get $lo fp]/[dict get $vlo fp]}]
     if {$reset} {
         filter::emit reset_gain_change_db $worst
     }

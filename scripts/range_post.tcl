@@ -1,8 +1,11 @@
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] filter.tcl]
 
+# pair a switches bank A and the cancel cells, on while range_lo or range_vlo
+# is high; pair b switches bank B and the lag bypasses, on while range_vlo is
 namespace eval range_post {
-    variable gates {conn connb park parkb}
+    variable pairs {a {conn connb park parkb} b {connv connvb parkv parkvb}}
+    variable pins {range_lo range_vlo}
     variable band 0.05
 }
 
@@ -100,6 +103,21 @@ proc range_post::halves {supply} {
     lmap v $supply {expr {$v / 2.0}}
 }
 
+# the level that selects a pair: range_vlo for pair b, the higher pin for pair a
+proc range_post::select {table pair} {
+    if {$pair eq "b"} {
+        return [dict get $table v(range_vlo)]
+    }
+    lmap lo [dict get $table v(range_lo)] vlo [dict get $table v(range_vlo)] {
+        expr {max($lo, $vlo)}
+    }
+}
+
+proc range_post::gates {pair} {
+    variable pairs
+    dict get $pairs $pair
+}
+
 # a gate is half on: conn and park above half the supply, connb and parkb below
 proc range_post::gate_sign {gate} {
     expr {[string index $gate end] eq "b" ? -1 : 1}
@@ -110,9 +128,9 @@ proc range_post::gate_on {table gate} {
     intervals [dict get $table time] [dict get $table v($gate)] $half [gate_sign $gate]
 }
 
-proc range_post::toggles {table} {
+proc range_post::toggles {table pair} {
     set half [halves [dict get $table v(vdd)]]
-    set high [intervals [dict get $table time] [dict get $table v(range_lo)] $half 1]
+    set high [intervals [dict get $table time] [select $table $pair] $half 1]
     set first [lindex [dict get $table time] 0]
     set last [lindex [dict get $table time] end]
     set result {}
@@ -127,7 +145,7 @@ proc range_post::toggles {table} {
     }
     set directions [lsort -unique [lmap toggle $result {lindex $toggle 1}]]
     if {$directions ne {fall rise}} {
-        error "range_lo does not toggle both ways"
+        error "pair $pair is not toggled both ways"
     }
     return $result
 }
@@ -139,14 +157,19 @@ proc range_post::rail {gate direction supply} {
     expr {$high ? $supply : 0.0}
 }
 
+# time with a connect and a park gate of one pair both half on, both pairs
 proc range_post::overlap {table} {
-    variable gates
-    foreach gate $gates {
-        set on($gate) [gate_on $table $gate]
+    set total 0.0
+    foreach pair {a b} {
+        lassign [gates $pair] conn connb park parkb
+        foreach gate [gates $pair] {
+            set on($gate) [gate_on $table $gate]
+        }
+        set connect [union $on($conn) $on($connb)]
+        set parked [union $on($park) $on($parkb)]
+        set total [expr {$total + [measure [intersection $connect $parked]]}]
     }
-    set connect [union $on(conn) $on(connb)]
-    set parked [union $on(park) $on(parkb)]
-    measure [intersection $connect $parked]
+    return $total
 }
 
 proc range_post::window_ends {table toggles} {
@@ -158,22 +181,33 @@ proc range_post::window_ends {table toggles} {
 }
 
 # smallest time from the last leaving gate half off to the first arriving gate
-# half on, over every toggle
+# half on, over every toggle of both pairs
 proc range_post::gap {table} {
-    variable gates
-    foreach gate $gates {
+    set worst {}
+    foreach pair {a b} {
+        set gap [pair_gap $table $pair]
+        if {$worst eq "" || $gap < $worst} {
+            set worst $gap
+        }
+    }
+    return $worst
+}
+
+proc range_post::pair_gap {table pair} {
+    lassign [gates $pair] conn connb park parkb
+    foreach gate [gates $pair] {
         set on($gate) [gate_on $table $gate]
     }
-    set toggles [toggles $table]
+    set toggles [toggles $table $pair]
     set worst {}
     foreach toggle $toggles window_end [window_ends $table $toggles] {
         lassign $toggle time direction
         if {$direction eq "rise"} {
-            set arriving {conn connb}
-            set leaving {park parkb}
+            set arriving [list $conn $connb]
+            set leaving [list $park $parkb]
         } else {
-            set arriving {park parkb}
-            set leaving {conn connb}
+            set arriving [list $park $parkb]
+            set leaving [list $conn $connb]
         }
         set last_off {}
         foreach gate $leaving {
@@ -222,18 +256,29 @@ proc range_post::gap {table} {
     return $worst
 }
 
-# longest time from a toggle until every gate stays within the band of its rail
+# longest time from a toggle until every gate of its pair stays within the
+# band of its rail, both pairs
 proc range_post::settle {table} {
-    variable gates
+    set worst {}
+    foreach pair {a b} {
+        set delay [pair_settle $table $pair]
+        if {$worst eq "" || $delay > $worst} {
+            set worst $delay
+        }
+    }
+    return $worst
+}
+
+proc range_post::pair_settle {table pair} {
     variable band
     set times [dict get $table time]
     set supply [dict get $table v(vdd)]
-    set toggles [toggles $table]
+    set toggles [toggles $table $pair]
     set worst {}
     foreach toggle $toggles window_end [window_ends $table $toggles] {
         lassign $toggle time direction
         set settled $time
-        foreach gate $gates {
+        foreach gate [gates $pair] {
             set distance {}
             foreach v [dict get $table v($gate)] s $supply {
                 lappend distance [expr {abs($v - [rail $gate $direction $s])}]
@@ -258,33 +303,40 @@ proc range_post::settle {table} {
     return $worst
 }
 
-# largest distance of a gate from the rail its range_lo level calls for
+# largest distance of a gate from the rail its pins call for, over operating
+# points that must cover the four pin combinations
 proc range_post::gate_rail {tables} {
-    variable gates
     set worst {}
     set levels {}
     foreach table $tables {
         set supply [lindex [dict get $table v(vdd)] 0]
-        set direction [expr {[lindex [dict get $table v(range_lo)] 0] > $supply / 2.0 ? "rise" : "fall"}]
-        lappend levels $direction
-        foreach gate $gates {
-            set v [lindex [dict get $table v($gate)] 0]
-            set distance [expr {abs($v - [rail $gate $direction $supply])}]
-            if {$worst eq "" || $distance > $worst} {
-                set worst $distance
+        set combination {}
+        foreach pin {range_lo range_vlo} {
+            append combination [expr {[lindex [dict get $table v($pin)] 0] > $supply / 2.0}]
+        }
+        lappend levels $combination
+        foreach pair {a b} {
+            set level [lindex [select $table $pair] 0]
+            set direction [expr {$level > $supply / 2.0 ? "rise" : "fall"}]
+            foreach gate [gates $pair] {
+                set v [lindex [dict get $table v($gate)] 0]
+                set distance [expr {abs($v - [rail $gate $direction $supply])}]
+                if {$worst eq "" || $distance > $worst} {
+                    set worst $distance
+                }
             }
         }
     }
-    if {[lsort -unique $levels] ne {fall rise}} {
-        error "operating points do not cover both range_lo levels"
+    if {[lsort -unique $levels] ne {00 01 10 11}} {
+        error "operating points do not cover the four pin combinations"
     }
     return $worst
 }
 
 proc range_post::figures {directory} {
-    set names {v(range_lo) v(conn) v(connb) v(park) v(parkb) v(vdd)}
+    set names {v(range_lo) v(range_vlo) v(conn) v(connb) v(park) v(parkb) v(connv) v(connvb) v(parkv) v(parkvb) v(vdd)}
     set points {}
-    foreach file {range_op0.txt range_op1.txt} {
+    foreach file {range_op00.txt range_op10.txt range_op01.txt range_op11.txt} {
         lappend points [read_table [file join $directory $file] $names]
     }
     set table [read_table [file join $directory range_tran.txt] [linsert $names 0 time]]

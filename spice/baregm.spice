@@ -7,8 +7,8 @@
 xmirrors iref vdd vss rtop rbot mop mon taila tailb pgate su mirrors
 xvcm vcm vddi vss vcmgen
 xcore vdd vss vddi vcm rtop rbot mop mon taila tailb pgate pgate su v1p v1n outp outn baregm_core
-xrange range_lo conn connb park parkb vdd vss rangedrv
-xladder inp inn outp outn v1p v1n vddi vcm conn connb park parkb vdd vss ladder
+xrange range_lo range_vlo conn connb park parkb connv connvb parkv parkvb vdd vss rangedrv
+xladder inp inn outp outn v1p v1n vddi vcm conn connb park parkb connv connvb parkv parkvb vdd vss ladder
 xctrl clk rst_n range_lo ready vdd vss baregm_ctrl
 .ends
 
@@ -18,6 +18,6 @@ xctrl clk rst_n range_lo ready vdd vss baregm_ctrl
 xmirrors iref vdd vss rtop rbot mop mon taila tailb eaout su mirrors
 xvcm vcm vddi vss vcmgen
 xcore vdd vss vddi vcm rtop rbot mop mon taila tailb eaout pgate su v1p v1n outp outn baregm_core
-xrange range_lo conn connb park parkb vdd vss rangedrv
-xladder inp inn outp outn v1p v1n vddi vcm conn connb park parkb vdd vss ladder
+xrange range_lo range_vlo conn connb park parkb connv connvb parkv parkvb vdd vss rangedrv
+xladder inp inn outp outn v1p v1n vddi vcm conn connb park parkb connv connvb parkv parkvb vdd vss ladder
 .ends

@@ -1,4 +1,4 @@
-ac: passband edge, ripple and stopband in both ranges, clk held low
+ac: passband edge, ripple and stopband in the three ranges, clk held low
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
 .include $ROOT/spice/ctrl.spice
@@ -11,6 +11,7 @@ vsup vdd 0 {vdd}
 vsig vsig 0 dc 0 ac 1
 
 .control
+option klu
 set wr_singlescale
 set wr_vecnames
 op
@@ -23,5 +24,14 @@ op
 ac dec 100 1e4 1e8
 let gdb = db(v(outp)-v(outn))
 wrdata ac_lo.txt gdb
+
+* range_vlo alone selects the 1 mhz range
+alterparam rlo=0
+alterparam rvlo=1
+reset
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata ac_vlo.txt gdb
 .endc
 .end

@@ -69,6 +69,14 @@ xswon s3 s4 su sv cm conn1 0 park0 vdd vdd 0 capsw
 xsc su sv sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xsd sv su sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
+* lag cell bypassed (4 and 2 MHz ranges), its gate side open: all of its
+* parasitics load the node
+vl1 l1 cm dc 0 ac 0.5
+vl2 l2 cm dc 0 ac -0.5
+vlconnv lconnv 0 0
+vlconnvb lconnvb 0 {vdd}
+xlag l1 l2 lg1 lg2 lconnv lconnvb vdd 0 lag
+
 .control
 op
 ac lin 1 1e6 1e6
@@ -83,6 +91,7 @@ let cga = -imag(i(vga))/w
 let csw = -2*imag(i(vs1))/w
 * the pair alone gives 4 x 2 fF/um2 x (15.66 + 0.15 um)^2 a side
 let con = -2*imag(i(vs3))/w - 4*2e-15*15.81^2
+let clag = -2*imag(i(vl1))/w
 let cin_ff = 1e15*mean(cin)
 let cout_ff = 1e15*mean(cout)
 let cmin_ff = 1e15*mean(cmin)
@@ -92,6 +101,7 @@ let cxon_ff = 1e15*mean(cxon - cxoff)
 let cga_ff = 1e15*mean(cga)
 let csw_ff = 1e15*mean(csw)
 let con_ff = 1e15*mean(con)
+let clag_ff = 1e15*mean(clag)
 echo "gmcell_in_ff = $&cin_ff"
 echo "gmcell_out_ff = $&cout_ff"
 echo "gmin_out_ff = $&cmin_ff"
@@ -101,5 +111,6 @@ echo "cancel_on_extra_ff = $&cxon_ff"
 echo "gateload_ff = $&cga_ff"
 echo "capsw_off_ff = $&csw_ff"
 echo "capsw_on_extra_ff = $&con_ff"
+echo "lag_ff = $&clag_ff"
 .endc
 .end
