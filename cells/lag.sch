@@ -16,7 +16,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RP W=1.41 L=9 model=res_high_po s
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=np}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=gp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MNP W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MNP W=40 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l4 lab=np}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=connvb}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l6 lab=gp}
@@ -30,7 +30,7 @@ C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RN W=1.41 L=9 model=res_high_po
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l12 lab=nn}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l13 lab=gn}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MNN W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MNN W=40 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l15 lab=nn}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l16 lab=connvb}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l17 lab=gn}

@@ -1,10 +1,11 @@
 source [file join [file dirname [info script]] filter.tcl]
 
-# gain at the input common mode (_0) and 100 mV above (_p) and below (_m)
+# gain at the input common mode (_0) and 100 mV above (_p) and below (_m), in
+# the ranges hi, lo and vlo
 filter::main {
     filter::options $argv {}
     set figures {}
-    foreach range {hi lo} {
+    foreach range {hi lo vlo} {
         set reference [filter::read_gain [filter::input cm_${range}_0.txt]]
         if {[catch {filter::edge {*}$reference} edge]} {
             error "cm_${range}_0.txt: $edge"
@@ -20,7 +21,10 @@ filter::main {
         }
         dict set figures $range $worst
     }
-    filter::emit cm_gain_change_hi_db [dict get $figures hi]
-    filter::emit cm_gain_change_lo_db [dict get $figures lo]
-    filter::emit cm_gain_change_db [expr {max([dict get $figures hi], [dict get $figures lo])}]
+    set worst 0.0
+    dict for {range change} $figures {
+        filter::emit cm_gain_change_${range}_db $change
+        set worst [expr {max($worst, $change)}]
+    }
+    filter::emit cm_gain_change_db $worst
 }

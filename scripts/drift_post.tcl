@@ -1,11 +1,11 @@
 source [file join [file dirname [info script]] filter.tcl]
 
-# drift_hi.txt and drift_lo.txt at the run's supply and temperature,
-# nominal_hi.txt and nominal_lo.txt at 1.8 V and 27 C of the same process
+# drift_RANGE.txt at the run's supply and temperature and nominal_RANGE.txt at
+# 1.8 V and 27 C of the same process, for the ranges hi, lo and vlo
 filter::main {
     filter::options $argv {}
     set drift {}
-    foreach range {hi lo} {
+    foreach range {hi lo vlo} {
         foreach kind {drift nominal} {
             set name ${kind}_$range.txt
             if {[catch {filter::edge {*}[filter::read_gain [filter::input $name]]} figures]} {
@@ -18,9 +18,12 @@ filter::main {
         dict set drift $range [expr {100.0*($edge($range) - $nominal($range))/$nominal($range)}]
     }
 
-    # the range ratio at this supply and temperature, and at 1.8 V and 27 C
+    # the ratios of neighbouring ranges at this supply and temperature, and at
+    # 1.8 V and 27 C
     filter::emit edge_ratio [expr {$edge(hi)/$edge(lo)}]
     filter::emit edge_ratio_nominal [expr {$nominal(hi)/$nominal(lo)}]
+    filter::emit edge_ratio_vlo [expr {$edge(lo)/$edge(vlo)}]
+    filter::emit edge_ratio_vlo_nominal [expr {$nominal(lo)/$nominal(vlo)}]
     set worst 0.0
     dict for {range value} $drift {
         filter::emit edge_drift_${range}_pct $value

@@ -1,4 +1,4 @@
-ac_reset: the passband in both ranges with clk held low, rst_n high and then low
+ac_reset: the passband in the three ranges with clk held low, rst_n high and then low
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
 .include $ROOT/spice/ctrl.spice
@@ -11,6 +11,7 @@ vsup vdd 0 {vdd}
 vsig vsig 0 dc 0 ac 1
 
 .control
+option klu
 set wr_singlescale
 set wr_vecnames
 op
@@ -23,9 +24,22 @@ op
 ac dec 100 1e4 1e8
 let gdb = db(v(outp)-v(outn))
 wrdata ac_lo.txt gdb
+* range_vlo over range_lo
+alterparam rvlo=1
+reset
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata ac_vlo.txt gdb
 
 * rst_n low, clk still held low: the banks must not wait for the logic
 alterparam rstn=0
+reset
+op
+ac dec 100 1e4 1e7
+let gdb = db(v(outp)-v(outn))
+wrdata ac_vlo_reset.txt gdb
+alterparam rvlo=0
 reset
 op
 ac dec 100 1e4 1e7

@@ -1,4 +1,4 @@
-cm: passband gain against a 100 mV input common-mode step, both ranges
+cm: passband gain against a 100 mV input common-mode step, every range
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
 .include $ROOT/spice/ctrl.spice
@@ -13,6 +13,7 @@ vsig vsig 0 dc 0 ac 1
 * the figure needs the passband and the -3 dB point only, both under 10 MHz
 * at every corner
 .control
+option klu
 set wr_singlescale
 set wr_vecnames
 alterparam rlo=0
@@ -62,5 +63,28 @@ op
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata cm_lo_m.txt gdb
+
+alterparam rlo=0
+alterparam rvlo=1
+alterparam cmstep=0
+reset
+op
+ac dec 100 1e4 1e7
+let gdb = db(v(outp)-v(outn))
+wrdata cm_vlo_0.txt gdb
+
+alterparam cmstep=0.1
+reset
+op
+ac dec 100 1e4 1e7
+let gdb = db(v(outp)-v(outn))
+wrdata cm_vlo_p.txt gdb
+
+alterparam cmstep=-0.1
+reset
+op
+ac dec 100 1e4 1e7
+let gdb = db(v(outp)-v(outn))
+wrdata cm_vlo_m.txt gdb
 .endc
 .end

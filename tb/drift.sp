@@ -1,4 +1,4 @@
-drift: edge at the supply and temperature of the run against 1.8 V and 27 C, both ranges
+drift: edge at the supply and temperature of the run against 1.8 V and 27 C, every range
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
 .include $ROOT/spice/ctrl.spice
@@ -13,6 +13,7 @@ vsig vsig 0 dc 0 ac 1
 
 * the edge needs the passband and the -3 dB point only, both under 10 MHz
 .control
+option klu
 set wr_singlescale
 set wr_vecnames
 op
@@ -25,10 +26,23 @@ op
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata drift_lo.txt gdb
+alterparam rlo=0
+alterparam rvlo=1
+reset
+op
+ac dec 100 1e4 1e7
+let gdb = db(v(outp)-v(outn))
+wrdata drift_vlo.txt gdb
 
 * the same process at 1.8 V and 27 C; reset brings back the deck's .temp
 alterparam vsupply=1.8
-alterparam rlo=0
+reset
+option temp=27
+op
+ac dec 100 1e4 1e7
+let gdb = db(v(outp)-v(outn))
+wrdata nominal_vlo.txt gdb
+alterparam rvlo=0
 reset
 option temp=27
 op

@@ -1,4 +1,4 @@
-nodeg: net differential conductance of X2, V3 and X4 over gm, both ranges (R6, R8)
+nodeg: net differential conductance of X2, V3 and X4 over gm, every range (R6, R8)
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
 .include $ROOT/spice/ctrl.spice
@@ -11,26 +11,33 @@ vsup vdd 0 {vdd}
 vsig vsig 0 0
 
 * sums the device conductances at each node's p side at the tuned operating point,
-* in the 4 MHz range (hi), then in the 2 MHz range (lo):
+* in the 4 MHz range (hi), the 2 MHz range (lo) and the 1 MHz range (vlo):
 * - the drains of the two cells that drive the node: main and injection inverters
 *   (2, 6) of the cell whose outp is the node, (1, 7) of the cell whose outn is;
 * - its cmquadx: the diode adds its gm, the wider cross inverter takes its gm away;
 * - its cancel cell: the cross inverter from the n side takes its gm away (nil in
 *   the hi range, where the cell's sources are open).
-* node_loss_min is the smallest of the six figures. A device that is not found
+* The lag resistors of the 1 MHz range carry no dc, so they add no term.
+* node_loss_min is the smallest of the nine figures. A device that is not found
 * leaves its value at 0: any gm or gds that is not positive withholds every
 * figure, so the rows fail rather than pass on a partial sum.
 .control
+option klu
 set lad = m.xdut.xladder
 set n = sky130_fd_pr__nfet_01v8_lvt
 set p = sky130_fd_pr__pfet_01v8_lvt
 let missing = 0
 let worst = 1
-let loss = vector(6)
+let loss = vector(9)
 
-foreach rlo 0 1
-  if $rlo = 1
+foreach range 0 1 2
+  if $range = 1
     alterparam rlo=1
+    reset
+  end
+  if $range = 2
+    alterparam rlo=0
+    alterparam rvlo=1
     reset
   end
   op
@@ -111,7 +118,7 @@ foreach rlo 0 1
       let missing = missing + 1
     end
     let g = g - @{$cn1}[gm] - @{$cp1}[gm] + cn1 + cp1
-    let loss[3*$rlo + $node - 2] = g/gref
+    let loss[3*$range + $node - 2] = g/gref
     if g/gref < worst
       let worst = g/gref
     end
@@ -125,12 +132,18 @@ if missing = 0
   let llx2 = loss[3]
   let llv3 = loss[4]
   let llx4 = loss[5]
+  let lvx2 = loss[6]
+  let lvv3 = loss[7]
+  let lvx4 = loss[8]
   echo "node_loss_hi_x2 = $&lhx2"
   echo "node_loss_hi_v3 = $&lhv3"
   echo "node_loss_hi_x4 = $&lhx4"
   echo "node_loss_lo_x2 = $&llx2"
   echo "node_loss_lo_v3 = $&llv3"
   echo "node_loss_lo_x4 = $&llx4"
+  echo "node_loss_vlo_x2 = $&lvx2"
+  echo "node_loss_vlo_v3 = $&lvv3"
+  echo "node_loss_vlo_x4 = $&lvx4"
   echo "node_loss_min = $&worst"
 else
   echo "nodeg: $&missing device values not found, no figures"

@@ -1,14 +1,24 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# the rst_n-low runs default to copies of the rst_n-high ones
-proc ac_files {hi lo {hi_reset {}} {lo_reset {}}} {
+set vlo [scaled proto_2mhz.txt 0.5]
+
+# the rst_n-low runs default to copies of the rst_n-high ones, the 1 MHz range
+# to the 2 MHz prototype at half its frequencies
+proc ac_files {hi lo {hi_reset {}} {lo_reset {}} {vlo {}} {vlo_reset {}}} {
     if {$hi_reset eq {}} {
         set hi_reset $hi
     }
     if {$lo_reset eq {}} {
         set lo_reset $lo
     }
-    list ac_hi.txt $hi ac_lo.txt $lo ac_hi_reset.txt $hi_reset ac_lo_reset.txt $lo_reset
+    if {$vlo eq {}} {
+        set vlo $::vlo
+    }
+    if {$vlo_reset eq {}} {
+        set vlo_reset $vlo
+    }
+    list ac_hi.txt $hi ac_lo.txt $lo ac_vlo.txt $vlo \
+        ac_hi_reset.txt $hi_reset ac_lo_reset.txt $lo_reset ac_vlo_reset.txt $vlo_reset
 }
 
 set both [ac_files proto_4mhz.txt proto_2mhz.txt]
@@ -34,6 +44,21 @@ test ac-1.3 {ranges swapped in the files are read as given} -body {
     set r [post ac_post.tcl [ac_files proto_2mhz.txt proto_4mhz.txt]]
     list [near [figure $r edge_hi_mhz] 2.0 0.004] [near [figure $r edge_ratio] 0.5 0.001]
 } -result {1 1}
+
+test ac-1.8 {prototype at 1 MHz reads its edge, ripple and stopband} -body {
+    set r [post ac_post.tcl $both]
+    list [near [figure $r edge_vlo_mhz] 1.0 0.002] \
+        [near [figure $r ripple_vlo_db] 0.2 0.01] \
+        [near [figure $r stop_vlo_db] 46.4757 0.1] \
+        [near [figure $r edge_ratio_vlo] 2.0 0.002]
+} -result {1 1 1 1}
+
+test ac-1.9 {ratio of the 2 MHz to the 1 MHz range, 0.98 MHz and swapped} -body {
+    set low [post ac_post.tcl [ac_files proto_4mhz.txt proto_2mhz.txt {} {} [scaled proto_2mhz.txt 0.49]]]
+    set swapped [post ac_post.tcl [ac_files proto_4mhz.txt $vlo {} {} proto_2mhz.txt]]
+    list [format %.3f [figure $low edge_ratio_vlo]] [format %.3f [figure $swapped edge_ratio_vlo]] \
+        [format %.2f [figure $swapped edge_vlo_mhz]]
+} -result {2.041 0.500 2.00}
 
 test ac-1.4 {edge moves smoothly and monotonically as node loss grows} -body {
     set edges {}
@@ -108,6 +133,17 @@ test ac-3.2 {reset gain change, worse in the low range} -body {
     format %.3f [figure $r reset_gain_change_db]
 } -result 0.400
 
+test ac-3.9 {reset gain change, worse in the 1 MHz range} -body {
+    set r [post ac_post.tcl [ac_files proto_4mhz.txt proto_2mhz.txt cm_hi_up25.txt cm_lo_dn05.txt \
+        {} [scaled cm_lo_up40.txt 0.5]]]
+    format %.3f [figure $r reset_gain_change_db]
+} -result 0.400
+
+test ac-3.10 {missing 1 MHz runs fail} -body {
+    list [failure [post ac_post.tcl [lrange [ac_files proto_4mhz.txt proto_2mhz.txt] 0 end-2]]] \
+        [failure [post ac_post.tcl {ac_hi.txt proto_4mhz.txt ac_lo.txt proto_2mhz.txt} -reset 0]]
+} -result {{1 {} {ac_post.tcl: ac_vlo_reset.txt: missing file}} {1 {} {ac_post.tcl: ac_vlo.txt: missing file}}}
+
 test ac-3.3 {equal runs give no change, the reset run ending at 30 MHz} -body {
     set r [post ac_post.tcl [ac_files proto_4mhz.txt proto_2mhz.txt ac_to30m.txt]]
     format %.4f [figure $r reset_gain_change_db]
@@ -118,7 +154,8 @@ test ac-3.4 {a reset run that misses the passband fails} -body {
 } -match glob -result {1 {} {*ac_hi_reset.txt: step run does not cover *}}
 
 test ac-3.5 {missing reset run fails} -body {
-    failure [post ac_post.tcl {ac_hi.txt proto_4mhz.txt ac_lo.txt proto_2mhz.txt ac_hi_reset.txt proto_4mhz.txt}]
+    failure [post ac_post.tcl [subst {ac_hi.txt proto_4mhz.txt ac_lo.txt proto_2mhz.txt ac_vlo.txt $vlo
+        ac_hi_reset.txt proto_4mhz.txt}]]
 } -result {1 {} {ac_post.tcl: ac_lo_reset.txt: missing file}}
 
 test ac-3.6 {garbled reset run fails} -body {
@@ -127,7 +164,7 @@ test ac-3.6 {garbled reset run fails} -body {
 
 # the ac bench's own runs: rst_n high only
 test ac-3.7 {without the reset runs, no reset files and no reset figure} -body {
-    set r [post ac_post.tcl {ac_hi.txt proto_4mhz.txt ac_lo.txt proto_2mhz.txt} -reset 0]
+    set r [post ac_post.tcl [subst {ac_hi.txt proto_4mhz.txt ac_lo.txt proto_2mhz.txt ac_vlo.txt $vlo}] -reset 0]
     list [dict get $r code] [near [figure $r edge_hi_mhz] 4.0 0.008] [dict exists [dict get $r figures] reset_gain_change_db]
 } -result {0 1 0}
 

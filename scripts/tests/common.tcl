@@ -67,6 +67,22 @@ proc post {script files args} {
     dict create code $code out $out err $err figures $figures
 }
 
+# a case with its frequencies scaled, for the 1 MHz range: the 2 MHz prototype
+# at half its frequencies has its edge at exactly 1 MHz
+proc scaled {name factor} {
+    file mkdir $::scratch_dir
+    set target [file join $::scratch_dir [file rootname $name]_x$factor.txt]
+    set in [open [case $name] r]
+    set out [open $target w]
+    puts $out [gets $in]
+    while {[gets $in line] >= 0} {
+        lassign $line f g
+        puts $out [format "%.8e %.8e" [expr {$f * $factor}] $g]
+    }
+    close $in
+    close $out
+    return $target
+}
 proc figure {result name} {
     dict get $result figures $name
 }
