@@ -18,7 +18,9 @@ namespace eval crossings {
         ss_cold_phigh  ss 1.62 -40 high high
         ff_hot_plow    ff 1.98 85  low low
     }
-    variable benches {ac cm hd3 startup loop latch nodeg burst}
+    # ac, cm, latch and nodeg cover the 1 MHz range in their own runs; range
+    # drives both pairs of the range driver through every pin combination
+    variable benches {ac cm hd3 startup loop latch nodeg burst range}
     # mismatch at the worst crossing, where R9 and R10 found their worst
     # figures: slow and cold transistors with high passives
     variable worst ss_cold_phigh
@@ -155,10 +157,10 @@ proc crossings::report {} {
     append text "the logs in build/crossings; each bench ran through `signoff sim` on a scratch copy of\n"
     append text "signoff/baregm.toml with these corners added, with the drawn core extracted and the\n"
     append text "rest of the filter on its schematic. A missed row is listed as run. The edge rows\n"
-    append text "(edge_hi, edge_lo and their mismatch rows) bind at tt only, as the specification holds\n"
+    append text "(edge_hi, edge_lo, edge_vlo and their mismatch rows) bind at tt only, as the specification holds\n"
     append text "the absolute edge there; at a crossing the edge follows 1/(R C) of its passives, and\n"
-    append text "the rows that bind there are ripple, stopband, range ratio and the rest. ripple_lo_tight\n"
-    append text "is a stretch row.\n\n"
+    append text "the rows that bind there are ripple, stopband, range ratios and the rest. ripple_lo_tight\n"
+    append text "and ripple_vlo_tight are stretch rows.\n\n"
     append text "| crossing | process | supply | temperature | resistors | capacitors |\n|---|---|---|---|---|---|\n"
     foreach {name process vdd temp res cap} $corners {
         append text "| $name | $process | $vdd V | $temp C | $res | $cap |\n"

@@ -12,8 +12,9 @@ vsig vsig 0 dc 0 ac 1
 
 * the figure needs the passband and the -3 dB point only, both under 10 MHz
 * at every corner
+.options klu
+
 .control
-option klu
 set wr_singlescale
 set wr_vecnames
 alterparam rlo=0

@@ -21,8 +21,9 @@ vsig vsig 0 0
 * node_loss_min is the smallest of the nine figures. A device that is not found
 * leaves its value at 0: any gm or gds that is not positive withholds every
 * figure, so the rows fail rather than pass on a partial sum.
+.options klu
+
 .control
-option klu
 set lad = m.xdut.xladder
 set n = sky130_fd_pr__nfet_01v8_lvt
 set p = sky130_fd_pr__pfet_01v8_lvt

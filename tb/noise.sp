@@ -1,4 +1,4 @@
-noise: output noise from .noise, and a check that the poly resistors make noise
+noise: output noise from .noise in the 4 MHz and 1 MHz ranges, and a check that the poly resistors make noise
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
 .include $ROOT/spice/ctrl.spice
@@ -25,5 +25,12 @@ noise v(rnode) vchk dec 1 1e3 1e4
 setplot noise3
 let dens = onoise_spectrum[0]*1e9
 echo "poly_noise_nv = $&dens"
+
+* the 1 MHz range, with its lag resistors in
+alterparam rvlo=1
+reset
+noise v(outp,outn) vsig dec 20 1e3 1e7
+setplot noise5
+wrdata noise_vlo.txt onoise_spectrum
 .endc
 .end

@@ -41,8 +41,9 @@ xlag5b vcm vcm g5bp g5bn connv connvb vdd 0 lag
 xlag6a vcm vcm g6ap g6an connv connvb vdd 0 lag
 xlag6b vcm vcm g6bp g6bn connv connvb vdd 0 lag
 
+.options klu
+
 .control
-option klu
 set wr_singlescale
 set wr_vecnames
 save range_lo range_vlo conn connb park parkb connv connvb parkv parkvb vdd

@@ -67,8 +67,10 @@ proc post {script files args} {
     dict create code $code out $out err $err figures $figures
 }
 
-# a case with its frequencies scaled, for the 1 MHz range: the 2 MHz prototype
-# at half its frequencies has its edge at exactly 1 MHz
+# a case with its scale column (frequency or time) multiplied by factor, for
+# the 1 MHz range: the 2 MHz prototype at half its frequencies has its edge at
+# exactly 1 MHz, and a two-tone record at four times its time holds tones at a
+# quarter of their frequencies
 proc scaled {name factor} {
     file mkdir $::scratch_dir
     set target [file join $::scratch_dir [file rootname $name]_x$factor.txt]
@@ -76,13 +78,23 @@ proc scaled {name factor} {
     set out [open $target w]
     puts $out [gets $in]
     while {[gets $in line] >= 0} {
-        lassign $line f g
-        puts $out [format "%.8e %.8e" [expr {$f * $factor}] $g]
+        set values [lassign $line scale]
+        puts $out [join [concat [format %.8e [expr {$scale * $factor}]] $values] " "]
     }
     close $in
     close $out
     return $target
 }
+# a scratch file holding text
+proc text_case {name text} {
+    file mkdir $::scratch_dir
+    set target [file join $::scratch_dir $name]
+    set out [open $target w]
+    puts $out $text
+    close $out
+    return $target
+}
+
 proc figure {result name} {
     dict get $result figures $name
 }
