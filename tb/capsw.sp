@@ -1,4 +1,4 @@
-capsw unit: bank q when connected, node capacitance when parked
+capsw unit: bank q when connected at the first notch of the 2 MHz and 1 MHz ranges, node capacitance when parked
 vsup vdd 0 {vdd}
 vcm vcm 0 0.55
 
@@ -24,12 +24,17 @@ xbank4 tnp tpp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 .control
 let q = -1
+let qv = -1
 let off_cap = -1
 op
+ac lin 1 1.7meg 1.7meg
+
+* differential impedance of the switched bank, 1 MHz range
+let z = (v(p) - v(n)) / ((i(vsensep) - i(vsensen)) / 2)
+let qv = -imag(z) / real(z)
+
 ac lin 1 3.4meg 3.4meg
 let omega = 2*pi*3.4e6
-
-* differential impedance of the switched bank
 let z = (v(p) - v(n)) / ((i(vsensep) - i(vsensen)) / 2)
 let q = -imag(z) / real(z)
 let off_cap = imag(i(vsensepp) / v(pp)) / omega * 1e15
@@ -38,6 +43,11 @@ if q > 0
   echo "switch_q = $&q"
 else
   echo "switch_q not measured"
+end
+if qv > 0
+  echo "switch_q_vlo = $&qv"
+else
+  echo "switch_q_vlo not measured"
 end
 if off_cap > 0
   echo "off_cap_ff = $&off_cap"

@@ -18,8 +18,10 @@ vsig vsig 0 dc 0 ac 1 sin(0 0.01 500k)
 .options klu
 
 .control
-let worst = 0
-let worstgain = 0
+* worst common mode, worst gain change and the ac gain, across the plots
+let kept = vector(3)
+let kept[0] = 0
+let kept[1] = 0
 foreach range 0 2
   if $range = 2
     alterparam rvlo=1
@@ -28,7 +30,7 @@ foreach range 0 2
   op
   ac lin 1 500k 500k
   let g = db(v(outp)-v(outn))
-  let g0 = mean(g)
+  let kept[2] = mean(g)
 
   tran 5n 20u 0 5n
   let vd = v(outp)-v(outn)
@@ -71,7 +73,7 @@ foreach range 0 2
     quit 1
   end
   let amp = 2/4u*sqrt(ins^2+inc^2)
-  let change = abs(db(amp/0.01) - g0)
+  let change = abs(db(amp/0.01) - kept[2])
   let cm_mv = 1e3*rangeworst
   if $range = 0
     echo "latch_cm_hi_mv = $&cm_mv"
@@ -80,15 +82,16 @@ foreach range 0 2
     echo "latch_cm_vlo_mv = $&cm_mv"
     echo "latch_gain_change_vlo_db = $&change"
   end
-  if rangeworst > worst
-    let worst = rangeworst
+  if rangeworst > kept[0]
+    let kept[0] = rangeworst
   end
-  if change > worstgain
-    let worstgain = change
+  if change > kept[1]
+    let kept[1] = change
   end
 end
-let cm_mv = 1e3*worst
+let cm_mv = 1e3*kept[0]
+let gain_change = kept[1]
 echo "latch_cm_mv = $&cm_mv"
-echo "latch_gain_change_db = $&worstgain"
+echo "latch_gain_change_db = $&gain_change"
 .endc
 .end

@@ -1,0 +1,39 @@
+# ladder: bank B and the range driver's second pair (1 MHz range)
+
+The 1 MHz range connects a bank B on every node together with bank A, so that each node is four times its 4 MHz value. `range_vlo` selects it whatever `range_lo` is. The gm of the cells does not change, and the same tuning loop serves all three ranges.
+
+## Range driver
+
+cells/rangedrv.sch has two static break-before-make pairs on VDD, with no clock and one DC solution. The first pair (conn, connb, park, parkb) switches bank A and the cancel cells. Its input is now a NOR of both pins (series p devices 1.68 um, parallel n devices 0.42 um), so bank A is connected in the 2 MHz and 1 MHz ranges. The second pair (connv, connvb, parkv, parkvb) is a copy of the first on `range_vlo`. Its drivers are scaled for 40 bank units and the 16 bypass gates of the lag cells (doc/notes/vlo-ripple.md): connv 24 um and 8 um for about 4 pF, connvb 8 um and 4 um for about 1.7 pF, parkv 2 um and 1 um.
+
+tb/range.sp drives the driver into the ladder's real banks (the `banks` subcircuit of spice/caps.spice, 60 units with their nodes held at vcm), the three cancel cells and the eight lag cells. range_lo is high from 20 to 220 ns and range_vlo from 120 to 320 ns and again from 420 ns, so each pair toggles both ways and the pins pass through every combination. The operating points cover the four combinations. scripts/range_post.tcl judges each pair against its own select level (range_lo or range_vlo for the first pair, range_vlo for the second), adds the overlaps of both pairs and takes the smallest gap and the longest settling over both.
+
+| Figure (range bench, tt, schematic) | Result | Limit |
+|---|---|---|
+| Overlap, both pairs | 0 ns | 0 ns |
+| Smallest break-before-make gap | 2.11 ns | 0.5 ns |
+| Settling within 50 mV of the rail | 6.8 ns | |
+| Gate distance from its rail, four pin combinations | 0 mV | 50 mV |
+
+## Bank sizes
+
+scripts/caps.tcl sizes bank B of each node as the trim times the whole 2 MHz node (base, fixed capacitance and bank A), with its MIM and MOS in the node's own proportions: its gate loads are the trim times the tracked MOS of the 2 MHz node less its switches' connected excess. The trim is 1.0, since the lag resistors restore the 2 MHz range's loss cancellation in the 1 MHz range and so its shape. Bank B has twice as many units as bank A (6, 6, 8, 4 and 4 on V1 to V5, 2 and 4 a side on C2 and C4), so its units are the size of bank A's. scripts/banks.tcl writes both banks as the subcircuit `banks` into spice/caps.spice, with bank A's instances named as before (xb1u1 ...) and bank B's as xbv1u1 ....
+
+Bank B's parked switches and the lag cells (95 fF a side each, tb/nodecap.sp) enter every node's fixed capacitance. V5 is the tightest node: 2.767 pF fixed of its 3.981 pF, which leaves 1.21 pF of MIM.
+
+## Results
+
+tb/ac.sp at the three corners, no mismatch, schematic with the drawn core extracted:
+
+| Corner | edge_vlo | ripple_vlo | stop_vlo | 2 MHz over 1 MHz edge |
+|---|---|---|---|---|
+| tt | 0.996 MHz | 0.261 dB | 46.2 dB | 1.997 |
+| ss_cold | 1.342 MHz | 0.317 dB | 46.9 dB | 1.992 |
+| ff_hot | 0.754 MHz | 0.615 dB | 45.3 dB | 1.999 |
+
+tb/drift.sp at tt puts the 2 MHz over 1 MHz edge ratio at 1.994 to 1.997 at the four ends of supply and temperature, and the 1 MHz range drifts 5.0% at most (-40 C, 1.62 V).
+
+## Failures on the way
+- xschem exits with status 10 when two label pins overlap, which the NOR's series devices did at their shared node. Each shared node now has one label.
+- pfet_01v8_lvt has no bin at L = 0.15 um ("could not find a valid modelname"); the bypass gate's p device is at 0.35 um.
+- `option klu` in a deck's .control block holds only until the next `reset`, so every alterparam run after the first used Sparse 1.3. The decks now set `.options klu` in the netlist, which cut the ac bench from 80 s to 63 s at tt.
