@@ -12,7 +12,7 @@ C {devices/ipin.sym} -700 -440 0 0 {name=p5 lab=connv}
 C {devices/ipin.sym} -700 -400 0 0 {name=p6 lab=connvb}
 C {devices/iopin.sym} -700 -360 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -700 -320 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RP W=1.41 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RP W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=np}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=gp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l8 lab=np}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l9 lab=connv}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l10 lab=gp}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l11 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RN W=1.41 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RN W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l12 lab=nn}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l13 lab=gn}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=vss}
@@ -40,10 +40,12 @@ C {devices/lab_pin.sym} 1020 -30 0 0 {name=l19 lab=nn}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l20 lab=connv}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l21 lab=gn}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l22 lab=vdd}
-T {2.3 kOhm against the gmcell's 0.285 pF input:
-0.24 deg of lag at 1 MHz, in the 1 MHz range only} -40 60 0 0 0.2 0.2 {}
-T {bypass, on in the 4 and 2 MHz ranges:
-about 55 ohm at ss, -40 C, 1.62 V, 2% of the cells' lag at 4 MHz;
+T {3.4 kOhm against the gmcell's 0.285 pF input:
+0.35 deg of lag at 1 MHz, in the 1 MHz range only;
+more than the 2 MHz range's, to centre the ripple
+between ss_cold and ff_hot} -40 60 0 0 0.2 0.2 {}
+T {bypass, on in the 4 and 2 MHz ranges: its lag
+adds 0.03 dB to the 4 MHz ripple at ss_cold;
 the p device is weak at the trip point} 160 60 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 300 0 0 {name=cwire_np m=1 value=2f}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l23 lab=np}

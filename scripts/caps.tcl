@@ -60,8 +60,9 @@ set load 1e-12
 set bank_trim 0.976
 
 # bank B makes the node twice its 2 MHz value; the 1 MHz range has its cancel
-# cells and the lag resistors, which restore the 2 MHz range's lag
-set vlo_trim 1.0
+# cells and the lag resistors, whose lag raises its edge by about 0.5% against
+# the 2 MHz range's, so bank B is 1% large (doc/notes/vlo-ripple.md)
+set vlo_trim 1.010
 
 dict with cells {
     set cin [expr {$gmcell_in_ff * 1e-15}]
