@@ -17,21 +17,21 @@ tb/range.sp drives the driver into the ladder's real banks (the `banks` subcircu
 
 ## Bank sizes
 
-scripts/caps.tcl sizes bank B of each node as the trim times the whole 2 MHz node (base, fixed capacitance and bank A), with its MIM and MOS in the node's own proportions: its gate loads are the trim times the tracked MOS of the 2 MHz node less its switches' connected excess. The trim is 1.0, since the lag resistors restore the 2 MHz range's loss cancellation in the 1 MHz range and so its shape. Bank B has twice as many units as bank A (6, 6, 8, 4 and 4 on V1 to V5, 2 and 4 a side on C2 and C4), so its units are the size of bank A's. scripts/banks.tcl writes both banks as the subcircuit `banks` into spice/caps.spice, with bank A's instances named as before (xb1u1 ...) and bank B's as xbv1u1 ....
+scripts/caps.tcl sizes bank B of each node as the trim times the whole 2 MHz node (base, fixed capacitance and bank A), with its MIM and MOS in the node's own proportions: its gate loads are the trim times the tracked MOS of the 2 MHz node less its switches' connected excess. The trim is 1.010: the lag resistors raise the 1 MHz edge about 0.5% against the 2 MHz one. Bank B has twice as many units as bank A (6, 6, 8, 4 and 4 on V1 to V5, 2 and 4 a side on C2 and C4), so its units are the size of bank A's. scripts/banks.tcl writes both banks as the subcircuit `banks` into spice/caps.spice, with bank A's instances named as before (xb1u1 ...) and bank B's as xbv1u1 ....
 
-Bank B's parked switches and the lag cells (95 fF a side each, tb/nodecap.sp) enter every node's fixed capacitance. V5 is the tightest node: 2.767 pF fixed of its 3.981 pF, which leaves 1.21 pF of MIM.
+Bank B's parked switches and the lag cells (96 fF a side each, tb/nodecap.sp) enter every node's fixed capacitance. V5 is the tightest node: 2.768 pF fixed of its 3.981 pF, which leaves 1.21 pF of MIM.
 
 ## Results
 
-tb/ac.sp at the three corners, no mismatch, schematic with the drawn core extracted:
+tb/ac.sp at the three corners, schematic with the drawn core extracted, eight mismatch samples at each corner (lag resistors of 3.4 kOhm, bank B trim 1.010, doc/notes/vlo-ripple.md):
 
-| Corner | edge_vlo | ripple_vlo | stop_vlo | 2 MHz over 1 MHz edge |
-|---|---|---|---|---|
-| tt | 0.996 MHz | 0.261 dB | 46.2 dB | 1.997 |
-| ss_cold | 1.342 MHz | 0.317 dB | 46.9 dB | 1.992 |
-| ff_hot | 0.754 MHz | 0.615 dB | 45.3 dB | 1.999 |
+| Corner | edge_vlo | ripple_vlo | ripple_vlo, 8 samples | stop_vlo | 2 MHz over 1 MHz edge |
+|---|---|---|---|---|---|
+| tt | 0.994 MHz (0.983 to 1.012 in 8 samples) | 0.348 dB | 0.265 to 0.355 dB | 46.2 dB | 2.000 |
+| ss_cold | 1.339 MHz | 0.483 dB | 0.326 to 0.478 dB | 46.9 dB | 1.996 |
+| ff_hot | 0.753 MHz | 0.494 dB | 0.414 to 0.795 dB | 45.2 dB | 2.003 |
 
-tb/drift.sp at tt puts the 2 MHz over 1 MHz edge ratio at 1.994 to 1.997 at the four ends of supply and temperature, and the 1 MHz range drifts 5.0% at most (-40 C, 1.62 V).
+tb/drift.sp puts the 2 MHz over 1 MHz edge ratio at 1.998 to 2.001 at the four ends of supply and temperature at tt and 2.002 to 2.003 at ff_hot; the 1 MHz range drifts 5.0% at most at tt and 5.3% at ff_hot (-40 C, 1.62 V).
 
 ## Failures on the way
 - xschem exits with status 10 when two label pins overlap, which the NOR's series devices did at their shared node. Each shared node now has one label.

@@ -16,12 +16,12 @@ The first cut restored the 2 MHz range's lag exactly: 2.3 kOhm (L = 9 um) gives 
 |---|---|---|---|
 | ripple_vlo, 2.3 kOhm, bank B trim 1.000 | 0.261 dB | 0.317 dB | 0.615 dB |
 | ripple_vlo, 3.4 kOhm, bank B trim 1.000 | 0.352 dB | 0.487 dB | 0.491 dB |
-| ripple_vlo, 3.4 kOhm, bank B trim 1.010 | 0.348 dB | | 0.494 dB |
+| ripple_vlo, 3.4 kOhm, bank B trim 1.010 | 0.348 dB | 0.483 dB | 0.494 dB |
 | 2 MHz over 1 MHz edge, 2.3 kOhm, trim 1.000 | 1.997 | 1.992 | 1.999 |
 | 2 MHz over 1 MHz edge, 3.4 kOhm, trim 1.000 | 1.990 | 1.986 | 1.993 |
-| 2 MHz over 1 MHz edge, 3.4 kOhm, trim 1.010 | 2.000 | | 2.003 |
+| 2 MHz over 1 MHz edge, 3.4 kOhm, trim 1.010 | 2.000 | 1.996 | 2.003 |
 
-With eight mismatch samples the 1 MHz ripple read 0.539 to 0.907 dB at ff_hot with 2.3 kOhm and 0.414 to 0.795 dB with 3.4 kOhm (the same samples). At ss_cold the spread is small, 0.238 to 0.330 dB with 2.3 kOhm.
+With eight mismatch samples the 1 MHz ripple read 0.539 to 0.907 dB at ff_hot with 2.3 kOhm and 0.414 to 0.795 dB with 3.4 kOhm (the same samples). At ss_cold the spread is small: 0.238 to 0.330 dB with 2.3 kOhm and 0.326 to 0.478 dB with 3.4 kOhm. At tt it is 0.265 to 0.355 dB with 3.4 kOhm.
 
 The bypass gate's on-resistance adds lag in the other ranges, which peaks the 4 MHz range at ss_cold:
 
