@@ -8,12 +8,13 @@ cells/rangedrv.sch has two static break-before-make pairs on VDD, with no clock 
 
 tb/range.sp drives the driver into the ladder's real banks (the `banks` subcircuit of spice/caps.spice, 60 units with their nodes held at vcm), the three cancel cells and the eight lag cells. range_lo is high from 20 to 220 ns and range_vlo from 120 to 320 ns and again from 420 ns, so each pair toggles both ways and the pins pass through every combination. The operating points cover the four combinations. scripts/range_post.tcl judges each pair against its own select level (range_lo or range_vlo for the first pair, range_vlo for the second), adds the overlaps of both pairs and takes the smallest gap and the longest settling over both.
 
-| Figure (range bench, tt, schematic) | Result | Limit |
-|---|---|---|
-| Overlap, both pairs | 0 ns | 0 ns |
-| Smallest break-before-make gap | 2.11 ns | 0.5 ns |
-| Settling within 50 mV of the rail | 6.8 ns | |
-| Gate distance from its rail, four pin combinations | 0 mV | 50 mV |
+| Figure (range bench, schematic) | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Overlap, both pairs | 0 ns | 0 ns | 0 ns | 0 ns |
+| Smallest break-before-make gap, first pair | 2.11 ns | 2.91 ns | 1.73 ns | 0.5 ns |
+| Smallest break-before-make gap, second pair | 2.46 ns | 3.17 ns | 2.08 ns | 0.5 ns |
+| Settling within 50 mV of the rail | 6.8 ns | 8.9 ns | 5.7 ns | |
+| Gate distance from its rail, four pin combinations | 0 mV | 0 mV | 0.12 mV | 50 mV |
 
 ## Bank sizes
 
