@@ -5,12 +5,12 @@ vsup vdd 0 {vdd}
 vcm vcm 0 0.55
 vddi vddi 0 1.18
 
-* range_lo high from 20 to 220 ns, range_vlo from 120 to 320 ns and again from
-* 420 ns, through 1 kohm with 2 ns edges: every pin combination, and each pair
-* toggles both ways
-vrange range_source 0 dc 0 pwl(0 0 20n 0 22n {vdd} 220n {vdd} 222n 0)
+* range_lo high from 20 to 140 ns, range_vlo from 80 to 200 ns and again from
+* 260 ns, through 1 kohm with 2 ns edges: every pin combination, and each pair
+* toggles both ways; the gates settle within 10 ns
+vrange range_source 0 dc 0 pwl(0 0 20n 0 22n {vdd} 140n {vdd} 142n 0)
 rsource range_source range_lo 1k
-vrangev range_vsource 0 dc 0 pwl(0 0 120n 0 122n {vdd} 320n {vdd} 322n 0 420n 0 422n {vdd})
+vrangev range_vsource 0 dc 0 pwl(0 0 80n 0 82n {vdd} 200n {vdd} 202n 0 260n 0 262n {vdd})
 rvsource range_vsource range_vlo 1k
 xdriver range_lo range_vlo conn connb park parkb connv connvb parkv parkvb vdd 0 rangedrv
 
@@ -61,8 +61,9 @@ alter vrange dc = 0
 op
 wrdata range_op01.txt v(range_lo) v(range_vlo) v(conn) v(connb) v(park) v(parkb) v(connv) v(connvb) v(parkv) v(parkvb) v(vdd)
 
+* the print step bounds the time step: 50 ps is 40 points an edge
 alter vrangev dc = 0
-tran 20p 520n
+tran 50p 320n
 wrdata range_tran.txt v(range_lo) v(range_vlo) v(conn) v(connb) v(park) v(parkb) v(connv) v(connvb) v(parkv) v(parkvb) v(vdd)
 .endc
 .end
