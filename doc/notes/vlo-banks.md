@@ -34,7 +34,26 @@ tb/ac.sp at the three corners, schematic with the drawn core extracted, eight mi
 
 tb/drift.sp puts the 2 MHz over 1 MHz edge ratio at 1.998 to 2.001 at the four ends of supply and temperature at tt and 2.002 to 2.003 at ff_hot; the 1 MHz range drifts 5.0% at most at tt and 5.3% at ff_hot (-40 C, 1.62 V).
 
+## Bench cost
+
+Wall time of one run at tt, `signoff sim --samples 0`, one ngspice thread, on a machine that other runs shared (about five busy cores of eight), before the 1 MHz range (commit cefe930) and after it. The 1 MHz range adds a third alterparam pass to each deck, and bank B, the lag cells and the second driver pair add about 410 of the filter's 1860 MOS devices.
+
+| Bench | Before | After | Runs a CI run makes |
+|---|---|---|---|
+| ac | 37 s | 60 to 63 s | 27 (three corners, eight samples at each) |
+| ac_reset | 101 s | 141 s | 3 |
+| drift | 67 s (four ends at once) | 121 s an end | 12 |
+| cm | 71 s | 147 s | 27 |
+| tone | 145 s | 290 s | 3 |
+| nodeg | 24 s | 64 s | 27 |
+| noise | 24 s | 57 s | 3 |
+| latch | 117 s | 248 s | 3 |
+| range | 14 s | 87 s | 3 |
+
+That adds about 95 CPU-minutes to a CI run, about 12 minutes on 8 cores. cm and nodeg, with eight samples at every corner, take over half of it. Their 1 MHz figures equal the 2 MHz ones within 0.0001 dB (cm) and 1e-6 gm (nodeg) at every corner run, since the lag resistors carry no DC and the banks do not touch the input.
+
 ## Failures on the way
 - xschem exits with status 10 when two label pins overlap, which the NOR's series devices did at their shared node. Each shared node now has one label.
 - pfet_01v8_lvt has no bin at L = 0.15 um ("could not find a valid modelname"); the bypass gate's p device is at 0.35 um.
 - `option klu` in a deck's .control block holds only until the next `reset`, so every alterparam run after the first used Sparse 1.3. The decks now set `.options klu` in the netlist, which cut the ac bench from 80 s to 63 s at tt.
+- The first range bench ran 520 ns with a 20 ps print step, which also bounds ngspice's time step, and took 180 s at tt. Toggles 60 ns apart and a 50 ps step (40 points an edge) give the same figures within 0.01 ns in 87 s.
