@@ -1,4 +1,4 @@
-ac: passband edge, ripple and stopband in both ranges, clk held low
+ac: passband edge, ripple and stopband in the three ranges, clk held low
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
 .include $ROOT/spice/ctrl.spice
@@ -9,6 +9,8 @@ xdut inp inn outp outn vcm iref range_lo range_vlo clk rst_n ready vdd 0 baregm
 
 vsup vdd 0 {vdd}
 vsig vsig 0 dc 0 ac 1
+
+.options klu
 
 .control
 set wr_singlescale
@@ -23,5 +25,14 @@ op
 ac dec 100 1e4 1e8
 let gdb = db(v(outp)-v(outn))
 wrdata ac_lo.txt gdb
+
+* range_vlo alone selects the 1 mhz range
+alterparam rlo=0
+alterparam rvlo=1
+reset
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata ac_vlo.txt gdb
 .endc
 .end

@@ -1,4 +1,4 @@
-ac_reset: the passband in both ranges with clk held low, rst_n high and then low
+ac_reset: the passband in the three ranges with clk held low, rst_n high and then low
 .include $ROOT/spice/caps.spice
 .include $ROOT/spice/ladder.spice
 .include $ROOT/spice/ctrl.spice
@@ -9,6 +9,8 @@ xdut inp inn outp outn vcm iref range_lo range_vlo clk rst_n ready vdd 0 baregm
 
 vsup vdd 0 {vdd}
 vsig vsig 0 dc 0 ac 1
+
+.options klu
 
 .control
 set wr_singlescale
@@ -23,9 +25,22 @@ op
 ac dec 100 1e4 1e8
 let gdb = db(v(outp)-v(outn))
 wrdata ac_lo.txt gdb
+* range_vlo over range_lo
+alterparam rvlo=1
+reset
+op
+ac dec 100 1e4 1e8
+let gdb = db(v(outp)-v(outn))
+wrdata ac_vlo.txt gdb
 
 * rst_n low, clk still held low: the banks must not wait for the logic
 alterparam rstn=0
+reset
+op
+ac dec 100 1e4 1e7
+let gdb = db(v(outp)-v(outn))
+wrdata ac_vlo_reset.txt gdb
+alterparam rvlo=0
 reset
 op
 ac dec 100 1e4 1e7

@@ -67,6 +67,34 @@ proc post {script files args} {
     dict create code $code out $out err $err figures $figures
 }
 
+# a case with its scale column (frequency or time) multiplied by factor, for
+# the 1 MHz range: the 2 MHz prototype at half its frequencies has its edge at
+# exactly 1 MHz, and a two-tone record at four times its time holds tones at a
+# quarter of their frequencies
+proc scaled {name factor} {
+    file mkdir $::scratch_dir
+    set target [file join $::scratch_dir [file rootname $name]_x$factor.txt]
+    set in [open [case $name] r]
+    set out [open $target w]
+    puts $out [gets $in]
+    while {[gets $in line] >= 0} {
+        set values [lassign $line scale]
+        puts $out [join [concat [format %.8e [expr {$scale * $factor}]] $values] " "]
+    }
+    close $in
+    close $out
+    return $target
+}
+# a scratch file holding text
+proc text_case {name text} {
+    file mkdir $::scratch_dir
+    set target [file join $::scratch_dir $name]
+    set out [open $target w]
+    puts $out $text
+    close $out
+    return $target
+}
+
 proc figure {result name} {
     dict get $result figures $name
 }
