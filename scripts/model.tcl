@@ -23,14 +23,19 @@ proc model::deck {name title body} {
     return $path
 }
 
+# stderr goes to a file of its own: ngspice's unbuffered notes (gmin stepping)
+# would otherwise land inside the buffered "name = values" lines of stdout
 proc model::ngspice {deck} {
     set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "[file tail $deck]: ngspice failed ($message), see $log"
+    set notes [file rootname $deck].err
+    if {[catch {exec ngspice -b $deck > $log 2> $notes} message]} {
+        error "[file tail $deck]: ngspice failed ($message), see $log and $notes"
     }
-    foreach line [split [model::read_text $log] \n] {
-        if {[regexp -nocase {^\s*error\M|fatal|singular matrix|timestep too small|cannot open shared library} $line]} {
-            error "[file tail $deck]: $line"
+    foreach path [list $log $notes] {
+        foreach line [split [model::read_text $path] \n] {
+            if {[regexp -nocase {^\s*error\M|fatal|singular matrix|timestep too small|cannot open shared library} $line]} {
+                error "[file tail $deck]: $line"
+            }
         }
     }
     return $log
