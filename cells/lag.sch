@@ -4,42 +4,26 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -700 -600 0 0 {name=p1 lab=np}
-C {devices/iopin.sym} -700 -560 0 0 {name=p2 lab=nn}
-C {devices/iopin.sym} -700 -520 0 0 {name=p3 lab=gp}
-C {devices/iopin.sym} -700 -480 0 0 {name=p4 lab=gn}
+C {devices/iopin.sym} -700 -600 0 0 {name=p1 lab=n}
+C {devices/iopin.sym} -700 -520 0 0 {name=p3 lab=g}
 C {devices/ipin.sym} -700 -440 0 0 {name=p5 lab=connv}
 C {devices/ipin.sym} -700 -400 0 0 {name=p6 lab=connvb}
 C {devices/iopin.sym} -700 -360 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -700 -320 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RP W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=np}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=gp}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=n}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=g}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MNP W=40 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l4 lab=np}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MN W=40 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l4 lab=n}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=connvb}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l6 lab=gp}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l6 lab=g}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l7 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MPP W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l8 lab=np}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MP W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l8 lab=n}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l9 lab=connv}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l10 lab=gp}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l10 lab=g}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l11 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RN W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l12 lab=nn}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l13 lab=gn}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MNN W=40 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l15 lab=nn}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l16 lab=connvb}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l17 lab=gn}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MPN W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -30 0 0 {name=l19 lab=nn}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l20 lab=connv}
-C {devices/lab_pin.sym} 1020 30 0 0 {name=l21 lab=gn}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l22 lab=vdd}
 T {3.4 kOhm against the gmcell's 0.285 pF input:
 0.35 deg of lag at 1 MHz, in the 1 MHz range only;
 more than the 2 MHz range's, to centre the ripple
@@ -47,19 +31,11 @@ between ss_cold and ff_hot} -40 60 0 0 0.2 0.2 {}
 T {bypass, on in the 4 and 2 MHz ranges: its lag
 adds 0.03 dB to the 4 MHz ripple at ss_cold;
 the p device is weak at the trip point} 160 60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 300 0 0 {name=cwire_np m=1 value=2f}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l23 lab=np}
+C {devices/capa.sym} 0 300 0 0 {name=cwire_n m=1 value=2f}
+C {devices/lab_pin.sym} 0 270 0 0 {name=l23 lab=n}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l24 lab=vss}
 T {estimated wiring} 30 290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 300 0 0 {name=cwire_nn m=1 value=2f}
-C {devices/lab_pin.sym} 100 270 0 0 {name=l25 lab=nn}
-C {devices/lab_pin.sym} 100 330 0 0 {name=l26 lab=vss}
-T {estimated wiring} 130 290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 300 0 0 {name=cwire_gp m=1 value=2f}
-C {devices/lab_pin.sym} 200 270 0 0 {name=l27 lab=gp}
+C {devices/capa.sym} 200 300 0 0 {name=cwire_g m=1 value=2f}
+C {devices/lab_pin.sym} 200 270 0 0 {name=l27 lab=g}
 C {devices/lab_pin.sym} 200 330 0 0 {name=l28 lab=vss}
 T {estimated wiring} 230 290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 300 0 0 {name=cwire_gn m=1 value=2f}
-C {devices/lab_pin.sym} 300 270 0 0 {name=l29 lab=gn}
-C {devices/lab_pin.sym} 300 330 0 0 {name=l30 lab=vss}
-T {estimated wiring} 330 290 0 0 0.2 0.2 {}

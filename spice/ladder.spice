@@ -13,14 +13,22 @@ xota1 inp inn v1p v1n vddi vss gmin
 * 1 mhz range only: a series resistor at each gyrator cell's input restores the
 * lag that cancels node loss, which halves again from the 2 mhz range; it adds
 * no dc conductance, and a bypass gate shorts it in the other ranges
-xlag3a v1p v1n g3ap g3an connv connvb vdd vss lag
-xlag3b v3p v3n g3bp g3bn connv connvb vdd vss lag
-xlag4a x2p x2n g4ap g4an connv connvb vdd vss lag
-xlag4b x2p x2n g4bp g4bn connv connvb vdd vss lag
-xlag5a v3p v3n g5ap g5an connv connvb vdd vss lag
-xlag5b outp outn g5bp g5bn connv connvb vdd vss lag
-xlag6a x4p x4n g6ap g6an connv connvb vdd vss lag
-xlag6b x4p x4n g6bp g6bn connv connvb vdd vss lag
+xlag3ap v1p g3ap connv connvb vdd vss lag
+xlag3an v1n g3an connv connvb vdd vss lag
+xlag3bp v3p g3bp connv connvb vdd vss lag
+xlag3bn v3n g3bn connv connvb vdd vss lag
+xlag4ap x2p g4ap connv connvb vdd vss lag
+xlag4an x2n g4an connv connvb vdd vss lag
+xlag4bp x2p g4bp connv connvb vdd vss lag
+xlag4bn x2n g4bn connv connvb vdd vss lag
+xlag5ap v3p g5ap connv connvb vdd vss lag
+xlag5an v3n g5an connv connvb vdd vss lag
+xlag5bp outp g5bp connv connvb vdd vss lag
+xlag5bn outn g5bn connv connvb vdd vss lag
+xlag6ap x4p g6ap connv connvb vdd vss lag
+xlag6an x4n g6an connv connvb vdd vss lag
+xlag6bp x4p g6bp connv connvb vdd vss lag
+xlag6bn x4n g6bn connv connvb vdd vss lag
 
 * first gyrator, L2
 xota3a g3ap g3an x2p x2n vddi vss gmcell

@@ -75,7 +75,8 @@ vl1 l1 cm dc 0 ac 0.5
 vl2 l2 cm dc 0 ac -0.5
 vlconnv lconnv 0 0
 vlconnvb lconnvb 0 {vdd}
-xlag l1 l2 lg1 lg2 lconnv lconnvb vdd 0 lag
+xlagp l1 lg1 lconnv lconnvb vdd 0 lag
+xlagn l2 lg2 lconnv lconnvb vdd 0 lag
 
 .control
 op
