@@ -509,6 +509,17 @@ proc cases::plots {} {
     cases::text ds_hd3_amplitude.csv "amplitude_mvpp,hd3_dbc\n50,-80\n100,-68\n150,-61\n250,-51\n400,-43\n"
     cases::text ds_hd3_header.csv "amplitude,hd3\n50,-80\n100,-68\n"
 
+    # supply-rejection curves: a flat rail at -25 dB and an output at -90 dB,
+    # a sample whose output rises to -45 dB at 1 MHz, one at -50 dB at 100 kHz,
+    # and a sweep on another grid
+    set grid [lmap k [lsearch -all [lrepeat 61 x] x] {expr {1e4*10**($k/20.0)}}]
+    cases::write ds_psrr_flat.txt {frequency out_db vddi_db} [lmap f $grid {list $f -90.0 -25.0}]
+    cases::write ds_psrr_peak1m.txt {frequency out_db vddi_db} [lmap f $grid {
+        list $f [expr {abs($f - 1e6) < 1 ? -45.0 : -90.0}] -25.0}]
+    cases::write ds_psrr_peak100k.txt {frequency out_db vddi_db} [lmap f $grid {
+        list $f [expr {abs($f - 1e5) < 1 ? -50.0 : -90.0}] -25.0}]
+    cases::write ds_psrr_grid.txt {frequency out_db vddi_db} [lmap f [lrange $grid 1 end] {list $f -90.0 -25.0}]
+
     set grid [cases::time_grid 60e-6 2e-7]
     cases::write startup_ready.txt {time vddi idd ready} [lmap t $grid {
         set x [expr {max(0.0, $t - 1e-6)}]

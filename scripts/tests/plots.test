@@ -9,7 +9,7 @@ proc runs {name files} {
         file mkdir [file dirname [file join $folder $target]]
         file copy -force [case $source] [file join $folder $target]
     }
-    foreach run {ac_corners ac_temp startup} {
+    foreach run {ac_corners ac_temp startup psrr_corners} {
         if {[file isdirectory [file join $folder runs $run]]} {
             set channel [open [file join $folder runs $run run.txt] w]
             puts $channel "stand-in run $run"
@@ -22,9 +22,27 @@ proc runs {name files} {
 proc corners {{skip {}}} {
     set files {runs/ac_corners/values.csv ds_values_corners.csv}
     foreach corner {tt ss_cold ff_hot} {
-        foreach span {hi lo} source {proto_4mhz.txt proto_2mhz.txt} {
+        foreach span {hi lo vlo} source {proto_4mhz.txt proto_2mhz.txt proto_1mhz.txt} {
             if {"$corner/$span" ne $skip} {
                 lappend files runs/ac_corners/ac/$corner/ac_$span.txt $source
+            }
+        }
+    }
+    return $files
+}
+
+# supply-rejection runs at the three corners, nominal and eight samples each,
+# all flat but for the named run folders, {where case ...}
+proc rejection {{special {}}} {
+    set files {}
+    foreach corner {tt ss_cold ff_hot} {
+        foreach where [concat $corner [lmap k {1 2 3 4 5 6 7 8} {string cat $corner _sample_ $k}]] {
+            set source ds_psrr_flat.txt
+            if {[dict exists $special $where]} {
+                set source [dict get $special $where]
+            }
+            if {$source ne ""} {
+                lappend files runs/psrr_corners/psrr/$where/psrr_curves.txt $source
             }
         }
     }
@@ -49,14 +67,14 @@ proc check {folder plot pattern args} {
     list $code [lsearch -all -inline [split $out \n] $pattern] $err
 }
 
-test plots-1.1 {response: both ranges at three corners with their edges} -body {
+test plots-1.1 {response: three ranges at three corners with their edges} -body {
     check [runs r11 [corners]] response *
-} -result {0 {{response tt hi: 371 points, gain at 10000 Hz -6.021 dB, edge 4 MHz} {response tt lo: 371 points, gain at 10000 Hz -6.021 dB, edge 2 MHz} {response ss_cold hi: 371 points, gain at 10000 Hz -6.021 dB, edge 5.3 MHz} {response ss_cold lo: 371 points, gain at 10000 Hz -6.021 dB, edge 2.65 MHz} {response ff_hot hi: 371 points, gain at 10000 Hz -6.021 dB, edge 3 MHz} {response ff_hot lo: 371 points, gain at 10000 Hz -6.021 dB, edge 1.5 MHz}} {}}
+} -result {0 {{response tt hi: 371 points, gain at 10000 Hz -6.021 dB, edge 4 MHz} {response tt lo: 371 points, gain at 10000 Hz -6.021 dB, edge 2 MHz} {response tt vlo: 371 points, gain at 10000 Hz -6.021 dB, edge 1 MHz} {response ss_cold hi: 371 points, gain at 10000 Hz -6.021 dB, edge 5.3 MHz} {response ss_cold lo: 371 points, gain at 10000 Hz -6.021 dB, edge 2.65 MHz} {response ss_cold vlo: 371 points, gain at 10000 Hz -6.021 dB, edge 1.33 MHz} {response ff_hot hi: 371 points, gain at 10000 Hz -6.021 dB, edge 3 MHz} {response ff_hot lo: 371 points, gain at 10000 Hz -6.021 dB, edge 1.5 MHz} {response ff_hot vlo: 371 points, gain at 10000 Hz -6.021 dB, edge 0.75 MHz}} {}}
 
 # drift against 1.8 V, 27 C: +4 % at -40 C and 1.8 V, 1 % a 0.18 V step
 test plots-2.1 {edge against temperature: drift sign and size} -body {
     check [runs r21 {runs/ac_temp/values.csv ds_values_temp.csv}] edge_temperature {*C: drift*} 
-} -match glob -result {0 {{edge_temperature hi 1.62 V -40 C: drift +3.00%} {edge_temperature hi 1.62 V 27 C: drift -1.00%} {edge_temperature hi 1.62 V 85 C: drift -4.46%} {edge_temperature hi 1.8 V -40 C: drift +4.00%} {edge_temperature hi 1.8 V 27 C: drift +0.00%} {edge_temperature hi 1.8 V 85 C: drift -3.46%} {edge_temperature hi 1.98 V -40 C: drift +5.00%} {edge_temperature hi 1.98 V 27 C: drift +1.00%} {edge_temperature hi 1.98 V 85 C: drift -2.46%} * {edge_temperature lo 1.98 V 85 C: drift -2.46%}} {}}
+} -match glob -result {0 {{edge_temperature hi 1.62 V -40 C: drift +3.00%} {edge_temperature hi 1.62 V 27 C: drift -1.00%} {edge_temperature hi 1.62 V 85 C: drift -4.46%} {edge_temperature hi 1.8 V -40 C: drift +4.00%} {edge_temperature hi 1.8 V 27 C: drift +0.00%} {edge_temperature hi 1.8 V 85 C: drift -3.46%} {edge_temperature hi 1.98 V -40 C: drift +5.00%} {edge_temperature hi 1.98 V 27 C: drift +1.00%} {edge_temperature hi 1.98 V 85 C: drift -2.46%} * {edge_temperature vlo 1.98 V 85 C: drift -2.46%}} {}}
 
 test plots-3.1 {hd3 at 200 mVpp between two points of the model's sweep} -body {
     check [runs r31 {model/hd3_amplitude.csv ds_hd3_amplitude.csv}] hd3_amplitude *
@@ -98,6 +116,27 @@ test plots-5.6 {missing model sweep fails} -body {
 test plots-5.7 {model sweep with another header fails} -body {
     check [runs r57 {model/hd3_amplitude.csv ds_hd3_header.csv}] hd3_amplitude *
 } -match glob -result {1 {} {plots.py: hd3_amplitude: *hd3_amplitude.csv: header is not amplitude_mvpp,hd3_dbc}}
+
+test plots-6.1 {supply rejection: the worst sample at each frequency, whichever sample it is} -body {
+    check [runs r61 [rejection {tt_sample_2 ds_psrr_peak1m.txt tt_sample_5 ds_psrr_peak100k.txt
+        ss_cold_sample_8 ds_psrr_peak100k.txt ss_cold_sample_1 ds_psrr_peak1m.txt}]] supply_rejection *
+} -result {0 {{supply_rejection tt: 61 points, vddi at most -25.00 dB, output at most -90.00 dB nominal, -45.00 dB in 8 samples} {supply_rejection ss_cold: 61 points, vddi at most -25.00 dB, output at most -90.00 dB nominal, -45.00 dB in 8 samples} {supply_rejection ff_hot: 61 points, vddi at most -25.00 dB, output at most -90.00 dB nominal, -90.00 dB in 8 samples}} {}}
+
+test plots-6.2 {supply rejection: the nominal run is not one of the samples} -body {
+    check [runs r62 [rejection {ff_hot ds_psrr_peak1m.txt}]] supply_rejection {supply_rejection ff_hot*}
+} -result {0 {{supply_rejection ff_hot: 61 points, vddi at most -25.00 dB, output at most -45.00 dB nominal, -90.00 dB in 8 samples}} {}}
+
+test plots-6.3 {a missing sample fails} -body {
+    check [runs r63 [rejection {ss_cold_sample_8 {}}]] supply_rejection *
+} -match glob -result {1 {} {plots.py: supply_rejection: *ss_cold_sample_8/psrr_curves.txt: missing file}}
+
+test plots-6.4 {a sample on another frequency grid fails} -body {
+    check [runs r64 [rejection {tt_sample_3 ds_psrr_grid.txt}]] supply_rejection *
+} -match glob -result {1 {} {plots.py: supply_rejection: *tt_sample_3/psrr_curves.txt: frequencies differ from tt's nominal run}}
+
+test plots-6.5 {a response without the 1 MHz range at one corner fails} -body {
+    check [runs r65 [corners ss_cold/vlo]] response *
+} -match glob -result {1 {} {plots.py: response: *ss_cold/ac_vlo.txt: missing file}}
 
 test plots-5.8 {a run without its run.txt fails} -setup {
     set folder [runs r58 [corners]]
