@@ -153,6 +153,7 @@ datasheet-sims: netlists layout
 	$(call datasheet_sim,ac_corners,ac,--corner tt$(COMMA)ss_cold$(COMMA)ff_hot --samples 0)
 	$(call datasheet_sim,ac_temp,ac,--corner tt --samples 0 --at temp=$(DATASHEET_TEMPS) --at vdd=1.62$(COMMA)1.8$(COMMA)1.98)
 	$(call datasheet_sim,startup,startup,--corner tt --samples 0)
+	$(call datasheet_sim,psrr_corners,psrr,--corner tt$(COMMA)ss_cold$(COMMA)ff_hot --samples 8)
 
 build/venv/.matplotlib:
 	python3 -m venv build/venv

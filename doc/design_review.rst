@@ -2,8 +2,9 @@ Design review
 =============
 
 The table keeps each fault found in the plan before design (R1 to R7), in a second reading of it
-(cases 1 and 2) and in the review of the first cut over corners, mismatch and crossings (R8 to R13),
-with its fix and the run that covers it. R1 to R7 and cases 1 and 2 give figures from ``signoff run
+(cases 1 and 2), in the review of the first cut over corners, mismatch and crossings (R8 to R13)
+and in the review of the modes after the specification (M1 to M6), with its fix and the run that
+covers it. R1 to R7 and cases 1 and 2 give figures from ``signoff run
 signoff/baregm.toml`` on the schematic, before the core was drawn; R8 to R13 name their runs, and
 from R11 on the benches simulate the extracted core with the rest of the filter on its schematic.
 Figures are at tt unless a corner is named.
@@ -157,3 +158,66 @@ Figures are at tt unless a corner is named.
        core_loop_phase_margin (signoff/core.toml, tb/core_loop.sp), CI run of commit 2d93e59 on the
        extracted core: 81.4, 84.3 and 84.3 deg at tt, ss_cold and ff_hot, gain margin 33.8 dB or
        more; 79.9 deg or more at the six crossings (doc/crossings.md).
+   * - M1
+     - The 1 MHz range has no room for more loss cancellation: the cells' lag halves again, and
+       restoring the 2 MHz shape with more cancel current would push the smallest node-conductance
+       samples (0.0041 at ss_cold) below zero. Without it ripple_vlo was estimated at 0.86 dB
+       nominal and 0.98 dB in eight samples at ff_hot.
+     - serious
+     - The lag is restored instead: a lag cell (cells/lag.sch) in front of each input of OTA3a/b
+       to OTA6a/b, a 3.4 kOhm res_high_po in series with the gmcell's 0.285 pF input, bypassed by
+       a 40 um lvt gate in the 4 and 2 MHz ranges. It adds no DC conductance. 2.3 kOhm, which
+       copies the 2 MHz range's lag, drooped at ff_hot (0.615 dB nominal, up to 0.907 dB in
+       eight samples); 3.4 kOhm centres the ripple between ss_cold and ff_hot, and bank B is
+       trimmed 1% large for the edge it moves (doc/notes/vlo-ripple.md, vlo-banks.md).
+     - Rows ripple_vlo and ripple_vlo_mismatch (tb/ac.sp, 8 samples at every corner): 0.348,
+       0.483 and 0.494 dB nominal at tt, ss_cold and ff_hot, 0.795 dB worst sample (ff_hot).
+       Rows node_loss_positive and node_loss_positive_mismatch (tb/nodeg.sp, three ranges):
+       smallest sample 0.0080 (ss_cold). The 4 MHz ripple at ss_cold moved from 0.600 to
+       0.630 dB with the bypass gates. Schematic runs with the drawn core extracted.
+   * - M2
+     - Gain steps move with cmterm's rail if cmterm moves to OTA1's trimmed rail.
+     - serious
+     - Planned: cmterm stays on VDDI and the OTA1 replica is forced at vcm.
+     - Not run yet: OTA1's trimmed rail and the gain code are not built.
+   * - M3
+     - The passband gain at code 8 moves -1.0 to +0.1 dB over the corners.
+     - moderate
+     - Planned: the replica loop of OTA1's rail, with 0.4 dB about tt at every corner.
+     - Not run yet: OTA1's trimmed rail and the gain code are not built.
+   * - M4
+     - The rail passes supply ripple above the loop's crossover (VDDI/vdd -0.04 dB at 1 MHz),
+       since the pass gate was held by a ground-referenced Miller stage, and the pass device
+       was in triode at ss_cold; vdd reached the differential output at -25.6 dB in eight
+       samples at tt.
+     - serious
+     - The pass gate is held from vdd by a PMOS diode (12/1) that the pass device (960/1, 80
+       fingers) mirrors, fed by an NMOS driver (2/8) from the error amplifier's output, which is
+       still Miller-compensated at its own ground-referenced node; the amplifier's inputs are
+       exchanged for the driver's inversion. The pass device keeps Vsd - Vdsat = 65 mV at
+       ss_cold. A VDDI-gated pull-up starts the sense path of the start-up branch
+       (doc/notes/regulator-psrr.md).
+     - Rows psrr and psrr_mismatch (tb/psrr.sp, 10 kHz to 10 MHz, 8 samples at every corner):
+       88.5, 80.8 and 90.2 dB nominal, 50.8, 40.95 and 52.3 dB worst sample at tt, ss_cold and
+       ff_hot. The rail's own rejection, stretch row vddi_psrr: 23.5, 15.8 and 24.4 dB, so the
+       20 dB aim is met at tt and ff_hot but not at ss_cold, where the pass device's gds at
+       0.2 V sets it; the trials are in the note. Loop, start-up and burst rows hold (83.3 to
+       85.2 deg; 17.2 us worst; 1.91 mV step). core.toml passes on the redrawn core.
+   * - M5
+     - CI time: 20.6 and 28.2 minutes on two clean runs before the modes; the third range and
+       the supply-rejection bench add about 55 CPU-minutes.
+     - serious
+     - Every deck that runs no .noise sets ``.options klu`` in its netlist (an ``option klu`` in
+       .control is lost at each reset); each range is an alterparam of the same deck; the 1 MHz
+       tone run takes a four times longer step; the range bench toggles 60 ns apart.
+     - CI_TIME_PLACEHOLDER
+   * - M6
+     - The loop bench's operating point came from ngspice's transient fallback (the node ready
+       had only a capacitor), 34 mV of VDDI off the settled rail at tt.
+     - serious
+     - tb/loop.spice gives ready a 1 GOhm path, standing in for the logic input's leakage; each
+       loop bench prints its operating VDDI and the VDDI settled after a supply ramp in the same
+       deck (doc/notes/loop-op.md).
+     - Rows loop_op_vddi (signoff/baregm.toml) and core_loop_op_vddi (signoff/core.toml), within
+       1 mV at every corner: 5e-6, 5e-7 and 0.001 mV at tt, ss_cold and ff_hot; no fallback note
+       in the loop runs. Margins 83.4, 83.3 and 85.2 deg.

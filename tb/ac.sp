@@ -19,17 +19,15 @@ op
 ac dec 100 1e4 1e8
 let gdb = db(v(outp)-v(outn))
 wrdata ac_hi.txt gdb
-alterparam rlo=1
-reset
+alter vrange dc = $&supply
 op
 ac dec 100 1e4 1e8
 let gdb = db(v(outp)-v(outn))
 wrdata ac_lo.txt gdb
 
 * range_vlo alone selects the 1 mhz range
-alterparam rlo=0
-alterparam rvlo=1
-reset
+alter vrange dc = 0
+alter vrangev dc = $&supply
 op
 ac dec 100 1e4 1e8
 let gdb = db(v(outp)-v(outn))

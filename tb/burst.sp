@@ -12,6 +12,7 @@ xdut inp inn outp outn vcm iref range_lo range_vlo clk rst_n ready vdd 0 baregm
 vsig vsig 0 sin(0 0.2 1meg 5u)
 vsup vdd 0 {vdd}
 
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -17,73 +17,55 @@ vsig vsig 0 dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
-alterparam rlo=0
-alterparam cmstep=0
-reset
-op
+alter vrange dc = 0
+alter vcmstep dc = 0
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata cm_hi_0.txt gdb
 
-alterparam rlo=0
-alterparam cmstep=0.1
-reset
-op
+alter vrange dc = 0
+alter vcmstep dc = 0.1
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata cm_hi_p.txt gdb
 
-alterparam rlo=0
-alterparam cmstep=-0.1
-reset
-op
+alter vrange dc = 0
+alter vcmstep dc = -0.1
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata cm_hi_m.txt gdb
 
-alterparam rlo=1
-alterparam cmstep=0
-reset
-op
+alter vrange dc = $&supply
+alter vcmstep dc = 0
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata cm_lo_0.txt gdb
 
-alterparam rlo=1
-alterparam cmstep=0.1
-reset
-op
+alter vrange dc = $&supply
+alter vcmstep dc = 0.1
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata cm_lo_p.txt gdb
 
-alterparam rlo=1
-alterparam cmstep=-0.1
-reset
-op
+alter vrange dc = $&supply
+alter vcmstep dc = -0.1
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata cm_lo_m.txt gdb
 
-alterparam rlo=0
-alterparam rvlo=1
-alterparam cmstep=0
-reset
-op
+alter vrange dc = 0
+alter vrangev dc = $&supply
+alter vcmstep dc = 0
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata cm_vlo_0.txt gdb
 
-alterparam cmstep=0.1
-reset
-op
+alter vcmstep dc = 0.1
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata cm_vlo_p.txt gdb
 
-alterparam cmstep=-0.1
-reset
-op
+alter vcmstep dc = -0.1
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata cm_vlo_m.txt gdb

@@ -17,43 +17,30 @@ vsig vsig 0 dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
-op
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata drift_hi.txt gdb
-alterparam rlo=1
-reset
-op
+alter vrange dc = $&supply
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata drift_lo.txt gdb
-alterparam rlo=0
-alterparam rvlo=1
-reset
-op
+alter vrange dc = 0
+alter vrangev dc = $&supply
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata drift_vlo.txt gdb
 
-* the same process at 1.8 V and 27 C; reset brings back the deck's .temp
-alterparam vsupply=1.8
-reset
+* the same process at 1.8 V and 27 C, which holds for the three runs below
+alter vsup dc = 1.8
 option temp=27
-op
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata nominal_vlo.txt gdb
-alterparam rvlo=0
-reset
-option temp=27
-op
+alter vrangev dc = 0
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata nominal_hi.txt gdb
-alterparam rlo=1
-reset
-option temp=27
-op
+alter vrange dc = $&supply
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata nominal_lo.txt gdb

@@ -11,7 +11,10 @@
 iref vdd iref 10u
 rref vdd iref 10meg
 
-* static range pins through their drivers' resistance
+* static range pins through their drivers' resistance; a deck moves them with
+* alter and the supply's value, which costs no reset (each reset loads the
+* whole filter again, about 10 s)
+.csparam supply = {vdd}
 vrange rng 0 {rlo*vdd}
 rrange rng range_lo 1k
 vrangev rngv 0 {rvlo*vdd}

@@ -33,13 +33,11 @@ let loss = vector(9)
 
 foreach range 0 1 2
   if $range = 1
-    alterparam rlo=1
-    reset
+    alter vrange dc = $&supply
   end
   if $range = 2
-    alterparam rlo=0
-    alterparam rvlo=1
-    reset
+    alter vrange dc = 0
+    alter vrangev dc = $&supply
   end
   op
 

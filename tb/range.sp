@@ -28,18 +28,26 @@ xbx4n x4n vcm 0 sky130_fd_pr__res_high_po w=1 l=60
 xbv5p outp vcm 0 sky130_fd_pr__res_high_po w=1 l=60
 xbv5n outn vcm 0 sky130_fd_pr__res_high_po w=1 l=60
 
-* cancel cells of X2, V3 and X4 and the eight lag cells, their nodes at vcm
+* cancel cells of X2, V3 and X4 and the sixteen lag cells, their nodes at vcm
 xcx2 vcm vcm conn connb vddi 0 cancel
 xcx3 vcm vcm conn connb vddi 0 cancel
 xcx4 vcm vcm conn connb vddi 0 cancel
-xlag3a vcm vcm g3ap g3an connv connvb vdd 0 lag
-xlag3b vcm vcm g3bp g3bn connv connvb vdd 0 lag
-xlag4a vcm vcm g4ap g4an connv connvb vdd 0 lag
-xlag4b vcm vcm g4bp g4bn connv connvb vdd 0 lag
-xlag5a vcm vcm g5ap g5an connv connvb vdd 0 lag
-xlag5b vcm vcm g5bp g5bn connv connvb vdd 0 lag
-xlag6a vcm vcm g6ap g6an connv connvb vdd 0 lag
-xlag6b vcm vcm g6bp g6bn connv connvb vdd 0 lag
+xlag3ap vcm g3ap connv connvb vdd 0 lag
+xlag3an vcm g3an connv connvb vdd 0 lag
+xlag3bp vcm g3bp connv connvb vdd 0 lag
+xlag3bn vcm g3bn connv connvb vdd 0 lag
+xlag4ap vcm g4ap connv connvb vdd 0 lag
+xlag4an vcm g4an connv connvb vdd 0 lag
+xlag4bp vcm g4bp connv connvb vdd 0 lag
+xlag4bn vcm g4bn connv connvb vdd 0 lag
+xlag5ap vcm g5ap connv connvb vdd 0 lag
+xlag5an vcm g5an connv connvb vdd 0 lag
+xlag5bp vcm g5bp connv connvb vdd 0 lag
+xlag5bn vcm g5bn connv connvb vdd 0 lag
+xlag6ap vcm g6ap connv connvb vdd 0 lag
+xlag6an vcm g6an connv connvb vdd 0 lag
+xlag6bp vcm g6bp connv connvb vdd 0 lag
+xlag6bn vcm g6bn connv connvb vdd 0 lag
 
 .options klu
 

@@ -12,6 +12,7 @@ vramp vdd_src 0 pwl(0 0 1u 0 11u {vdd})
 rsup vdd_src vdd 1
 vsig vsig 0 0
 
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames

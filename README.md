@@ -1,6 +1,6 @@
 # baregm-ladder
 
-baregm-ladder is a fifth-order elliptic Gm-C low-pass channel filter for the low-IF path of a GNSS receiver in SKY130. It simulates a doubly terminated LC ladder with Nauta inverter transconductors whose input common mode is cancelled by common-mode feedforward (CMFF). The passband edge is 4.00 MHz, or 2.00 MHz while `range_lo` is high. A master transconductor, forced to gm = 1/R against a res_high_po resistor, sets the rail VDDI of every inverter, so the edge follows 1/(R C) from 1.62 to 1.98 V and -40 to 85 C.
+baregm-ladder is a fifth-order elliptic Gm-C low-pass channel filter for the low-IF path of a GNSS receiver in SKY130. It simulates a doubly terminated LC ladder with Nauta inverter transconductors whose input common mode is cancelled by common-mode feedforward (CMFF). The passband edge is 4.00 MHz, 2.00 MHz while `range_lo` is high, or 1.00 MHz while `range_vlo` is high. A master transconductor, forced to gm = 1/R against a res_high_po resistor, sets the rail VDDI of every inverter, so the edge follows 1/(R C) from 1.62 to 1.98 V and -40 to 85 C.
 
 The [datasheet](doc/datasheet.md) is the reference for an integrator: pins, operating conditions, every row with its figure and run, start-up and the curves.
 
@@ -10,12 +10,14 @@ The [datasheet](doc/datasheet.md) is the reference for an integrator: pins, oper
  ---/\/\----------+|cmterm|->| OTA1 |->|  V1  |<>|  X2   |<>|  V3  |<>|  X4   |<>|  V5  |-- 1 pF/side
                    +------+  | gmin |  | OTA2 |  |OTA3ab |  |      |  |OTA5ab |  | OTA7 |
                              +------+  +------+  |OTA4ab |  +------+  |OTA6ab |  +------+
-          a cmquad on every node; a base MIM pair on every node and a bank that range_lo adds;
-          a cancel cell on X2, V3 and X4 that range_lo switches in
- range_lo --> rangedrv (static, break-before-make, on VDD) --> capsw units of the banks
+          a cmquad on every node; a base MIM pair on every node, a bank A for the 2 and 1 MHz
+          ranges and a bank B for the 1 MHz range; a cancel cell on X2, V3 and X4 with bank A;
+          a lag cell at each gyrator input, switched in for the 1 MHz range
+ range_lo, range_vlo --> rangedrv (static, two break-before-make pairs, on VDD) --> banks, lag cells
  iref --> mirrors --> R_ref --> master (12 gmcells + 12 cmquads) + R_L --> erramp (two-stage Miller)
-          --> passdev (PMOS pass, 51 pF, start-up) --> VDDI          vcmgen --> vcm
- clk, rst_n, range_lo --> baregm_ctrl (reset and range_lo synchronisers, 1024-cycle timer) --> ready
+          --> passdev (NMOS driver, PMOS diode on vdd, 960/1 pass mirror, 51 pF, start-up) --> VDDI
+          vcmgen --> vcm
+ clk, rst_n, range_lo, range_vlo --> baregm_ctrl (synchronisers, edge catchers, 1024-cycle timer) --> ready
 ```
 
 ## Results
@@ -70,13 +72,13 @@ Run the tests (the Tcl cases of the measurement scripts, then the sign-off):
 
     make test
 
-While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make caps` sizes the MIM capacitors from the prototype (`make prototype`) and the cells' capacitance at tt, and `make cases` writes the measurement test inputs; their outputs are committed. `make layout` draws the core into build/layout (layout/core.tcl in Magic) and `make layout-png` redraws doc/img/core_layout.png from it. `make logic` runs the control logic's bench and reset test in Icarus, `make flow` takes it through the stock OpenROAD flow into build/flow (about 90 s) and times the final layout at the slow and fast corners, and `make cosim` (reached from `make netlists`) compiles the logic for ngspice's d_cosim, in Icarus for the start-up bench and with Verilator for the decks of several analyses (doc/notes/ctrl-cosim.md). Outside CI, `make spread` runs the ac bench with 30 mismatch samples at tt and at ss_cold and prints the edges' mean, one sigma and extremes (doc/notes/master-offset.md), and `make crossings JOBS=4` then `make crossings-report` run the shortest benches at the crossings and rewrite doc/crossings.md. `make model-hd3`, `make model-im` and `make model-blocker` run the behavioural model's long records at tt (doc/notes/model-records.md); the first writes build/model/hd3_amplitude.csv. `make datasheet` runs the ac bench at the three corners and over supply and temperature at tt and the startup bench at tt, draws the datasheet's plots into doc/img with matplotlib (installed from PyPI into build/venv), and rewrites the results table of doc/datasheet.md from the last `make run`.
+While designing, one bench at one corner is `make sim BENCH=ac CORNER=tt`. `make caps` sizes the MIM capacitors and both banks from the prototype (`make prototype`) and the cells' capacitance at tt (scripts/caps.tcl and scripts/banks.tcl write spice/caps.spice), and `make cases` writes the measurement test inputs; their outputs are committed. `make layout` draws the core into build/layout (layout/core.tcl in Magic) and `make layout-png` redraws doc/img/core_layout.png from it. `make logic` runs the control logic's bench and reset test in Icarus, `make flow` takes it through the stock OpenROAD flow into build/flow (about 90 s) and times the final layout at the slow and fast corners, and `make cosim` (reached from `make netlists`) compiles the logic for ngspice's d_cosim, in Icarus for the start-up bench and with Verilator for the decks of several analyses (doc/notes/ctrl-cosim.md). Outside CI, `make spread` runs the ac bench with 30 mismatch samples at tt and at ss_cold and prints the edges' mean, one sigma and extremes (doc/notes/master-offset.md), and `make crossings JOBS=4` then `make crossings-report` run the shortest benches at the crossings and rewrite doc/crossings.md. `make model-hd3`, `make model-im` and `make model-blocker` run the behavioural model's long records at tt (doc/notes/model-records.md); the first writes build/model/hd3_amplitude.csv. `make datasheet` runs the ac bench at the three corners and over supply and temperature at tt, the startup bench at tt and the psrr bench at the three corners with eight samples each, draws the datasheet's plots into doc/img with matplotlib (installed from PyPI into build/venv), and rewrites the results table of doc/datasheet.md from the last `make run`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells: gmcell, gmin, cmquad, cmquadx, cancel, cmterm, capsw, rangedrv, mirrors, rref, rl, erramp, passdev, vcmgen |
+| cells/ | xschem leaf cells: gmcell, gmin, cmquad, cmquadx, cancel, cmterm, capsw, lag, rangedrv, mirrors, rref, rl, erramp, passdev, vcmgen |
 | rtl/ | baregm_ctrl, the control logic, and its wrapper for d_cosim |
 | flow/ | the OpenROAD flow's configuration, constraints and per-corner timing script for baregm_ctrl |
 | spice/ | the control logic's d_cosim view (ctrl.spice, with its Icarus and Verilator models), the drawn core (baregm_core: master, R_ref, R_L, error amplifier, pass device, OTA2 and OTA7), the ladder and the top level (baregm), with the generated element values |

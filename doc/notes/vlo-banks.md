@@ -6,7 +6,7 @@ The 1 MHz range connects a bank B on every node together with bank A, so that ea
 
 cells/rangedrv.sch has two static break-before-make pairs on VDD, with no clock and one DC solution. The first pair (conn, connb, park, parkb) switches bank A and the cancel cells. Its input is now a NOR of both pins (series p devices 1.68 um, parallel n devices 0.42 um), so bank A is connected in the 2 MHz and 1 MHz ranges. The second pair (connv, connvb, parkv, parkvb) is a copy of the first on `range_vlo`. Its drivers are scaled for 40 bank units and the 16 bypass gates of the lag cells (doc/notes/vlo-ripple.md): connv 24 um and 8 um for about 4 pF, connvb 8 um and 4 um for about 1.7 pF, parkv 2 um and 1 um.
 
-tb/range.sp drives the driver into the ladder's real banks (the `banks` subcircuit of spice/caps.spice, 60 units with their nodes held at vcm), the three cancel cells and the eight lag cells. range_lo is high from 20 to 220 ns and range_vlo from 120 to 320 ns and again from 420 ns, so each pair toggles both ways and the pins pass through every combination. The operating points cover the four combinations. scripts/range_post.tcl judges each pair against its own select level (range_lo or range_vlo for the first pair, range_vlo for the second), adds the overlaps of both pairs and takes the smallest gap and the longest settling over both.
+tb/range.sp drives the driver into the ladder's real banks (the `banks` subcircuit of spice/caps.spice, 60 units with their nodes held at vcm), the three cancel cells and the sixteen lag cells. range_lo is high from 20 to 220 ns and range_vlo from 120 to 320 ns and again from 420 ns, so each pair toggles both ways and the pins pass through every combination. The operating points cover the four combinations. scripts/range_post.tcl judges each pair against its own select level (range_lo or range_vlo for the first pair, range_vlo for the second), adds the overlaps of both pairs and takes the smallest gap and the longest settling over both.
 
 | Figure (range bench, schematic) | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|

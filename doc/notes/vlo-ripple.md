@@ -4,9 +4,9 @@ The phase lag of the cells' long devices acts as a negative resistance in the gy
 
 ## Lag cell
 
-cells/lag.sch sits in front of each gyrator cell's inputs (OTA3a/b to OTA6a/b, eight cells, 16 resistors). Each side is a res_high_po of W = 1.41 um and L = 14 um, 3.4 kOhm, in series with the gmcell's 0.285 pF input, which adds 0.35 deg of lag at 1 MHz in the 1 MHz range. The resistor carries no DC current, so it adds no conductance to any node, and tb/nodeg.sp reads the same net conductance in the 2 MHz and 1 MHz ranges.
+cells/lag.sch sits in front of each input of the gyrator cells OTA3a/b to OTA6a/b, one for each side, 16 in all. Each is a res_high_po of W = 1.41 um and L = 14 um, 3.4 kOhm, in series with the gmcell's 0.285 pF input, which adds 0.35 deg of lag at 1 MHz in the 1 MHz range. The resistor carries no DC current, so it adds no conductance to any node, and tb/nodeg.sp reads the same net conductance in the 2 MHz and 1 MHz ranges.
 
-An nfet_01v8_lvt of 40 um at L = 0.15 um (with a 4 um lvt p device at L = 0.35 um, weak at the trip point) bypasses each resistor in the 4 and 2 MHz ranges. Its gate is connvb, so it opens with bank B. Its on-resistance still adds lag in the other ranges, and its channel and junctions load the node by 96 fF a side (tb/nodecap.sp, counted in scripts/caps.tcl).
+An nfet_01v8_lvt of 40 um at L = 0.15 um (with a 4 um lvt p device at L = 0.35 um, weak at the trip point) bypasses the resistor in the 4 and 2 MHz ranges. Its gate is connvb, so it opens with bank B. Its on-resistance still adds lag in the other ranges, and its channel and junctions load the node by 96 fF a side (tb/nodecap.sp, counted in scripts/caps.tcl).
 
 ## Sizing
 
@@ -35,7 +35,7 @@ The 40 um bypass takes 0.03 dB of the ripple budget's 0.05 dB for switches. At t
 
 ## Mismatch samples at ff_hot
 
-The ripple of the 2 MHz range at ff_hot read 0.654 to 0.755 dB over eight samples before the 1 MHz range was built and 0.556 to 0.905 dB after it, with its nominal figure unchanged (0.633 and 0.628 dB). The fixed seeds draw each device's mismatch in netlist order, so the 60 bank units and 8 lag cells change every sample's draws. tb/nodeg.sp with the same samples at ff_hot reads the 2 MHz range's X2 at G/gm 0.0343 in sample 6, the highest of the eight, where all three ranges have their highest ripple (0.727, 0.905 and 0.795 dB), and 0.0225 in sample 5, where they have their lowest. The spread follows the quads' mismatch of node conductance (one sigma 0.0047 gm), not the new parts, and the earlier samples happened to lie close together.
+The ripple of the 2 MHz range at ff_hot read 0.654 to 0.755 dB over eight samples before the 1 MHz range was built and 0.556 to 0.905 dB after it, with its nominal figure unchanged (0.633 and 0.628 dB). The fixed seeds draw each device's mismatch in netlist order, so the 60 bank units and 16 lag cells change every sample's draws. tb/nodeg.sp with the same samples at ff_hot reads the 2 MHz range's X2 at G/gm 0.0343 in sample 6, the highest of the eight, where all three ranges have their highest ripple (0.727, 0.905 and 0.795 dB), and 0.0225 in sample 5, where they have their lowest. The spread follows the quads' mismatch of node conductance (one sigma 0.0047 gm), not the new parts, and the earlier samples happened to lie close together.
 
 ## Node conductance
 
@@ -46,3 +46,5 @@ tb/nodeg.sp reads all three ranges. Smallest net conductance over gm of X2, V3 a
 | tt | 0.0253 | 0.0151 | 0.0106 |
 | ss_cold | 0.0221 | 0.0124 | 0.0080 |
 | ff_hot | 0.0358 | 0.0252 | 0.0196 |
+
+The first lag cell held both sides of a gyrator input. The model bench traces each gyrator input through the ladder to the one node it starts from, and a cell with both sides reached both nodes, so the bench stopped. The cell now holds one side, and each gyrator cell has two. The devices and their order in the netlist are as before.
