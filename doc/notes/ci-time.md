@@ -1,0 +1,9 @@
+# CI time with the third range
+
+Failure. With the 1 MHz range, bank B, the lag cells and the supply-rejection bench in place, one run of each bench at tt took, with eight benches sharing the eight cores as in CI (`signoff sim signoff/baregm.toml BENCH --corner tt --samples 0`, commit 87a6c99): startup 673 s, tone 310 s, latch 260 s, drift 214 s an end, model 212 s, cm 206 s, hd3 159 s, ac_reset 149 s, burst 130 s, ac 70 s, loop 62 s, nodeg 53 s, noise 51 s, inpole 33 s, psrr 32 s, tune_op 25 s, ctrl 17 s. Counted over the runs that a CI run makes (27 each for ac, cm, nodeg and psrr, 12 for drift, 6 for the model with its planted fault, 3 for the rest), that is about 330 CPU-minutes, over 40 minutes on 8 cores.
+
+Cause. Every `alterparam` needs a `reset`, and each reset parses and sets up the whole filter again. With bank B and the lag cells that takes about 10 s (9.7 s, 8.0 s of it without the logic's d_cosim model), against about 6 s for an operating point and an AC sweep of 300 points with KLU. cm made nine such passes a run, drift six, ac and nodeg three. cm and drift also ran an `op` before each `ac`, which computes its own operating point.
+
+Fix. The ac, cm, drift and nodeg decks move the range pins, the common-mode step and the supply with `alter` on their sources (the fixture's `.csparam supply` gives the range pins the supply's value), and drift sets its 27 C once with `option temp`, which the next analysis applies without a reset. cm and drift lose the extra `op`; ac keeps its, since the model bench reads those operating points. Every figure of the four benches at tt (all four ends for drift) came out the same to the last printed digit. One run at tt, four benches at once: cm 79 s, drift 85 s an end, ac 52 s, nodeg 40 s. The decks that run transients after a change of a source's waveform (tone, latch, noise, ac_reset, startup) keep their resets; they run three times each.
+
+KLU is set as `.options klu` in the netlist of every deck that runs no .noise, since an `option klu` in .control is lost at each reset (doc/notes/vlo-banks.md). It cut an AC run of the whole filter from 26 s to 16 s and the hd3 transient from 102 s to 76 s (tt, one at a time).
