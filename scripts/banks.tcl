@@ -37,15 +37,32 @@ proc banks::switches {bank node} {
     return $count
 }
 
+# sizes are written as numbers: ngspice evaluates a brace expression of every
+# instance each time it loads the deck, which took 6 s of the 10 s that a
+# deck of the whole filter spends loading
+proc banks::number {value} {
+    format %.6g $value
+}
+
 proc banks::mos {kind gate node rail width} {
+    set w [expr {double($width)}]
     if {$kind eq "n"} {
-        return "$gate $node $rail $rail sky130_fd_pr__nfet_01v8_lvt L=1 W={$width} nf=4\
-ad={0.145*$width} as={0.2175*$width} pd={$width+1.16} ps={1.5*$width+1.74}\
-nrd={0.29/$width} nrs={0.29/$width} sa=0 sb=0 sd=0"
+        return "$gate $node $rail $rail sky130_fd_pr__nfet_01v8_lvt L=1 W=[number $w] nf=4\
+ad=[number [expr {0.145*$w}]] as=[number [expr {0.2175*$w}]] pd=[number [expr {$w+1.16}]] ps=[number [expr {1.5*$w+1.74}]]\
+nrd=[number [expr {0.29/$w}]] nrs=[number [expr {0.29/$w}]] sa=0 sb=0 sd=0"
     }
-    return "$gate $node $rail $rail sky130_fd_pr__pfet_01v8_lvt L=1 W={4*$width} nf=16\
-ad={0.58*$width} as={0.6525*$width} pd={4*$width+4.64} ps={4.5*$width+5.22}\
-nrd={0.0725/$width} nrs={0.0725/$width} sa=0 sb=0 sd=0"
+    return "$gate $node $rail $rail sky130_fd_pr__pfet_01v8_lvt L=1 W=[number [expr {4*$w}]] nf=16\
+ad=[number [expr {0.58*$w}]] as=[number [expr {0.6525*$w}]] pd=[number [expr {4*$w+4.64}]] ps=[number [expr {4.5*$w+5.22}]]\
+nrd=[number [expr {0.0725/$w}]] nrs=[number [expr {0.0725/$w}]] sa=0 sb=0 sd=0"
+}
+
+# the width of a parameter that scripts/caps.tcl has set
+proc banks::width {name} {
+    variable widths
+    if {![dict exists $widths $name]} {
+        error "banks: no width for $name"
+    }
+    dict get $widths $name
 }
 
 # one bank of a grounded node: units of capsw, a mim pair with swapped plates,
@@ -70,14 +87,14 @@ proc banks::grounded {bank node} {
         lappend lines "x${name}u$u $p $n ${name}t$u ${name}b$u vcm $control vdd vss capsw"
     }
     for {set u 1} {$u <= $n_units} {incr u} {
-        lappend lines "x${name}c${u}a ${name}t$u ${name}b$u sky130_fd_pr__cap_mim_m3_1 w={w_$name} l={w_$name}"
-        lappend lines "x${name}c${u}b ${name}b$u ${name}t$u sky130_fd_pr__cap_mim_m3_1 w={w_$name} l={w_$name}"
+        lappend lines "x${name}c${u}a ${name}t$u ${name}b$u sky130_fd_pr__cap_mim_m3_1 w=[width w_$name] l=[width w_$name]"
+        lappend lines "x${name}c${u}b ${name}b$u ${name}t$u sky130_fd_pr__cap_mim_m3_1 w=[width w_$name] l=[width w_$name]"
     }
     for {set u 1} {$u <= $n_units} {incr u} {
         foreach plate {t b} {
             set net ${name}$plate$u
-            lappend lines "x${name}g$u${plate}n [mos n vss $net vss w_$gate]"
-            lappend lines "x${name}g$u${plate}p [mos p vddi $net vddi w_$gate]"
+            lappend lines "x${name}g$u${plate}n [mos n vss $net vss [width w_$gate]]"
+            lappend lines "x${name}g$u${plate}p [mos p vddi $net vddi [width w_$gate]]"
         }
     }
     return $lines
@@ -104,14 +121,21 @@ proc banks::floating {bank node} {
     }
     foreach side {p n} {
         for {set u 1} {$u <= [units $bank $node]} {incr u} {
-            lappend lines "x$name${side}c$u $name${side}t$u $name${side}b$u sky130_fd_pr__cap_mim_m3_1 w={w_$name} l={w_$name}"
+            lappend lines "x$name${side}c$u $name${side}t$u $name${side}b$u sky130_fd_pr__cap_mim_m3_1 w=[width w_$name] l=[width w_$name]"
         }
     }
     return $lines
 }
 
-proc banks::netlist {} {
+# widths: the "w_NAME=value" parameters that scripts/caps.tcl writes
+proc banks::netlist {parameters} {
     variable ports
+    variable widths
+    set widths [dict create]
+    foreach item $parameters {
+        lassign [split $item =] name value
+        dict set widths $name $value
+    }
     set lines [list ".subckt banks $ports"]
     foreach bank {a b} {
         if {$bank eq "a"} {

@@ -165,4 +165,4 @@ foreach node {c2 c4} {
 }
 puts ".param [join $params { }]"
 puts ""
-puts [banks::netlist]
+puts [banks::netlist $params]

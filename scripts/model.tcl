@@ -64,6 +64,11 @@ filter::main {
         error "ac.sp has no '$include' line"
     }
     set body [string replace $body $at [expr {$at + [string length $include] - 1}] ".include ladder_probe.spice"]
+    # an op ahead of each of ac.sp's sweeps keeps its operating point as a plot
+    # (op1 to op3), which the bench itself does without
+    if {[regsub -all -line {^ac } $body "op\nac " body] != 3} {
+        error "ac.sp does not have three ac sweeps"
+    }
     if {[string first ac_vlo.txt $body] < 0} {
         append body {
 .control
@@ -90,9 +95,9 @@ foreach plot op1 op2 op3
 end
 .endc
 }
-    # back to the 4 MHz range, whose operating point the probes' runs take
-    # (KLU, faster on the whole filter, after tb/ac.sp's own runs)
-    append body ".control\noption klu\nalterparam rlo=0\nalterparam rvlo=0\nreset\n.endc\n" \
+    # back to the 4 MHz range, whose operating point the probes' runs take,
+    # by the fixture's range sources: a reset would load the whole filter again
+    append body ".control\noption klu\nalter vrange dc = 0\nalter vrangev dc = 0\n.endc\n" \
         [model::probe_control] "\n.end\n"
     set log [model::ngspice [model::deck filter.sp $title $body]]
     set values [model::read_log $log]

@@ -15,12 +15,10 @@ vsig vsig 0 dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
-op
 ac dec 100 1e4 1e8
 let gdb = db(v(outp)-v(outn))
 wrdata ac_hi.txt gdb
 alter vrange dc = $&supply
-op
 ac dec 100 1e4 1e8
 let gdb = db(v(outp)-v(outn))
 wrdata ac_lo.txt gdb
@@ -28,7 +26,6 @@ wrdata ac_lo.txt gdb
 * range_vlo alone selects the 1 mhz range
 alter vrange dc = 0
 alter vrangev dc = $&supply
-op
 ac dec 100 1e4 1e8
 let gdb = db(v(outp)-v(outn))
 wrdata ac_vlo.txt gdb

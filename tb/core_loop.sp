@@ -9,6 +9,7 @@ loop: tuning loop of the drawn core, opened at the pass gate inside the whole fi
 .include $ROOT/build/capsw.spice
 .include $ROOT/build/cancel.spice
 .include $ROOT/build/rangedrv.spice
+.include $ROOT/build/lag.spice
 .include $ROOT/build/mirrors.spice
 .include $ROOT/build/vcmgen.spice
 .include $ROOT/tb/loop.spice

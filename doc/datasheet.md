@@ -1,6 +1,6 @@
 # baregm-ladder datasheet
 
-baregm-ladder is a fifth-order elliptic low-pass channel filter for the low-IF path of a GNSS receiver, built in Gm-C on the SKY130 kit (sky130A). Its passband edge is 4.00 MHz, or 2.00 MHz while `range_lo` is high. The filter simulates a doubly terminated LC ladder whose resistors and inductors are CMOS inverter transconductors after Nauta, each with common-mode feedforward (CMFF) that cancels its input common mode. A tuning loop forces a master transconductor to gm = 1/R against a res_high_po resistor and sets the rail VDDI of every inverter from it. The edge therefore follows 1/(R C) of the kit's passives and not the transistors, from 1.62 to 1.98 V and from -40 to 85 C.
+baregm-ladder is a fifth-order elliptic low-pass channel filter for the low-IF path of a GNSS receiver, built in Gm-C on the SKY130 kit (sky130A). Its passband edge is 4.00 MHz, 2.00 MHz while `range_lo` is high, or 1.00 MHz while `range_vlo` is high. The filter simulates a doubly terminated LC ladder whose resistors and inductors are CMOS inverter transconductors after Nauta, each with common-mode feedforward (CMFF) that cancels its input common mode. A tuning loop forces a master transconductor to gm = 1/R against a res_high_po resistor and sets the rail VDDI of every inverter from it. The edge therefore follows 1/(R C) of the kit's passives and not the transistors, from 1.62 to 1.98 V and from -40 to 85 C.
 
 Every figure names its run. The runs are listed under Runs at the end. Figures from the transistor benches are on the schematic with the drawn core (master, R_ref, R_L, error amplifier, pass device, OTA2 and OTA7) as its extracted netlist, which signoff reports as "on the schematic".
 
@@ -76,27 +76,37 @@ cmterm senses the input common mode with two res_high_po resistors of 400 kOhm a
 
 ### Ranges
 
-Each ladder node has a base MIM capacitor and a bank that `range_lo` connects. Each bank equals the node's whole 4 MHz value less its switches' connected channels, trimmed 2.4% to centre the edge ratio. A bank unit carries lvt gates behind its switch (n : p = 1 : 4 in width, L = 1 um), so that its share of MOS capacitance matches the node's and the ratio holds over the MIM corner and temperature. A cancel cell on X2, V3 and X4, switched in with the banks, removes about 0.01 gm of loss in the 2 MHz range. rangedrv is a static break-before-make driver on VDD with one DC solution and no clock. A connected bank has a transmission gate on each side, and a parked bank has both plates tied to vcm.
+Each ladder node has a base MIM capacitor, a bank A and a bank B. Bank A is connected in the 2 MHz and 1 MHz ranges and equals the node's whole 4 MHz value less its switches' connected channels, trimmed 2.4% to centre the edge ratio. Bank B is connected in the 1 MHz range only and equals the whole 2 MHz node, trimmed 1% large, so the node is four times its 4 MHz value. C2 and C4 have both banks too. A bank unit carries lvt gates behind its switch (n : p = 1 : 4 in width, L = 1 um), so that its share of MOS capacitance matches the node's and both ratios hold over the MIM corner and temperature. Bank B has twice as many units as bank A, of the same size. A connected unit has a transmission gate on each side, and a parked unit has both plates tied to vcm.
+
+A cancel cell on X2, V3 and X4, switched in with bank A, removes about 0.01 gm of loss in the 2 MHz and 1 MHz ranges. The cells' phase lag, which cancels most of the nodes' loss in the 4 MHz range, halves in the 2 MHz range and halves again in the 1 MHz range. More cancel current would leave some mismatch samples with negative node conductance, so the 1 MHz range restores the lag instead. A lag cell sits in front of each input of the gyrator cells OTA3 to OTA6, a 3.4 kOhm res_high_po in series with the 0.285 pF input, which adds 0.35 deg of lag at 1 MHz and no DC conductance. A 40 um lvt gate bypasses it in the 4 MHz and 2 MHz ranges.
+
+rangedrv is a static driver on VDD with two break-before-make pairs, one DC solution and no clock. The first pair switches bank A and the cancel cells from `range_lo` or `range_vlo`, the second switches bank B and the lag cells from `range_vlo`, so `range_vlo` selects the 1 MHz range whatever `range_lo` is.
+
+| range_vlo | range_lo | Range | Bank A, cancel cells | Bank B, lag resistors |
+|---|---|---|---|---|
+| low | low | 4 MHz | parked, off | parked, bypassed |
+| low | high | 2 MHz | connected, on | parked, bypassed |
+| high | either | 1 MHz | connected, on | connected, in series |
 
 ### Tuning loop and rail
 
-`iref` is mirrored into R_ref, twelve parallel 5 kOhm units a half of res_high_po between dummies, at 120 uA, with its midpoint at vcm. The master, twelve gmcell units in parallel, therefore sees 100 mV differential, 50 mV a side. Mirrors feed its outputs with the current that gm = 1/R_ref must return, and a res_high_po load R_L across them sets the gain ahead of the error amplifier, A_pre, to about 3. The error amplifier is a two-stage Miller amplifier with a degenerated PMOS lvt input pair. It drives a PMOS pass device that feeds VDDI, decoupled by 28 MIM capacitors of 1.8 pF. vcmgen, eight cmquad inverters in parallel and diode connected, sets vcm to the trip point of the ladder's nodes. Twelve master units divide the share of the master's own offset in the edge's spread by the square root of twelve.
+`iref` is mirrored into R_ref, twelve parallel 5 kOhm units a half of res_high_po between dummies, at 120 uA, with its midpoint at vcm. The master, twelve gmcell units in parallel, therefore sees 100 mV differential, 50 mV a side. Mirrors feed its outputs with the current that gm = 1/R_ref must return, and a res_high_po load R_L across them sets the gain ahead of the error amplifier, A_pre, to about 3. The error amplifier is a two-stage Miller amplifier with a degenerated PMOS lvt input pair. Its output drives an NMOS (2/8 um), whose current a PMOS diode (12/1 um) on vdd turns into the pass gate's voltage. The pass device, pfet_01v8_lvt 960/1 um in 80 fingers, mirrors the diode 80 times and feeds VDDI, decoupled by 28 MIM capacitors of 1.8 pF. The pass gate therefore follows vdd at every frequency, with its pole near 4 MHz, and the rail rejects the supply above the loop's crossover by the pass device's output conductance against the rail's load. The pass device stays saturated at ss_cold, 65 mV above its saturation voltage with 0.2 V across it. vcmgen, eight cmquad inverters in parallel and diode connected, sets vcm to the trip point of the ladder's nodes. Twelve master units divide the share of the master's own offset in the edge's spread by the square root of twelve.
 
 ### Control logic
 
-baregm_ctrl is synthesisable SystemVerilog (rtl/baregm_ctrl.sv) for sky130_fd_sc_hd cells on vdd, about 45 cells after synthesis. It drives only `ready`, and the banks follow `range_lo` through rangedrv without waiting for the clock. Reset is asserted at once and released on clk through two stages. The edges of `range_lo` are caught by two flops clocked by `range_lo` itself, one for each edge, so that a pulse shorter than a clock period still restarts the timer, and two clk stages bring the catch into the clock domain. `ready` falls within a gate of `rst_n` falling or of any `range_lo` edge, and rises on the 1027th clk edge after `rst_n` rises and on the 1030th after a `range_lo` edge (62.7 and 62.9 us at 16.368 MHz). The pulses that are not caught on their own are listed in doc/notes/ctrl.md.
+baregm_ctrl is synthesisable SystemVerilog (rtl/baregm_ctrl.sv) for sky130_fd_sc_hd cells on vdd, about 45 cells after synthesis. It drives only `ready`, and the banks follow `range_lo` and `range_vlo` through rangedrv without waiting for the clock. Reset is asserted at once and released on clk through two stages. The edges of each range pin are caught by two flops clocked by that pin itself, one for each edge, so that a pulse shorter than a clock period still restarts the timer, and two clk stages bring the catch into the clock domain. `ready` falls within a gate of `rst_n` falling or of any edge of either range pin, and rises on the 1027th clk edge after `rst_n` rises and on the 1030th after a range pin's edge (62.7 and 62.9 us at 16.368 MHz). The pulses that are not caught on their own are listed in doc/notes/ctrl.md.
 
-In the benches the logic runs in ngspice through d_cosim, with rst_n, range_lo and ready at transistor inverters on vdd and clk read at its bridge (doc/notes/ctrl-cosim.md). The start-up bench runs it in Icarus and every other bench runs the same RTL built by Verilator, since Icarus's engine serves one analysis an ngspice run.
+In the benches the logic runs in ngspice through d_cosim, with rst_n, range_lo, range_vlo and ready at transistor inverters on vdd and clk read at its bridge (doc/notes/ctrl-cosim.md). The start-up bench runs it in Icarus and every other bench runs the same RTL built by Verilator, since Icarus's engine serves one analysis an ngspice run.
 
 ### Behavioural model
 
-baregm_model (model/baregm_model.sv, doc/model.md) is a real-number SystemVerilog state-space model of the ladder as a half circuit, run in Icarus at a fixed step of 1 ns. Its states are the input node, the five ladder nodes, the rail VDDI and the common mode of each ladder node. Each cell pushes gm v + g3 v^3 + g5 v^5 into the node that it drives, scaled by the rail and by the common mode of the node that it senses, and each node integrates its currents against its capacitance and net conductance. range_lo adds the banks and the cancel cells, and the mixer's common mode moves OTA1's gm. The model bench simulates every parameter at each corner, at the rail and the common modes that the whole filter settles to there, and compares the model's edge with the whole filter's ac run of the same corner.
+baregm_model (model/baregm_model.sv, doc/model.md) is a real-number SystemVerilog state-space model of the ladder as a half circuit, run in Icarus at a fixed step of 1 ns. Its states are the input node, the five ladder nodes, the rail VDDI and the common mode of each ladder node. Each cell pushes gm v + g3 v^3 + g5 v^5 into the node that it drives, scaled by the rail and by the common mode of the node that it senses, and each node integrates its currents against its capacitance and net conductance. range_lo adds bank A and the cancel cells, range_vlo adds bank B and the lag of the gyrator cells' inputs as well, and the mixer's common mode moves OTA1's gm. The model bench simulates every parameter at each corner, at the rail and the common modes that the whole filter settles to there, and compares the model's edge with the whole filter's ac run of the same corner.
 
 ## Start-up and tuning
 
-A start-up branch pulls the pass gate low while VDDI is below about 0.5 V and then lets go. The error amplifier's first stage slews its 9 pF Miller capacitor at about 0.13 V/us, and the error keeps its sign through the rail's dead zone, so the loop always starts towards its operating point. After a 10 us supply ramp from 0 V, VDDI rises with the supply, overshoots to 1.41 V as the ramp ends at 11 us, and is within 1% of its final 1.171 V after 15.4 us (startup-tt). The supply current peaks at 2.48 mA at the end of the ramp and settles at 0.895 mA.
+A start-up branch pulls the pass gate low while VDDI is below about 0.5 V and then lets go. A small pfet from vdd with its gate on VDDI wakes the branch as soon as the supply rises, before the bias mirrors are up. The error amplifier's first stage slews its 9 pF Miller capacitor at about 0.13 V/us, and the error keeps its sign through the rail's dead zone, so the loop always starts towards its operating point. After a 10 us supply ramp from 0 V, VDDI rises with the supply, overshoots to 1.41 V as the ramp ends at 11 us, and is within 1% of its final 1.171 V after 15.4 us (startup-tt). The supply current peaks at 2.48 mA at the end of the ramp and settles at 0.895 mA.
 
-In the same run clk starts at the end of the ramp and rst_n is released 1 us later. ready rises 73.7 us after the ramp began, on the 1027th clk edge after the release, 58.3 us after VDDI has settled (startup-tt). The 1024 cycles of the timer are 62.6 us against the 50 us start-up bound, so ready never rises over a rail that is still moving. A range_lo edge restarts the count in the same way, while the banks switch at once.
+In the same run clk starts at the end of the ramp and rst_n is released 1 us later. ready rises 73.7 us after the ramp began, on the 1027th clk edge after the release, 58.3 us after VDDI has settled (startup-tt). The 1024 cycles of the timer are 62.6 us against the 50 us start-up bound, so ready never rises over a rail that is still moving. An edge of either range pin restarts the count in the same way, while the banks switch at once.
 
 Once locked, the loop holds VDDI where the master's chord gm over +-50 mV equals 1/R_ref. VDDI is 1.172 V at tt, 1.420 V at ss_cold and 0.930 V at ff_hot, which leaves the pass device 0.20 V of headroom at ss_cold, the design's binding limit (crossings-b9307cc, tune_op). A_pre is 3.3 at tt, 3.2 at ss_cold and 3.5 at ff_hot, and the loop crosses over at 77 to 156 kHz at the six crossings (crossings-b9307cc). The loop's phase margin is 82.2 deg or more and its gain margin 33.4 dB or more on the extracted core at the three corners (ci-4d33c9b).
 

@@ -4,6 +4,12 @@ Failure. With the 1 MHz range, bank B, the lag cells and the supply-rejection be
 
 Cause. Every `alterparam` needs a `reset`, and each reset parses and sets up the whole filter again. With bank B and the lag cells that takes about 10 s (9.7 s, 8.0 s of it without the logic's d_cosim model), against about 6 s for an operating point and an AC sweep of 300 points with KLU. cm made nine such passes a run, drift six, ac and nodeg three. cm and drift also ran an `op` before each `ac`, which computes its own operating point.
 
-Fix. The ac, cm, drift and nodeg decks move the range pins, the common-mode step and the supply with `alter` on their sources (the fixture's `.csparam supply` gives the range pins the supply's value), and drift sets its 27 C once with `option temp`, which the next analysis applies without a reset. cm and drift lose the extra `op`; ac keeps its, since the model bench reads those operating points. Every figure of the four benches at tt (all four ends for drift) came out the same to the last printed digit. One run at tt, four benches at once: cm 79 s, drift 85 s an end, ac 52 s, nodeg 40 s. The decks that run transients after a change of a source's waveform (tone, latch, noise, ac_reset, startup) keep their resets; they run three times each.
+Fix. The ac, cm, drift and nodeg decks move the range pins, the common-mode step and the supply with `alter` on their sources (the fixture's `.csparam supply` gives the range pins the supply's value), and drift sets its 27 C once with `option temp`, which the next analysis applies without a reset. cm, drift and ac lose the extra `op`; the model bench, which reads ac's operating points as plots, puts an `op` ahead of each of ac's sweeps in its own copy of the deck, and goes back to the 4 MHz range for its probes by alter too. Every figure of the four benches at tt (all four ends for drift) came out the same to the last printed digit. One run at tt, four benches at once: cm 79 s, drift 85 s an end, ac 52 s, nodeg 40 s. The decks that run transients after a change of a source's waveform (tone, latch, noise, ac_reset, startup) keep their resets; they run three times each.
 
 KLU is set as `.options klu` in the netlist of every deck that runs no .noise, since an `option klu` in .control is lost at each reset (doc/notes/vlo-banks.md). It cut an AC run of the whole filter from 26 s to 16 s and the hd3 transient from 102 s to 76 s (tt, one at a time).
+
+Second failure. The first clean CI run with these changes (commit d75b32b) took 36.0 minutes: 25.0 minutes for the rows of baregm.toml (11,142 CPU-seconds over the benches, 93% of eight cores), 8.0 minutes for the four planted faults, which signoff runs after the rows, and the rest for the build, the Tcl cases and core.toml. Its core.toml failed, since tb/core_loop.sp did not include the new lag cell.
+
+Cause. Loading the deck was still 9.9 s, 6 s of it spent on the banks' brace expressions (W={4*w_gv3} and the like on each of about 500 instances), which ngspice evaluates at every load.
+
+Fix. scripts/banks.tcl writes every size of the banks as a number, from the widths that scripts/caps.tcl sets; loading takes 4.4 s. The planted fault bank_b_gates_swapped is cut again against the regenerated spice/caps.spice, and tb/core_loop.sp includes the lag cell. At tt, run two at a time, ac took 33 s and the model bench 153 s (212 s before), with the same figures to the last digit.
