@@ -174,7 +174,9 @@ Figures are at tt unless a corner is named.
        0.483 and 0.494 dB nominal at tt, ss_cold and ff_hot, 0.795 dB worst sample (ff_hot).
        Rows node_loss_positive and node_loss_positive_mismatch (tb/nodeg.sp, three ranges):
        smallest sample 0.0080 (ss_cold). The 4 MHz ripple at ss_cold moved from 0.600 to
-       0.630 dB with the bypass gates. Schematic runs with the drawn core extracted.
+       0.630 dB with the bypass gates. Schematic runs with the drawn core extracted. CI run of
+       commit 87f6199, whose netlist draws other mismatch samples: ripple_vlo_mismatch 0.620 dB
+       worst (ff_hot), node conductance 0.0051 smallest (ss_cold).
    * - M2
      - Gain steps move with cmterm's rail if cmterm moves to OTA1's trimmed rail.
      - serious
@@ -202,7 +204,8 @@ Figures are at tt unless a corner is named.
        ff_hot. The rail's own rejection, stretch row vddi_psrr: 23.5, 15.8 and 24.4 dB, so the
        20 dB aim is met at tt and ff_hot but not at ss_cold, where the pass device's gds at
        0.2 V sets it; the trials are in the note. Loop, start-up and burst rows hold (83.3 to
-       85.2 deg; 17.2 us worst; 1.91 mV step). core.toml passes on the redrawn core.
+       85.2 deg; 17.2 us worst; 1.91 mV step). core.toml passes on the redrawn core. CI run of
+       commit 87f6199 (other samples): psrr_mismatch 44.5 dB worst (ss_cold), vddi_psrr 15.9 dB.
    * - M5
      - CI time: 20.6 and 28.2 minutes on two clean runs before the modes; the third range and
        the supply-rejection bench add about 55 CPU-minutes.
@@ -210,7 +213,10 @@ Figures are at tt unless a corner is named.
      - Every deck that runs no .noise sets ``.options klu`` in its netlist (an ``option klu`` in
        .control is lost at each reset); each range is an alterparam of the same deck; the 1 MHz
        tone run takes a four times longer step; the range bench toggles 60 ns apart.
-     - CI_TIME_PLACEHOLDER
+     - Not met: the first clean run with the third range took 36.0 minutes (commit d75b32b);
+       writing the banks' sizes as numbers (loading fell from 9.9 to 4.4 s) brought the next to
+       32.5 minutes (commit 87f6199: baregm.toml's rows 22.8 minutes, its faults 6.1 minutes),
+       against 30 (doc/notes/ci-time.md). It stands in signoff/pending.
    * - M6
      - The loop bench's operating point came from ngspice's transient fallback (the node ready
        had only a capacitor), 34 mV of VDDI off the settled rail at tt.

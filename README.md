@@ -22,41 +22,41 @@ The [datasheet](doc/datasheet.md) is the reference for an integrator: pins, oper
 
 ## Results
 
-Every figure below comes from the CI run of commit 4d33c9b (`.ci/run` in a fresh clone, 28.2 minutes on 8 cores: `signoff run signoff/baregm.toml` and `signoff run signoff/core.toml`), unless the row names another run. baregm.toml simulates the drawn core (baregm_core: master, R_ref, R_L, error amplifier, pass device, OTA2 and OTA7) as its extracted netlist (Magic, capacitance only) and the rest of the filter on its schematic, with the tuning loop closed; signoff calls such a mixed run "on the schematic". The worst of tt, ss_cold (ss, 1.62 V, -40 C, passives low) and ff_hot (ff, 1.98 V, 85 C, passives high) is given; mismatch rows take eight fixed-seed samples at each corner named. Both configurations end SIGNOFF PASS, and the four planted faults (a CMFF injection slip, a cmquadx slip that the model's ripple row catches, an R_ref short in the layout and a counter one bit short in the logic) are caught. The full table, with every row, is in the [datasheet](doc/datasheet.md).
+Every figure below comes from the CI run of commit 87f6199 (`.ci/run` in a fresh clone, 32.5 minutes on 8 cores: `signoff run signoff/baregm.toml` and `signoff run signoff/core.toml`), unless the row names another run. baregm.toml simulates the drawn core (baregm_core: master, R_ref, R_L, error amplifier, pass device, OTA2 and OTA7) as its extracted netlist (Magic, capacitance only) and the rest of the filter on its schematic, with the tuning loop closed; signoff calls such a mixed run "on the schematic". The worst of tt, ss_cold (ss, 1.62 V, -40 C, passives low) and ff_hot (ff, 1.98 V, 85 C, passives high) is given; mismatch rows take eight fixed-seed samples at each corner named. Both configurations end SIGNOFF PASS, and the five planted faults (a CMFF injection slip, a cmquadx slip that the model's ripple row catches, bank B of X4 on the wrong driver pair, an R_ref short in the layout and a counter one bit short in the logic) are caught. The full table, with every row, is in the [datasheet](doc/datasheet.md). CI took longer than its 30-minute aim; signoff/pending lists it.
 
 | Figure | Result | Limit | Worst at | Bench | Source and run |
 |---|---|---|---|---|---|
-| Passband edge, 4 MHz range | 3.98 MHz | 3.80 to 4.20 MHz | tt | ac | extracted core, CI |
-| Passband edge, 2 MHz range | 1.99 MHz | 1.90 to 2.10 MHz | tt | ac | extracted core, CI |
-| Passband edge, mismatch | 3.90 to 4.02 MHz, 1.95 to 2.01 MHz | as above | tt, 8 samples | ac | extracted core, CI |
-| Passband edge spread, one sigma | 0.92% (4 MHz), 0.93% (2 MHz) | goal 1% | tt, 30 samples | ac | extracted core, `make spread` (doc/crossings.md) |
-| Edge drift over supply and temperature | 5.0% | 10% | ff_hot, -40 C, 1.62 V | drift | extracted core, CI |
-| Edge ratio of the two ranges | 1.994 to 2.005 | 1.96 to 2.04 | every corner and end of supply and temperature | ac, drift | extracted core, CI |
-| Passband ripple, 4 MHz range | 0.60 dB (0.64 dB in 8 samples) | 1.0 dB | ss_cold | ac | extracted core, CI |
-| Passband ripple, 2 MHz range | 0.63 dB (0.75 dB in 8 samples) | 1.0 dB | ff_hot | ac | extracted core, CI |
-| Stopband, 1.6 to 10 times the edge | 44.6 dB | 40 dB | ff_hot, 4 MHz range | ac | extracted core, CI |
-| Gain change for a 100 mV common-mode step | 0.11 dB (0.11 dB in 8 samples) | 0.3 dB | ff_hot | cm | extracted core, CI |
-| HD3, 200 mVpp at 1 MHz | -57.0 dBc | -40 dBc | ss_cold | hd3 | extracted core, CI |
-| Supply current | 0.89 mA | 1.8 mA | tt | startup | extracted core, CI |
-| Rejection of a tone at twice the edge | 48.4 dB | 40 dB | ff_hot | tone | extracted core, CI |
-| Tuning loop phase and gain margin | 82.2 deg, 33.4 dB | 45 deg, 10 dB | tt | loop | extracted core, CI (baregm.toml and core.toml) |
-| Start-up after a 10 us supply ramp | 21.4 us | 50 us | ff_hot | startup | extracted core, CI |
-| ready after VDDI has settled, clk at 16.368 MHz | 52.4 us later | after it | ff_hot | startup | extracted core, logic in d_cosim (Icarus), CI |
-| Passband change between rst_n low and high, clk held low | 8.4e-10 dB | 0.01 dB | ss_cold | ac_reset | extracted core, logic in d_cosim (Verilator), CI |
-| VDDI under a 1 MHz, 400 mVpp input burst | 1.7 mV step, settled in 2.0 us | 10 mV, 5 us | tt, ff_hot | burst | extracted core, CI |
-| Input pole over the edge | 32 | 10 | ss_cold | inpole | extracted core, CI |
-| Smallest node conductance over gm, both ranges | 0.0124 (0.0041 in 8 samples) | above 0 | ss_cold | nodeg | extracted core, CI |
+| Passband edge, 4, 2 and 1 MHz ranges | 3.974, 1.987, 0.994 MHz | 5% | tt | ac | extracted core, CI |
+| Passband edge, mismatch, 1 MHz range | 0.971 to 1.002 MHz | 0.95 to 1.05 MHz | tt, 8 samples | ac | extracted core, CI |
+| Passband edge spread, one sigma | 0.92% (4 MHz), 0.93% (2 MHz) | goal 1% | tt, 30 samples | ac | extracted core, `make spread` at 2d93e59 (doc/crossings.md) |
+| Edge drift over supply and temperature, every range | 5.3% | 10% | ff_hot, -40 C, 1.62 V | drift | extracted core, CI |
+| Edge ratios 4/2 MHz and 2/1 MHz | 1.991 to 2.007, 1.995 to 2.002 | 1.96 to 2.04 | every corner and end of supply and temperature | ac, drift | extracted core, CI |
+| Passband ripple, 4, 2 and 1 MHz ranges | 0.63 dB (ss_cold), 0.63 dB (ff_hot), 0.49 dB (ff_hot) | 1.0 dB | | ac | extracted core, CI |
+| Passband ripple, 8 samples at every corner | 0.65, 0.75, 0.62 dB | 1.0 dB | ss_cold, ff_hot, ff_hot | ac | extracted core, CI |
+| Stopband, 1.6 to 10 times the edge | 44.5 dB | 40 dB | ff_hot, 4 MHz range | ac | extracted core, CI |
+| Gain change for a 100 mV common-mode step, every range | 0.11 dB (0.11 dB in 8 samples) | 0.3 dB | ff_hot | cm | extracted core, CI |
+| HD3, 200 mVpp at 1 MHz | -57.0 dBc | -40 dBc | ff_hot | hd3 | extracted core, CI |
+| Supply current | 0.90 mA | 1.8 mA | tt | startup | extracted core, CI |
+| Rejection of a tone at twice the edge, every range | 48.1 dB | 40 dB | ff_hot | tone | extracted core, CI |
+| Supply rejection of the differential output, 10 kHz to 10 MHz | 81.5 dB (44.5 dB in 8 samples) | 40 dB | ss_cold | psrr | extracted core, CI |
+| Supply rejection of VDDI itself (stretch) | 15.9 dB | aim 20 dB | ss_cold | psrr | extracted core, CI |
+| Tuning loop phase and gain margin | 83.4 deg, 32.0 dB | 45 deg, 10 dB | ss_cold, ff_hot | loop | extracted core, CI (baregm.toml and core.toml) |
+| Loop bench's operating VDDI against the VDDI settled after a supply ramp | 0.0012 mV | 1 mV | ff_hot | loop | extracted core, CI |
+| Start-up after a 10 us supply ramp | 17.4 us | 50 us | ff_hot | startup | extracted core, CI |
+| ready after VDDI has settled, clk at 16.368 MHz | 56.3 us later | after it | | startup | extracted core, logic in d_cosim (Icarus), CI |
+| Passband change between rst_n low and high, clk held low, every range | 2.8e-6 dB | 0.01 dB | | ac_reset | extracted core, logic in d_cosim (Verilator), CI |
+| VDDI under a 1 MHz, 400 mVpp input burst | 1.9 mV step, settled in 2.6 us | 10 mV, 5 us | tt, ff_hot | burst | extracted core, CI |
+| Smallest node conductance over gm, every range | 0.0051 in 8 samples | above 0 | ss_cold | nodeg | extracted core, CI |
+| Switch Q of a bank unit at the 1 MHz range's first notch | 951 | 200 | ss_cold | capsw | schematic, CI |
 | Output noise, 10 kHz to 4 MHz (stretch) | 159 uVrms | 150 uVrms | ff_hot | noise | extracted core, CI, from .noise |
-| Core: DRC, LVS, extraction | clean, match, 3.47e5 um2 | | | | layout, CI (core.toml) |
-| Crossings (six, with mismatch at the worst) | every binding row met | | | ac, cm, hd3, startup, loop, latch, nodeg, burst, tune_op | extracted core, `make crossings` (doc/crossings.md) |
-| Model edge against the transistors, both ranges | 0.19% | 3% | ss_cold | model | model from the schematic blocks at each corner, against the extracted core, CI |
-| Model ripple and common-mode change | 0.62 dB, 0.080 dB | 1.0 dB, 0.3 dB | ff_hot | model | model, CI |
-| Model HD3, 200 mVpp at 1 MHz | -64.4 dBc (transistors -68.7 dBc) | | tt | model-hd3 | model, `make model-hd3` (doc/notes/model-records.md) |
-| Control logic: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | logic | register level in Icarus, CI |
-| Control logic: routing violations, setup and hold slack with 5% derates | 0; 8.07 and 0.63 ns (slow), 9.39 and 0.16 ns (fast) | 0; 0 ns | fast (hold) | flow | stock OpenROAD flow, final layout, CI |
-| ready after rst_n, after a range_lo pulse | 1027 and 1029 clk cycles | 1024 to 1030, 1024 to 1033 | ff_hot, tt | ctrl | d_cosim view at its pins in ngspice, CI |
+| Core: DRC, LVS, extraction | clean, match, 3.48e5 um2 | | | | layout, CI (core.toml) |
+| Model edge against the transistors, every range | 0.20% | 3% | ss_cold | model | model from the schematic blocks at each corner, against the extracted core, CI |
+| Model ripple, 1 MHz range | 0.53 dB | 1.0 dB | ss_cold | model | model, CI |
+| Control logic: routing violations, setup and hold slack with 5% derates | 0; 7.22 ns setup (slow), 0.16 ns hold (fast) | 0; 0 ns | | flow | stock OpenROAD flow, final layout, CI |
+| ready after a range_vlo pulse, drop after its edge | 1029 cycles, 1.1 ns | 1024 to 1033, 5 ns | ss_cold | ctrl | d_cosim view at its pins in ngspice, CI |
+| Crossings (six, with mismatch at the worst) | every binding row met | | | ac, cm, hd3, startup, loop, latch, nodeg, burst, tune_op | extracted core, `make crossings` at b9307cc, before the 1 MHz range and the new regulator (doc/crossings.md) |
 
-The rows of the design review (R1 to R13 and the later cases) are rows of the same configurations, listed in doc/design_review.rst. Every figure that is not met yet, and every part not built yet, stands in signoff/pending, which CI prints.
+The rows of the design review (R1 to R13, M1 to M6 and the earlier cases) are rows of the same configurations, listed in doc/design_review.rst. Every figure that is not met yet, and every part not built yet, stands in signoff/pending, which CI prints.
 
 ![The drawn core: OTA2, the twelve-unit master and OTA7 in one row, then R_ref, R_L, the error amplifier and the pass device under its decoupling (picture generated by layout/png.py)](doc/img/core_layout.png)
 

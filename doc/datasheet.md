@@ -8,19 +8,20 @@ Every figure names its run. The runs are listed under Runs at the end. Figures f
 
 At tt (typical process, 1.8 V, 27 C), nominal, no mismatch.
 
-| Figure | 4 MHz range | 2 MHz range | Run |
-|---|---|---|---|
-| Passband edge | 3.976 MHz | 1.988 MHz | ac-corners |
-| Passband gain, outp - outn against the mixer's differential source, at 10 kHz | -7.13 dB | -6.99 dB | ac-corners |
-| Passband ripple, 10 kHz to the edge | 0.41 dB | 0.26 dB | ac-corners |
-| Stopband attenuation, 1.6 to 10 times the edge | 45.5 dB | 46.1 dB | ac-corners |
-| Edge ratio of the two ranges | 2.000 | | ac-corners |
-| Supply current, idle | 0.895 mA | | startup-tt |
-| Start-up, rail within 1% after a 10 us supply ramp | 15.4 us | | startup-tt |
-| VDDI | 1.171 V | | startup-tt |
-| ready after rst_n is released | 62.7 us, 1027 clk cycles | | startup-tt |
-| HD3, 200 mVpp at 1 MHz | -68.7 dBc | | ci-4d33c9b |
-| Model edge against the transistors | 0.15% | 0.15% | ci-4d33c9b |
+| Figure | 4 MHz range | 2 MHz range | 1 MHz range | Run |
+|---|---|---|---|---|
+| Passband edge | 3.974 MHz | 1.987 MHz | 0.994 MHz | ci-87f6199 |
+| Passband gain, outp - outn against the mixer's differential source, at 10 kHz | -7.12 dB | -6.99 dB | -6.99 dB | ci-87f6199 |
+| Passband ripple, 10 kHz to the edge | 0.42 dB | 0.26 dB | 0.35 dB | ci-87f6199 |
+| Stopband attenuation, 1.6 to 10 times the edge | 45.5 dB | 46.1 dB | 46.2 dB | ci-87f6199 |
+| Edge ratio to the next range | 2.000 (4 to 2 MHz) | 2.000 (2 to 1 MHz) | | ci-87f6199 |
+| Supply current, idle | 0.903 mA | | | ci-87f6199 |
+| Start-up, rail within 1% after a 10 us supply ramp | 14.1 us | | | ci-87f6199 |
+| VDDI | 1.171 V | | | ci-87f6199 |
+| ready after rst_n is released | 62.7 us, 1027 clk cycles | | | ci-87f6199 |
+| HD3, 200 mVpp at 1 MHz | -69.8 dBc | | | ci-87f6199 |
+| Supply rejection, differential output, 10 kHz to 10 MHz (VDDI itself) | 89.9 dB (23.4 dB) | | | ci-87f6199 |
+| Model edge against the transistors | 0.15% | 0.15% | 0.13% | ci-87f6199 |
 
 The edge f_p is the -3 dB frequency times 0.935, the prototype's ratio of its edge to its -3 dB frequency. Ripple is the spread of the gain from 10 kHz to f_p. Stopband attenuation is the gain at 10 kHz less the highest gain from 1.6 f_p to 10 f_p.
 
@@ -104,91 +105,112 @@ baregm_model (model/baregm_model.sv, doc/model.md) is a real-number SystemVerilo
 
 ## Start-up and tuning
 
-A start-up branch pulls the pass gate low while VDDI is below about 0.5 V and then lets go. A small pfet from vdd with its gate on VDDI wakes the branch as soon as the supply rises, before the bias mirrors are up. The error amplifier's first stage slews its 9 pF Miller capacitor at about 0.13 V/us, and the error keeps its sign through the rail's dead zone, so the loop always starts towards its operating point. After a 10 us supply ramp from 0 V, VDDI rises with the supply, overshoots to 1.41 V as the ramp ends at 11 us, and is within 1% of its final 1.171 V after 15.4 us (startup-tt). The supply current peaks at 2.48 mA at the end of the ramp and settles at 0.895 mA.
+A start-up branch pulls the pass gate low while VDDI is below about 0.5 V and then lets go. A small pfet from vdd with its gate on VDDI wakes the branch as soon as the supply rises, before the bias mirrors are up. The error amplifier's first stage slews its 9 pF Miller capacitor at about 0.13 V/us, and the error keeps its sign through the rail's dead zone, so the loop always starts towards its operating point. After a 10 us supply ramp from 0 V, VDDI rises with the supply and is within 1% of its final 1.171 V after 14.1 us (ci-87f6199, startup at tt). The supply current settles at 0.903 mA.
 
-In the same run clk starts at the end of the ramp and rst_n is released 1 us later. ready rises 73.7 us after the ramp began, on the 1027th clk edge after the release, 58.3 us after VDDI has settled (startup-tt). The 1024 cycles of the timer are 62.6 us against the 50 us start-up bound, so ready never rises over a rail that is still moving. An edge of either range pin restarts the count in the same way, while the banks switch at once.
+In the same run clk starts at the end of the ramp and rst_n is released 1 us later. ready rises 73.7 us after the ramp began, on the 1027th clk edge after the release, 59.7 us after VDDI has settled (ci-87f6199). The 1024 cycles of the timer are 62.6 us against the 50 us start-up bound, so ready never rises over a rail that is still moving. An edge of either range pin restarts the count in the same way, while the banks switch at once.
 
-Once locked, the loop holds VDDI where the master's chord gm over +-50 mV equals 1/R_ref. VDDI is 1.172 V at tt, 1.420 V at ss_cold and 0.930 V at ff_hot, which leaves the pass device 0.20 V of headroom at ss_cold, the design's binding limit (crossings-b9307cc, tune_op). A_pre is 3.3 at tt, 3.2 at ss_cold and 3.5 at ff_hot, and the loop crosses over at 77 to 156 kHz at the six crossings (crossings-b9307cc). The loop's phase margin is 82.2 deg or more and its gain margin 33.4 dB or more on the extracted core at the three corners (ci-4d33c9b).
+Once locked, the loop holds VDDI where the master's chord gm over +-50 mV equals 1/R_ref. VDDI is 1.172 V at tt, 1.420 V at ss_cold and 0.930 V at ff_hot, which leaves the pass device 0.20 V of headroom at ss_cold, the design's binding limit (crossings-b9307cc, tune_op). A_pre is 3.3 at tt, 3.2 at ss_cold and 3.5 at ff_hot, and the loop crosses over at 77 to 156 kHz at the six crossings (crossings-b9307cc). With the regulator of the current design the loop's phase margin is 83.4 deg or more and its gain margin 32.0 dB or more on the extracted core at the three corners, and each loop bench linearises within 0.0012 mV of the VDDI that a transient from a supply ramp settles to (ci-87f6199). The crossover and A_pre figures above are from the crossings run, before the pass gate's diode drive.
 
-A 1 MHz, 400 mVpp differential burst at the input moves VDDI's one-period mean by 1.7 mV, and the rail settles within 1 mV in 2.0 us (ci-4d33c9b). A start latched towards the rails recovers to within 16.1 mV of vcm in 20 us at every crossing (crossings-b9307cc).
+A 1 MHz, 400 mVpp differential burst at the input moves VDDI's one-period mean by 1.9 mV at most, and the rail settles within 1 mV in 2.6 us at most (ci-87f6199). A start latched towards the rails recovers to within 16.1 mV of vcm in 20 us at every crossing (crossings-b9307cc).
 
 ## Results
 
 The table lists every row of the specification and of the project, with its worst value over the runs named in its Run column. Only values at a row's own corners and conditions count. Sources: "extracted core, rest schematic" for a bench of the whole filter with the drawn core extracted, "schematic" for a bench of leaf cells, "model" for the behavioural model and "logic" for the control logic and its flow.
 
 <!-- results: generated by scripts/datasheet.tcl -->
-This section is generated by scripts/datasheet.tcl from ci-4d33c9b (build/signoff/baregm/spec/values.csv, of signoff/baregm.toml); ci-4d33c9b (build/signoff/core/spec/values.csv, of signoff/core.toml), with each row's limit from its configuration. It is rewritten on every run, so edits here are lost. Worst is the value nearest its limit, or furthest outside it, over every value of the row; Values counts them.
+This section is generated by scripts/datasheet.tcl from ci-87f6199 (build/signoff/baregm/spec/values.csv, of signoff/baregm.toml); ci-87f6199 (build/signoff/core/spec/values.csv, of signoff/core.toml), with each row's limit from its configuration. It is rewritten on every run, so edits here are lost. Worst is the value nearest its limit, or furthest outside it, over every value of the row; Values counts them.
 
 | Row | Worst | Limit | Worst at | Values | Source | Run |
 |---|---|---|---|---|---|---|
-| Passband edge, 4 MHz range, typical (`edge_hi`) | 3.976 MHz | 3.80 to 4.20 MHz | tt | 1 | extracted core, rest schematic | ci-4d33c9b |
-| Passband edge, 2 MHz range, typical (`edge_lo`) | 1.988 MHz | 1.90 to 2.10 MHz | tt | 1 | extracted core, rest schematic | ci-4d33c9b |
-| Passband edge, 4 MHz range, typical, mismatch samples (`edge_hi_mismatch`) | 3.902 MHz | 3.80 to 4.20 MHz | tt, sample 5 | 8 | extracted core, rest schematic | ci-4d33c9b |
-| Passband edge, 2 MHz range, typical, mismatch samples (`edge_lo_mismatch`) | 1.95 MHz | 1.90 to 2.10 MHz | tt, sample 5 | 8 | extracted core, rest schematic | ci-4d33c9b |
-| Passband edge drift over 1.62 to 1.98 V and -40 to 85 C, both ranges (`edge_drift`) | 5.046% | at most 10% | ff_hot, -40 C, 1.62 V | 12 | extracted core, rest schematic | ci-4d33c9b |
-| Passband ripple, 4 MHz range (`ripple_hi`) | 0.6 dB | at most 1.0 dB | ss_cold | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Passband ripple, 2 MHz range (`ripple_lo`) | 0.6325 dB | at most 1.0 dB | ff_hot | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Passband ripple, 4 MHz range, mismatch samples, at every corner (`ripple_hi_mismatch`) | 0.6434 dB | at most 1.0 dB | ss_cold, sample 6 | 24 | extracted core, rest schematic | ci-4d33c9b |
-| Passband ripple, 2 MHz range, mismatch samples, at every corner (`ripple_lo_mismatch`) | 0.7549 dB | at most 1.0 dB | ff_hot, sample 2 | 24 | extracted core, rest schematic | ci-4d33c9b |
-| Stopband attenuation from 1.6 to 10 times the edge, 4 MHz range (`stopband_hi`) | 44.64 dB | at least 40 dB | ff_hot | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Stopband attenuation from 1.6 to 10 times the edge, 2 MHz range (`stopband_lo`) | 45.19 dB | at least 40 dB | ff_hot | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Passband gain change for an input common-mode step of 100 mV either way, both ranges (`cm_step`) | 0.1075 dB | at most 0.3 dB | ff_hot | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Passband gain change for a 100 mV common-mode step, mismatch samples, at every corner (`cm_step_mismatch`) | 0.1128 dB | at most 0.3 dB | ff_hot, sample 8 | 24 | extracted core, rest schematic | ci-4d33c9b |
-| HD3, 200 mVpp differential at 1 MHz, 4 MHz range (`hd3`) | -56.96 dBc | at most -40 dBc | ss_cold | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Supply current, idle, 4 MHz range, typical (`supply_current`) | 0.8949 mA | at most 1.8 mA | tt | 1 | extracted core, rest schematic | ci-4d33c9b |
-| Rejection of a tone at twice the edge against a 1 MHz tone, both ranges, typical (`function_tt`) | 49.4 dB | at least 40 dB | tt | 1 | extracted core, rest schematic | ci-4d33c9b |
-| Rejection of a tone at twice the edge against a 1 MHz tone, both ranges (`function`) | 48.37 dB | at least 40 dB | ff_hot | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Tuning loop phase margin (`loop_phase_margin`) | 82.16 deg | at least 45 deg | tt | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Tuning loop gain margin (`loop_gain_margin`) | 33.45 dB | at least 10 dB | tt | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Start-up, rail locked within 1% after a 10 us supply ramp from 0 V (`startup`) | 21.36 us | at most 50 us | ff_hot | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Model passband edge against the transistors, both ranges (`model_edge`) | 0.1944% | at most 3% | ss_cold | 3 | model | ci-4d33c9b |
-| Self-checking bench of the control logic around the model (`logic_bench`) | 0 | at most 0 | tt | 1 | logic | ci-4d33c9b |
-| Outputs unknown after reset in Icarus (`logic_reset`) | 0 | at most 0 | tt | 1 | logic | ci-4d33c9b |
-| Routing violations after the stock OpenROAD flow (`flow_violations`) | 0 | at most 0 | tt | 1 | logic | ci-4d33c9b |
-| Setup slack at the slow corner with a 5% derate (`setup_slack_slow`) | 8.068 ns | at least 0 ns | tt | 1 | logic | ci-4d33c9b |
-| Hold slack at the slow corner with a 5% derate (`hold_slack_slow`) | 0.6302 ns | at least 0 ns | tt | 1 | logic | ci-4d33c9b |
-| Setup slack at the fast corner with a 5% derate (`setup_slack_fast`) | 9.395 ns | at least 0 ns | tt | 1 | logic | ci-4d33c9b |
-| Hold slack at the fast corner with a 5% derate (`hold_slack_fast`) | 0.1584 ns | at least 0 ns | tt | 1 | logic | ci-4d33c9b |
-| Integrated passband output noise, estimated from .noise (`noise`) | 158.5 uV | at most 150 uV, stretch | ff_hot | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Passband ripple, 4 MHz range, stretch (`ripple_hi_tight`) | 0.6 dB | at most 0.5 dB, stretch | ss_cold | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Passband ripple, 2 MHz range, stretch (`ripple_lo_tight`) | 0.6325 dB | at most 0.5 dB, stretch | ff_hot | 3 | extracted core, rest schematic | ci-4d33c9b |
-| gmcell common-mode output current for a 100 mV input step, over gm x 100 mV (R1) (`cmff_cancel`) | 1.741% | at most 2% | ss_cold | 3 | schematic | ci-4d33c9b |
-| Edge of the 4 MHz range over that of the 2 MHz range (R2) (`range_ratio`) | 1.994 | 1.96 to 2.04 | ss_cold | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Edge of the 4 MHz range over that of the 2 MHz range at the ends of supply and temperature (R11) (`range_ratio_drift`) | 1.994 | 1.96 to 2.04 | tt, -40 C, 1.98 V | 12 | extracted core, rest schematic | ci-4d33c9b |
-| Largest move of VDDI, averaged over one signal period, when a 1 MHz, 400 mVpp differential burst starts at the input; the project's own bound, under 1% of the rail (`regulator_burst_step`) | 1.715 mV | at most 10 mV | tt | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Time from the burst's start until VDDI's one-period mean stays within 1 mV of its final value; the project's own bound (`regulator_burst_settle`) | 1.975 us | at most 5 us | ff_hot | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Time with a connect and a park gate both on, range_lo toggled with no clock (R4) (`range_overlap`) | 0 ns | at most 0 ns | tt | 3 | schematic | ci-4d33c9b |
-| Break-before-make gap of the bank gates (R4) (`range_gap`) | 1.823 ns | at least 0.5 ns | ff_hot | 3 | schematic | ci-4d33c9b |
-| Bank gates' distance from their rails at either range_lo level, no clock (R4) (`range_rails`) | 0.12 mV | at most 50 mV | ff_hot | 3 | schematic | ci-4d33c9b |
-| Largest passband gain change, both ranges, between rst_n low and rst_n high with clk held low (R4) (`range_without_clock`) | 8.392e-10 dB | at most 0.01 dB | ss_cold | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Time from VDDI settling within 1% to ready rising, clk at 16.368 MHz, rst_n released 1 us after a 10 us supply ramp (`ready_after_settle`) | 52.36 us | at least 0 us | ff_hot | 3 | extracted core, rest schematic | ci-4d33c9b |
-| clk periods from rst_n rising to ready rising, the logic's d_cosim view with its pin inverters; the timer counts 1024, the synchronisers add up to three (`ready_timer`) | 1027 cycles | 1024 to 1030 cycles | ff_hot | 3 | schematic | ci-4d33c9b |
-| clk periods from a 10 ns range_lo pulse to ready rising again; the edge catchers and their clear add up to six (`ready_after_range`) | 1029 cycles | 1024 to 1033 cycles | tt | 3 | schematic | ci-4d33c9b |
-| Delay from a range_lo edge to ready falling, with no clk edge between (`ready_drop`) | 1.19 ns | at most 5 ns | ss_cold | 3 | schematic | ci-4d33c9b |
-| Q of a 1 pF bank unit through its switches at 3.4 MHz (`switch_q`) | 475.8 | at least 200 | ss_cold | 3 | schematic | ci-4d33c9b |
-| Input pole over the edge (R5) (`input_pole`) | 31.95 | at least 10 | ss_cold | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Smallest net conductance over gm of X2, V3 and X4, both ranges, the 2 MHz range with its cancel cells (R6, R8) (`node_loss_positive`) | 0.01244 | at least 0 | ss_cold | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Smallest net conductance over gm of X2, V3 and X4, both ranges, mismatch samples, at every corner (R6, R8) (`node_loss_positive_mismatch`) | 0.004148 | at least 0 | ss_cold, sample 6 | 24 | extracted core, rest schematic | ci-4d33c9b |
-| Noise density of a 10 kOhm res_high_po in .noise, which must not be silent (`poly_noise`) | 10.47 nV/rtHz | at least 5 nV/rtHz | ss_cold | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Largest node common mode off vcm 20 us after a start latched towards the rails (`latch_recovery`) | 12.21 mV | at most 50 mV | ss_cold | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Passband gain after a start latched towards the rails, against the AC gain (`latch_gain`) | 0.01034 dB | at most 0.1 dB | ss_cold | 3 | extracted core, rest schematic | ci-4d33c9b |
-| Passband ripple of the model, 4 MHz range, from the blocks at each corner; the specification's ripple limit (`model_ripple_hi`) | 0.5996 dB | at most 1.0 dB | ss_cold | 3 | model | ci-4d33c9b |
-| Passband ripple of the model, 2 MHz range, from the blocks at each corner; the specification's ripple limit (`model_ripple_lo`) | 0.6215 dB | at most 1.0 dB | ff_hot | 3 | model | ci-4d33c9b |
-| Passband gain change of the model for a 100 mV step of the mixer's common mode either way, both ranges; the specification's limit (`model_cm_step`) | 0.07991 dB | at most 0.3 dB | ff_hot | 3 | model | ci-4d33c9b |
-| Tuning loop and rail regulator phase margin, opened at the pass gate, with the drawn core extracted (`core_loop_phase_margin`) | 82.16 deg | at least 45 deg | tt | 3 | extracted core | ci-4d33c9b |
+| Passband edge, 4 MHz range, typical (`edge_hi`) | 3.974 MHz | 3.80 to 4.20 MHz | tt | 1 | extracted core, rest schematic | ci-87f6199 |
+| Passband edge, 2 MHz range, typical (`edge_lo`) | 1.987 MHz | 1.90 to 2.10 MHz | tt | 1 | extracted core, rest schematic | ci-87f6199 |
+| Passband edge, 4 MHz range, typical, mismatch samples (`edge_hi_mismatch`) | 3.887 MHz | 3.80 to 4.20 MHz | tt, sample 8 | 8 | extracted core, rest schematic | ci-87f6199 |
+| Passband edge, 2 MHz range, typical, mismatch samples (`edge_lo_mismatch`) | 1.943 MHz | 1.90 to 2.10 MHz | tt, sample 8 | 8 | extracted core, rest schematic | ci-87f6199 |
+| Passband edge, 1 MHz range, typical (`edge_vlo`) | 0.9935 MHz | 0.95 to 1.05 MHz | tt | 1 | extracted core, rest schematic | ci-87f6199 |
+| Passband edge, 1 MHz range, typical, mismatch samples (`edge_vlo_mismatch`) | 0.971 MHz | 0.95 to 1.05 MHz | tt, sample 8 | 8 | extracted core, rest schematic | ci-87f6199 |
+| Passband edge drift over 1.62 to 1.98 V and -40 to 85 C, every range (`edge_drift`) | 5.316% | at most 10% | ff_hot, -40 C, 1.62 V | 12 | extracted core, rest schematic | ci-87f6199 |
+| Passband ripple, 4 MHz range (`ripple_hi`) | 0.63 dB | at most 1.0 dB | ss_cold | 3 | extracted core, rest schematic | ci-87f6199 |
+| Passband ripple, 2 MHz range (`ripple_lo`) | 0.6286 dB | at most 1.0 dB | ff_hot | 3 | extracted core, rest schematic | ci-87f6199 |
+| Passband ripple, 4 MHz range, mismatch samples, at every corner (`ripple_hi_mismatch`) | 0.6461 dB | at most 1.0 dB | ss_cold, sample 4 | 24 | extracted core, rest schematic | ci-87f6199 |
+| Passband ripple, 2 MHz range, mismatch samples, at every corner (`ripple_lo_mismatch`) | 0.7492 dB | at most 1.0 dB | ff_hot, sample 1 | 24 | extracted core, rest schematic | ci-87f6199 |
+| Passband ripple, 1 MHz range (`ripple_vlo`) | 0.4948 dB | at most 1.0 dB | ff_hot | 3 | extracted core, rest schematic | ci-87f6199 |
+| Passband ripple, 1 MHz range, mismatch samples, at every corner (`ripple_vlo_mismatch`) | 0.62 dB | at most 1.0 dB | ff_hot, sample 3 | 24 | extracted core, rest schematic | ci-87f6199 |
+| Stopband attenuation from 1.6 to 10 times the edge, 4 MHz range (`stopband_hi`) | 44.51 dB | at least 40 dB | ff_hot | 3 | extracted core, rest schematic | ci-87f6199 |
+| Stopband attenuation from 1.6 to 10 times the edge, 2 MHz range (`stopband_lo`) | 45.08 dB | at least 40 dB | ff_hot | 3 | extracted core, rest schematic | ci-87f6199 |
+| Stopband attenuation from 1.6 to 10 times the edge, 1 MHz range (`stopband_vlo`) | 45.24 dB | at least 40 dB | ff_hot | 3 | extracted core, rest schematic | ci-87f6199 |
+| Passband gain change for an input common-mode step of 100 mV either way, every range (`cm_step`) | 0.1079 dB | at most 0.3 dB | ff_hot | 3 | extracted core, rest schematic | ci-87f6199 |
+| Passband gain change for a 100 mV common-mode step, mismatch samples, at every corner (`cm_step_mismatch`) | 0.111 dB | at most 0.3 dB | ff_hot, sample 7 | 24 | extracted core, rest schematic | ci-87f6199 |
+| HD3, 200 mVpp differential at 1 MHz, 4 MHz range (`hd3`) | -57.01 dBc | at most -40 dBc | ff_hot | 3 | extracted core, rest schematic | ci-87f6199 |
+| Supply current, idle, 4 MHz range, typical (`supply_current`) | 0.9027 mA | at most 1.8 mA | tt | 1 | extracted core, rest schematic | ci-87f6199 |
+| Rejection of a tone at twice the edge against an in-band tone (1 MHz, or 250 kHz in the 1 MHz range), every range, typical (`function_tt`) | 49.45 dB | at least 40 dB | tt | 1 | extracted core, rest schematic | ci-87f6199 |
+| Rejection of a tone at twice the edge against an in-band tone (1 MHz, or 250 kHz in the 1 MHz range), every range (`function`) | 48.11 dB | at least 40 dB | ff_hot | 3 | extracted core, rest schematic | ci-87f6199 |
+| Tuning loop phase margin (`loop_phase_margin`) | 83.4 deg | at least 45 deg | ss_cold | 3 | extracted core, rest schematic | ci-87f6199 |
+| Tuning loop gain margin (`loop_gain_margin`) | 32 dB | at least 10 dB | ff_hot | 3 | extracted core, rest schematic | ci-87f6199 |
+| Start-up, rail locked within 1% after a 10 us supply ramp from 0 V (`startup`) | 17.38 us | at most 50 us | ff_hot | 3 | extracted core, rest schematic | ci-87f6199 |
+| Model passband edge against the transistors, every range (`model_edge`) | 0.199% | at most 3% | ss_cold | 3 | model | ci-87f6199 |
+| Self-checking bench of the control logic around the model (`logic_bench`) | 0 | at most 0 | tt | 1 | logic | ci-87f6199 |
+| Outputs unknown after reset in Icarus (`logic_reset`) | 0 | at most 0 | tt | 1 | logic | ci-87f6199 |
+| Routing violations after the stock OpenROAD flow (`flow_violations`) | 0 | at most 0 | tt | 1 | logic | ci-87f6199 |
+| Setup slack at the slow corner with a 5% derate (`setup_slack_slow`) | 7.223 ns | at least 0 ns | tt | 1 | logic | ci-87f6199 |
+| Hold slack at the slow corner with a 5% derate (`hold_slack_slow`) | 0.6287 ns | at least 0 ns | tt | 1 | logic | ci-87f6199 |
+| Setup slack at the fast corner with a 5% derate (`setup_slack_fast`) | 9.2 ns | at least 0 ns | tt | 1 | logic | ci-87f6199 |
+| Hold slack at the fast corner with a 5% derate (`hold_slack_fast`) | 0.1578 ns | at least 0 ns | tt | 1 | logic | ci-87f6199 |
+| Integrated passband output noise, estimated from .noise (`noise`) | 159 uV | at most 150 uV, stretch | ff_hot | 3 | extracted core, rest schematic | ci-87f6199 |
+| Passband ripple, 4 MHz range, stretch (`ripple_hi_tight`) | 0.63 dB | at most 0.5 dB, stretch | ss_cold | 3 | extracted core, rest schematic | ci-87f6199 |
+| Passband ripple, 2 MHz range, stretch (`ripple_lo_tight`) | 0.6286 dB | at most 0.5 dB, stretch | ff_hot | 3 | extracted core, rest schematic | ci-87f6199 |
+| Passband ripple, 1 MHz range, stretch (`ripple_vlo_tight`) | 0.4948 dB | at most 0.5 dB, stretch | ff_hot | 3 | extracted core, rest schematic | ci-87f6199 |
+| gmcell common-mode output current for a 100 mV input step, over gm x 100 mV (R1) (`cmff_cancel`) | 1.741% | at most 2% | ss_cold | 3 | schematic | ci-87f6199 |
+| Edge of the 4 MHz range over that of the 2 MHz range (R2) (`range_ratio`) | 1.992 | 1.96 to 2.04 | ss_cold | 3 | extracted core, rest schematic | ci-87f6199 |
+| Edge of the 4 MHz range over that of the 2 MHz range at the ends of supply and temperature (R11) (`range_ratio_drift`) | 1.991 | 1.96 to 2.04 | ss_cold, -40 C, 1.98 V | 12 | extracted core, rest schematic | ci-87f6199 |
+| Largest move of VDDI, averaged over one signal period, when a 1 MHz, 400 mVpp differential burst starts at the input; the project's own bound, under 1% of the rail (`regulator_burst_step`) | 1.916 mV | at most 10 mV | tt | 3 | extracted core, rest schematic | ci-87f6199 |
+| Time from the burst's start until VDDI's one-period mean stays within 1 mV of its final value; the project's own bound (`regulator_burst_settle`) | 2.625 us | at most 5 us | ff_hot | 3 | extracted core, rest schematic | ci-87f6199 |
+| Time with a connect and a park gate both on, range_lo toggled with no clock (R4) (`range_overlap`) | 0 ns | at most 0 ns | tt | 3 | schematic | ci-87f6199 |
+| Break-before-make gap of the bank gates (R4) (`range_gap`) | 1.725 ns | at least 0.5 ns | ff_hot | 3 | schematic | ci-87f6199 |
+| Bank gates' distance from their rails at either range_lo level, no clock (R4) (`range_rails`) | 0.12 mV | at most 50 mV | ff_hot | 3 | schematic | ci-87f6199 |
+| Largest passband gain change, every range, between rst_n low and rst_n high with clk held low (R4) (`range_without_clock`) | 2.765e-06 dB | at most 0.01 dB | ff_hot | 3 | extracted core, rest schematic | ci-87f6199 |
+| Time from VDDI settling within 1% to ready rising, clk at 16.368 MHz, rst_n released 1 us after a 10 us supply ramp (`ready_after_settle`) | 56.34 us | at least 0 us | ff_hot | 3 | extracted core, rest schematic | ci-87f6199 |
+| clk periods from rst_n rising to ready rising, the logic's d_cosim view with its pin inverters; the timer counts 1024, the synchronisers add up to three (`ready_timer`) | 1027 cycles | 1024 to 1030 cycles | ff_hot | 3 | schematic | ci-87f6199 |
+| clk periods from a 10 ns range_lo pulse to ready rising again; the edge catchers and their clear add up to six (`ready_after_range`) | 1029 cycles | 1024 to 1033 cycles | tt | 3 | schematic | ci-87f6199 |
+| Delay from a range_lo edge to ready falling, with no clk edge between (`ready_drop`) | 1.19 ns | at most 5 ns | ss_cold | 3 | schematic | ci-87f6199 |
+| clk periods from a 10 ns range_vlo pulse to ready rising again; the edge catchers and their clear add up to six (`ready_after_range_vlo`) | 1029 cycles | 1024 to 1033 cycles | tt | 3 | schematic | ci-87f6199 |
+| Delay from a range_vlo edge to ready falling, with no clk edge between (`ready_drop_vlo`) | 1.1 ns | at most 5 ns | ss_cold | 3 | schematic | ci-87f6199 |
+| Q of a 1 pF bank unit through its switches at 3.4 MHz (`switch_q`) | 475.8 | at least 200 | ss_cold | 3 | schematic | ci-87f6199 |
+| Input pole over the edge (R5) (`input_pole`) | 32.15 | at least 10 | ss_cold | 3 | extracted core, rest schematic | ci-87f6199 |
+| Smallest net conductance over gm of X2, V3 and X4, every range, the 2 MHz and 1 MHz ranges with their cancel cells (R6, R8) (`node_loss_positive`) | 0.01244 | at least 0 | ss_cold | 3 | extracted core, rest schematic | ci-87f6199 |
+| Smallest net conductance over gm of X2, V3 and X4, every range, mismatch samples, at every corner (R6, R8) (`node_loss_positive_mismatch`) | 0.005108 | at least 0 | ss_cold, sample 5 | 24 | extracted core, rest schematic | ci-87f6199 |
+| Edge of the 2 MHz range over that of the 1 MHz range (`range_ratio_vlo`) | 1.996 | 1.96 to 2.04 | ss_cold | 3 | extracted core, rest schematic | ci-87f6199 |
+| Q of a 1 pF bank unit through its switches at 1.7 MHz, the 1 MHz range's first notch (`switch_q_vlo`) | 951.4 | at least 200 | ss_cold | 3 | schematic | ci-87f6199 |
+| Edge of the 2 MHz range over that of the 1 MHz range at the ends of supply and temperature (`range_ratio_vlo_drift`) | 1.995 | 1.96 to 2.04 | ss_cold, -40 C, 1.98 V | 12 | extracted core, rest schematic | ci-87f6199 |
+| Noise density of a 10 kOhm res_high_po in .noise, which must not be silent (`poly_noise`) | 10.47 nV/rtHz | at least 5 nV/rtHz | ss_cold | 3 | extracted core, rest schematic | ci-87f6199 |
+| Largest node common mode off vcm 20 us after a start latched towards the rails (`latch_recovery`) | 12.26 mV | at most 50 mV | ss_cold | 3 | extracted core, rest schematic | ci-87f6199 |
+| Passband gain after a start latched towards the rails, against the AC gain (`latch_gain`) | 0.01205 dB | at most 0.1 dB | ss_cold | 3 | extracted core, rest schematic | ci-87f6199 |
+| Passband ripple of the model, 4 MHz range, from the blocks at each corner; the specification's ripple limit (`model_ripple_hi`) | 0.6342 dB | at most 1.0 dB | ss_cold | 3 | model | ci-87f6199 |
+| Passband ripple of the model, 2 MHz range, from the blocks at each corner; the specification's ripple limit (`model_ripple_lo`) | 0.6179 dB | at most 1.0 dB | ff_hot | 3 | model | ci-87f6199 |
+| Passband ripple of the model, 1 MHz range, from the blocks at each corner; the specification's ripple limit (`model_ripple_vlo`) | 0.5322 dB | at most 1.0 dB | ss_cold | 3 | model | ci-87f6199 |
+| Passband gain change of the model for a 100 mV step of the mixer's common mode either way, every range; the specification's limit (`model_cm_step`) | 0.0803 dB | at most 0.3 dB | ff_hot | 3 | model | ci-87f6199 |
+| VDDI at the loop bench's operating point less VDDI settled after a 2 us supply ramp in the same deck; the project's own bound, the 1 mV to which the burst rows judge the rail settled (`loop_op_vddi`) | 0.0012 mV | -1 to 1 mV | ff_hot | 3 | extracted core, rest schematic | ci-87f6199 |
+| Rejection of the supply at the differential output, 10 kHz to 10 MHz, 4 MHz range; the project's own bound (`psrr`) | 81.52 dB | at least 40 dB | ss_cold | 3 | extracted core, rest schematic | ci-87f6199 |
+| Rejection of the supply at the differential output, 10 kHz to 10 MHz, 4 MHz range, mismatch samples, at every corner; the project's own bound (`psrr_mismatch`) | 44.5 dB | at least 40 dB | ss_cold, sample 3 | 24 | extracted core, rest schematic | ci-87f6199 |
+| Rejection of the supply on the rail VDDI, 10 kHz to 10 MHz; the project's aim, stretch (`vddi_psrr`) | 15.94 dB | at least 20 dB, stretch | ss_cold | 3 | extracted core, rest schematic | ci-87f6199 |
+| Tuning loop and rail regulator phase margin, opened at the pass gate, with the drawn core extracted (`core_loop_phase_margin`) | 83.4 deg | at least 45 deg | ss_cold | 3 | extracted core | ci-87f6199 |
+| VDDI at the loop bench's operating point less VDDI settled after a 2 us supply ramp in the same deck; the project's own bound, the 1 mV to which the burst rows judge the rail settled (`core_loop_op_vddi`) | 0.0012 mV | -1 to 1 mV | ff_hot | 3 | extracted core | ci-87f6199 |
 <!-- end of results -->
 
 ## Curves
 
-![Response of both ranges at tt, ss_cold and ff_hot, and the passband against its gain at 10 kHz (generated by scripts/plots.py from run ac-corners)](img/response.png)
+![Response of the three ranges at tt, ss_cold and ff_hot, and the passband against its gain at 10 kHz (generated by scripts/plots.py from run ci-87f6199)](img/response.png)
 
-The edge follows 1/(R C) of the corner's passives. At ss_cold, with resistors and capacitors low, it sits at 5.355 MHz and 2.685 MHz, and at ff_hot, with both high, at 2.997 MHz and 1.499 MHz (ac-corners). The rows that hold the absolute edge do so at tt only. Ripple is at most 0.60 dB (4 MHz range, ss_cold) and 0.63 dB (2 MHz range, ff_hot), and the stopband at least 44.6 dB (4 MHz range, ff_hot) over the three corners (ac-corners).
+The edge follows 1/(R C) of the corner's passives. At ss_cold, with resistors and capacitors low, it sits at 5.321, 2.671 and 1.339 MHz, and at ff_hot, with both high, at 3.011, 1.506 and 0.752 MHz (ci-87f6199). The rows that hold the absolute edge do so at tt only. Ripple is at most 0.63 dB (4 MHz range, ss_cold), 0.63 dB (2 MHz range, ff_hot) and 0.49 dB (1 MHz range, ff_hot), and the stopband at least 44.5 dB (4 MHz range, ff_hot) over the three corners (ci-87f6199).
 
-![Passband edge against temperature at 1.62, 1.8 and 1.98 V, tt, both ranges (generated by scripts/plots.py from run ac-temp)](img/edge_temperature.png)
+![Passband edge against temperature at 1.62, 1.8 and 1.98 V, tt, three ranges (generated by scripts/plots.py from run ac-temp-87f6199)](img/edge_temperature.png)
 
-At tt the 4 MHz edge moves from 4.149 MHz at -40 C and 1.62 V to 3.808 MHz at 85 C and 1.98 V, which is +4.3% and -4.2% against 3.976 MHz at 1.8 V and 27 C. The 2 MHz edge moves by +4.7% and -4.3% at the same points (ac-temp). Most of this is the temperature coefficient of R_ref's res_high_po, since the MIM capacitors have none. The edge ratio stays within 1.994 to 2.003 over the 21 points (ac-temp). Over the three corners the worst drift is 5.0%, at ff_hot, -40 C, 1.62 V (ci-4d33c9b).
+At tt the 4 MHz edge moves from 4.154 MHz at -40 C and 1.62 V to 3.801 MHz at 85 C and 1.98 V, which is +4.5% and -4.4% against 3.974 MHz at 1.8 V and 27 C. The 2 MHz edge moves by +4.9% and -4.5% and the 1 MHz edge by +5.0% and -4.5% at the same points (ac-temp-87f6199). Most of this is the temperature coefficient of R_ref's res_high_po, since the MIM capacitors have none. The 4-to-2 MHz edge ratio stays within 1.991 to 2.003 and the 2-to-1 MHz ratio within 1.998 to 2.001 over the 21 points (ac-temp-87f6199). Over the three corners the worst drift is 5.3%, at ff_hot, -40 C, 1.62 V, in the 1 MHz range (ci-87f6199).
 
-![Start-up at tt: VDDI, the supply current and ready after a 10 us supply ramp, clk from 11 us and rst_n released at 12 us (generated by scripts/plots.py from run startup-tt)](img/startup.png)
+![Start-up at tt: VDDI, the supply current and ready after a 10 us supply ramp, clk from 11 us and rst_n released at 12 us (generated by scripts/plots.py from run ci-87f6199)](img/startup.png)
+
+![Supply rejection: VDDI over vdd at three corners, and the differential output over vdd, nominal and the worst of eight mismatch samples at each frequency, 4 MHz range (generated by scripts/plots.py from run ci-87f6199)](img/supply_rejection.png)
+
+The balanced ladder rejects a supply ripple by 81.5 dB or more at the three corners, nominal. Mismatch turns part of VDDI's ripple into a differential signal, so the eight samples of each corner set the figure, 44.5 dB at ss_cold and 52.5 dB or more elsewhere, against 40 dB (ci-87f6199). VDDI itself follows vdd by -23.4 dB at tt and -24.3 dB at ff_hot at worst, and by -15.9 dB at ss_cold, where the pass device keeps only 0.2 V and its output conductance sets the rail's rejection above the loop's crossover (doc/notes/regulator-psrr.md). The 20 dB aimed for the rail is therefore missed at ss_cold, and the stretch row vddi_psrr prints it.
 
 ![HD3 against input amplitude at 1 MHz, 4 MHz range, tt, from the behavioural model (generated by scripts/plots.py from run model-records)](img/hd3_amplitude.png)
 
@@ -225,17 +247,18 @@ Mismatch takes fixed-seed samples. Over 30 samples the edge spreads 0.92% (4 MHz
 
 ## Layout
 
-![The drawn core: OTA2, the twelve-unit master and OTA7 in one row, then R_ref, R_L, the error amplifier and the pass device under its decoupling (generated by layout/png.py)](img/core_layout.png)
+![The drawn core: OTA2, the twelve-unit master and OTA7 in one row, then R_ref, R_L, the error amplifier, the pass gate's driver and diode, and the pass device under its decoupling (generated by layout/png.py)](img/core_layout.png)
 
-The drawn core holds the master, R_ref, R_L, the error amplifier, the pass device with its start-up branch and decoupling, and OTA2 and OTA7 in one row beside the master (slave, master, slave). It is drawn by a Magic script with the kit's device generators, is DRC clean and matches its schematic in LVS, and covers 3.47e5 um2 (ci-4d33c9b). Its extracted netlist (capacitance only) replaces its schematic in every bench of the filter.
+The drawn core holds the master, R_ref, R_L, the error amplifier, the pass gate's driver and diode, the pass device with its start-up branch and decoupling, and OTA2 and OTA7 in one row beside the master (slave, master, slave). It is drawn by a Magic script with the kit's device generators, is DRC clean and matches its schematic in LVS, and covers 3.48e5 um2, 2006 by 174 um (ci-87f6199). Its extracted netlist (capacitance only) replaces its schematic in every bench of the filter.
+
+The rest of the filter is not drawn yet, so its area is not known. Its MIM capacitors alone take 23,200 um2 of plate, 11,700 um2 of it in bank B, 5,700 um2 in bank A and 5,800 um2 in the base capacitors (the sum of w times l over spice/ladder.spice and spice/caps.spice at commit 87f6199). The filter therefore covers at least 0.37 mm2, before the ladder's cells, switches, gate loads, spacing and wiring are counted.
 
 ## Runs
 
 | Run | What ran | Netlist |
 |---|---|---|
-| ac-corners | `signoff sim signoff/baregm.toml ac --corner tt,ss_cold,ff_hot --samples 0` at commit 36c9f83, nominal | schematic, drawn core extracted |
-| ac-temp | `signoff sim signoff/baregm.toml ac --corner tt --samples 0 --at temp=-40,-20,0,27,45,65,85 --at vdd=1.62,1.8,1.98` at commit 36c9f83, nominal | schematic, drawn core extracted |
-| startup-tt | `signoff sim signoff/baregm.toml startup --corner tt --samples 0` at commit 36c9f83, nominal | schematic, drawn core extracted |
+| ci-87f6199 | `.ci/run` in a fresh clone at commit 87f6199: `signoff run` of signoff/baregm.toml and signoff/core.toml, tt, ss_cold and ff_hot, 8 samples on the mismatch rows, the five planted faults, both configurations SIGNOFF PASS in 32.5 minutes on 8 cores. The response, start-up and supply-rejection plots are drawn from its run folders | schematic, drawn core extracted; core.toml on the extracted core; the model and the logic as their rows say |
+| ac-temp-87f6199 | `signoff sim signoff/baregm.toml ac --corner tt --samples 0 --at temp=-40,-20,0,27,45,65,85 --at vdd=1.62,1.8,1.98` at commit 87f6199, nominal | schematic, drawn core extracted |
 | ci-4d33c9b | `.ci/run` in a fresh clone at commit 4d33c9b: `signoff run` of signoff/baregm.toml and signoff/core.toml, tt, ss_cold and ff_hot, 8 samples on the mismatch rows, the four planted faults, both configurations SIGNOFF PASS in 28.2 minutes on 8 cores | schematic, drawn core extracted; core.toml on the extracted core; the model and the logic as their rows say |
 | ci-2d93e59 | `signoff run` of signoff/baregm.toml and signoff/core.toml at commit 2d93e59, tt, ss_cold and ff_hot, 8 samples on the mismatch rows | schematic, drawn core extracted; core.toml on the extracted core |
 | crossings-b9307cc | `make crossings` at commit b9307cc: the shortest benches at the six crossings, 8 samples, 30 at ss_cold_phigh for the common-mode step (Crossings) | schematic, drawn core extracted |

@@ -13,3 +13,5 @@ Second failure. The first clean CI run with these changes (commit d75b32b) took 
 Cause. Loading the deck was still 9.9 s, 6 s of it spent on the banks' brace expressions (W={4*w_gv3} and the like on each of about 500 instances), which ngspice evaluates at every load.
 
 Fix. scripts/banks.tcl writes every size of the banks as a number, from the widths that scripts/caps.tcl sets; loading takes 4.4 s. The planted fault bank_b_gates_swapped is cut again against the regenerated spice/caps.spice, and tb/core_loop.sp includes the lag cell. At tt, run two at a time, ac took 33 s and the model bench 153 s (212 s before), with the same figures to the last digit.
+
+Result. The clean CI run of commit 87f6199 took 32.5 minutes on 8 cores, both configurations SIGNOFF PASS: 22.8 minutes for the rows of baregm.toml, 6.1 for its planted faults, and about 3.5 for the build, the Tcl cases and core.toml. It is still over the 30-minute aim and stands in signoff/pending. What is left to take: each operating point of the whole filter needs gmin stepping (about 4.4 s of every 6 s analysis), cm runs nine analyses in 27 runs, and the faults run after the rows, the model's planted fault (its bench at every corner) the longest of them.
