@@ -65,21 +65,21 @@ proc banks::width {name} {
     dict get $widths $name
 }
 
+# instance stem, gate-load parameter stem and driver pair of a node's bank
+proc banks::names {bank node} {
+    variable stem
+    set s [dict get $stem $node]
+    if {$bank eq "a"} {
+        return [list b$s g$s {conn connb park parkb}]
+    }
+    list bv$s gv$s {connv connvb parkv parkvb}
+}
+
 # one bank of a grounded node: units of capsw, a mim pair with swapped plates,
 # and lvt gates on both plates (n 1 : p 4, L = 1 um) against vss and vddi
 proc banks::grounded {bank node} {
     variable nodes
-    variable stem
-    set s [dict get $stem $node]
-    if {$bank eq "a"} {
-        set name b$s
-        set gate g$s
-        set control {conn connb park parkb}
-    } else {
-        set name bv$s
-        set gate gv$s
-        set control {connv connvb parkv parkvb}
-    }
+    lassign [names $bank $node] name gate control
     lassign [dict get $nodes $node] p n
     set n_units [units $bank $node]
     set lines {}
@@ -103,15 +103,7 @@ proc banks::grounded {bank node} {
 # one bank of a floating capacitor: a unit and one mim on each side
 proc banks::floating {bank node} {
     variable floating
-    variable stem
-    set s [dict get $stem $node]
-    if {$bank eq "a"} {
-        set name b$s
-        set control {conn connb park parkb}
-    } else {
-        set name bv$s
-        set control {connv connvb parkv parkvb}
-    }
+    lassign [names $bank $node] name - control
     set lines {}
     foreach side {p n} ends [dict get $floating $node] {
         lassign $ends from to
