@@ -50,10 +50,9 @@ filter::main {
     cd $dir
 
     # the whole filter: tb/ac.sp with the probed ladder, its probes at rest,
-    # and the 1 MHz range's run unless tb/ac.sp has one; each operating
-    # point's range pins, rail, vcm, input and ladder-node common modes; then
-    # the rail and the nodes' common mode driven in turn at twice the tone in
-    # the 4 MHz range
+    # in its three ranges; each operating point's range pins, rail, vcm,
+    # input and ladder-node common modes; then the rail and the nodes' common
+    # mode driven in turn at twice the tone in the 4 MHz range
     lassign [model::deck_text [file join $root tb ac.sp] $root] title body
     set channel [open ladder_probe.spice w]
     puts $channel [model::probed_ladder [model::read_text [file join $root spice ladder.spice]]]
@@ -70,17 +69,7 @@ filter::main {
         error "ac.sp does not have three ac sweeps"
     }
     if {[string first ac_vlo.txt $body] < 0} {
-        append body {
-.control
-alterparam rlo=0
-alterparam rvlo=1
-reset
-op
-ac dec 100 1e4 1e8
-let gdb = db(v(outp)-v(outn))
-wrdata ac_vlo.txt gdb
-.endc
-}
+        error "ac.sp writes no ac_vlo.txt"
     }
     append body {
 .control

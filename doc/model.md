@@ -46,7 +46,7 @@ The capacitor network is the ladder subcircuit with its cells left out, so its b
 ## Model bench
 
 The model bench runs once a corner:
-1. tb/ac.sp on the whole filter with the probed ladder, and a run of the 1 MHz range (range_lo low, range_vlo high) unless tb/ac.sp writes ac_vlo.txt itself; the range pins, the rail, vcm and the input and node common modes read from the three operating points; then the six probes' runs at 2 MHz in the 4 MHz range (KLU);
+1. tb/ac.sp on the whole filter with the probed ladder, in its three ranges, with an operating point ahead of each sweep; the range pins, the rail, vcm and the input and node common modes read from the three operating points; then the six probes' runs at 2 MHz in the 4 MHz range (KLU);
 2. tb/model_blocks.sp at that rail and those common modes, with the capacitor network in each of the three ranges;
 3. the model's response to a gaussian pulse in each range (R_s and the load of the fixture, a 1 ns step in the 4 MHz range, 2 ns in the 2 MHz range and 4 ns in the 1 MHz range), and again with the mixer's common mode 100 mV either way.
 
