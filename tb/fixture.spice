@@ -13,7 +13,7 @@ rref vdd iref 10meg
 
 * static range pins through their drivers' resistance; a deck moves them with
 * alter and the supply's value, which costs no reset (each reset loads the
-* whole filter again, about 10 s)
+* whole filter again)
 .csparam supply = {vdd}
 vrange rng 0 {rlo*vdd}
 rrange rng range_lo 1k
