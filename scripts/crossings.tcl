@@ -19,12 +19,13 @@ namespace eval crossings {
         ff_hot_plow    ff 1.98 85  low low
     }
     # ac, cm, latch and nodeg cover the 1 MHz range in their own runs; range
-    # drives both pairs of the range driver through every pin combination
-    variable benches {ac cm hd3 startup loop latch nodeg burst range}
+    # drives both pairs of the range driver through every pin combination;
+    # psrr reads the regulator's rejection, of the rail and of the output
+    variable benches {ac cm hd3 startup loop latch nodeg burst range psrr}
     # mismatch at the worst crossing, where R9 and R10 found their worst
     # figures: slow and cold transistors with high passives
     variable worst ss_cold_phigh
-    variable sampled {ac 8 cm 30}
+    variable sampled {ac 8 cm 30 psrr 8}
     # the loop's operating point (supply current, rail, headroom) at the
     # three corners as well
     variable main {tune_op {tt ss_cold ff_hot}}

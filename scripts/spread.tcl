@@ -5,15 +5,15 @@
 # DIR is the ac bench's folder of a `signoff sim ... ac --corner CORNER
 # --samples SAMPLES` run (build/signoff/baregm.sim.ac/spec/ac). Each sample
 # folder CORNER_sample_K holds post.log, the figures that scripts/ac_post.tcl
-# printed from that run. For edge_hi_mhz and edge_lo_mhz the script prints the
-# mean, one sigma (sample standard deviation over the mean, in %) and the
-# extremes. Every sample from 1 to SAMPLES must be there with both figures as
+# printed from that run. For edge_hi_mhz, edge_lo_mhz and edge_vlo_mhz the
+# script prints the mean, one sigma (sample standard deviation over the mean,
+# in %) and the extremes. Every sample from 1 to SAMPLES must be there with all three figures as
 # plain numbers; anything else is an error (exit 1), never a partial answer.
 
 source [file join [file dirname [info script]] filter.tcl]
 
 namespace eval spread {
-    variable figures {edge_hi_mhz edge_lo_mhz}
+    variable figures {edge_hi_mhz edge_lo_mhz edge_vlo_mhz}
 }
 
 # figures of one sample's post.log, as a dict; each name once, each value a number
