@@ -109,9 +109,9 @@ A start-up branch pulls the pass gate low while VDDI is below about 0.5 V and th
 
 In the same run clk starts at the end of the ramp and rst_n is released 1 us later. ready rises 73.7 us after the ramp began, on the 1027th clk edge after the release, 59.7 us after VDDI has settled (ci-87f6199). The 1024 cycles of the timer are 62.6 us against the 50 us start-up bound, so ready never rises over a rail that is still moving. An edge of either range pin restarts the count in the same way, while the banks switch at once.
 
-Once locked, the loop holds VDDI where the master's chord gm over +-50 mV equals 1/R_ref. VDDI is 1.172 V at tt, 1.420 V at ss_cold and 0.930 V at ff_hot, which leaves the pass device 0.20 V of headroom at ss_cold, the design's binding limit (crossings-b9307cc, tune_op). A_pre is 3.3 at tt, 3.2 at ss_cold and 3.5 at ff_hot, and the loop crosses over at 77 to 156 kHz at the six crossings (crossings-b9307cc). With the regulator of the current design the loop's phase margin is 83.4 deg or more and its gain margin 32.0 dB or more on the extracted core at the three corners, and each loop bench linearises within 0.0012 mV of the VDDI that a transient from a supply ramp settles to (ci-87f6199). The crossover and A_pre figures above are from the crossings run, before the pass gate's diode drive.
+Once locked, the loop holds VDDI where the master's chord gm over +-50 mV equals 1/R_ref. VDDI is 1.171 V at tt, 1.420 V at ss_cold and 0.930 V at ff_hot, which leaves the pass device 0.20 V of headroom at ss_cold, the design's binding limit (crossings-78b640b, tune_op). A_pre is 3.3 at tt, 3.2 at ss_cold and 3.5 at ff_hot, and the loop crosses over at 49 to 104 kHz at the six crossings (crossings-78b640b, loop). The loop's phase margin is 83.4 deg or more and its gain margin 32.0 dB or more on the extracted core at the three corners, and each loop bench linearises within 0.0012 mV of the VDDI that a transient from a supply ramp settles to (ci-87f6199); at the crossings the margins are 83.2 deg and 29.0 dB or more, and the bench's VDDI is within 0.0038 mV of the settled one (crossings-78b640b).
 
-A 1 MHz, 400 mVpp differential burst at the input moves VDDI's one-period mean by 1.9 mV at most, and the rail settles within 1 mV in 2.6 us at most (ci-87f6199). A start latched towards the rails recovers to within 16.1 mV of vcm in 20 us at every crossing (crossings-b9307cc).
+A 1 MHz, 400 mVpp differential burst at the input moves VDDI's one-period mean by 1.9 mV at most, and the rail settles within 1 mV in 2.6 us at most (ci-87f6199). A start latched towards the rails recovers to within 16.1 mV of vcm in 20 us at every crossing, in the 4 and 1 MHz ranges (crossings-78b640b).
 
 ## Results
 
@@ -218,7 +218,7 @@ HD3 rises 12 dB for each doubling of the input, as a cubic term gives, and the m
 
 ## Corners, crossings and mismatch
 
-The three corners of the specification are tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors high). The low resistor corner asks for the highest gm, so it sits with the slow transistors. The shortest benches also ran once at six crossings, and every row that binds there held at each of them (crossings-b9307cc). The edge rows bind at tt only.
+The three corners of the specification are tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors high). The low resistor corner asks for the highest gm, so it sits with the slow transistors. The shortest benches also ran at six crossings, in all three ranges, with 8 mismatch samples at each crossing on the ac, cm, nodeg and psrr benches and 30 at ss_cold_phigh on the common-mode step. Every row that binds there held at each crossing and in each sample (crossings-78b640b). The edge rows bind at tt only.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -231,19 +231,29 @@ The three corners of the specification are tt, ss_cold (ss, 1.62 V, -40 C, resis
 
 | Figure at the crossings | Worst | At | Limit |
 |---|---|---|---|
-| Passband ripple, nominal and 8 samples | 0.54 dB, 0.64 dB in 8 samples | ff_85_162, 2 MHz range | 1.0 dB |
-| Stopband attenuation | 44.4 dB | ss_cold_phigh, 4 MHz range | 40 dB |
-| Edge ratio | 1.989 to 2.008 | ss_cold_phigh, ff_hot_plow | 1.96 to 2.04 |
-| Gain change for a 100 mV common-mode step | 0.103 dB, 0.108 dB in 8 samples | ff_m40 | 0.3 dB |
-| HD3, 200 mVpp at 1 MHz | -48.9 dBc | ss_cold_phigh | -40 dBc |
-| Start-up | 19.0 us | ff_hot_plow | 50 us |
-| Supply current | 1.16 mA | ff_hot_plow | 1.8 mA (binding at tt) |
-| Loop phase and gain margin | 79.9 deg, 32.1 dB | ss_85, ff_m40 | 45 deg, 10 dB |
-| Smallest node conductance over gm | 0.0128, 0.0020 in 8 samples | ss_m40_198, ss_cold_phigh | above 0 |
+| Passband ripple, nominal and 8 samples | 0.54 dB, 0.65 dB in 8 samples | ff_85_162, 2 MHz range | 1.0 dB |
+| Passband ripple, 1 MHz range | 0.38 dB, 0.50 dB in 8 samples | ss_m40_198, ff_85_162 | 1.0 dB |
+| Stopband attenuation, every range | 44.3 dB, 43.4 dB in 8 samples | ss_cold_phigh, ff_m40 (4 MHz range) | 40 dB |
+| Edge ratio 4/2 MHz | 1.981 to 2.015, 1.979 to 2.016 in 8 samples | ss_cold_phigh, ff_hot_plow | 1.96 to 2.04 |
+| Edge ratio 2/1 MHz | 1.995 to 2.004, 1.994 to 2.005 in 8 samples | ss_m40_198, ff_hot_plow | 1.96 to 2.04 |
+| Gain change for a 100 mV common-mode step, every range | 0.104 dB, 0.112 dB in 8 samples | ff_m40 | 0.3 dB |
+| HD3, 200 mVpp at 1 MHz | -49.3 dBc | ss_cold_phigh | -40 dBc |
+| Start-up | 19.3 us | ff_85_162 | 50 us |
+| Supply current | 1.17 mA | ff_hot_plow | 1.8 mA (binding at tt) |
+| Loop phase and gain margin | 83.2 deg, 29.0 dB | ss_85, ss_cold_phigh | 45 deg, 10 dB |
+| Loop bench's VDDI against the settled VDDI | 0.0038 mV | ff_hot_plow | 1 mV |
+| VDDI under the input burst | 2.6 mV step, settled in 2.3 us | ff_m40 | 10 mV, 5 us |
+| Recovery from a latched start | 16.1 mV from vcm | ss_cold_phigh | 50 mV |
+| Supply rejection of the output | 86.5 dB, 49.4 dB in 8 samples | ss_cold_phigh, ff_m40 | 40 dB |
+| Supply rejection of VDDI | 20.5 dB | ss_cold_phigh | aim 20 dB |
+| Smallest node conductance over gm, every range | 0.0128, 0.0011 in 8 samples | ss_m40_198, ff_m40 (X2, 2 and 1 MHz ranges) | above 0 |
+| Range driver: gap between the pairs, overlap | 1.73 ns, none | ff_hot_plow | 0.5 ns, none |
 
-The gm of the slaves tracks the master's within its 2% budget everywhere but at ss, -40 C, 1.62 V with passives high, where it is 3.0% low. The next largest errors are 1.85% low, at ss, -40 C, 1.98 V and at ff, -40 C. The cells approach weak inversion there, and the chord error of the master's 100 mV grows (crossings-b9307cc, tune_op). This stands as an open item.
+The thinnest margin at the crossings is the node conductance at ff_m40. Its 8 samples of X2 in the 2 and 1 MHz ranges, where the cancel cell is switched in, read 0.0011 to 0.0237 gm, one sigma 0.0079 about a nominal 0.0140. The row holds in every sample, but a larger population at ff, -40 C could reach zero.
 
-Mismatch takes fixed-seed samples. Over 30 samples the edge spreads 0.92% (4 MHz range) and 0.93% (2 MHz range), one sigma, at tt, with the 4 MHz edge from 3.882 to 4.026 MHz and a mean of 3.961 MHz. At ss_cold it spreads 0.94% in both ranges (spread-2d93e59). A single master unit spread it 1.6% at tt, so the master is twelve units. What remains is mostly the error amplifier's offset and the ladder's own cells and capacitors.
+The gm of the slaves tracks the master's within its 2% budget everywhere but at ss, -40 C, 1.62 V with passives high, where it is 3.05% low. The next largest errors are 1.91% low, at ss, -40 C, 1.98 V and at ff, -40 C. The cells approach weak inversion there, and the chord error of the master's 100 mV grows (crossings-78b640b, tune_op). This stands as an open item.
+
+Mismatch takes fixed-seed samples. Over 30 samples at tt the edge spreads 0.85% (4 MHz range), 0.86% (2 MHz range) and 0.88% (1 MHz range), one sigma, with the 4 MHz edge from 3.887 to 4.032 MHz and a mean of 3.976 MHz. At ss_cold it spreads 0.90%, 0.90% and 0.91% (spread-78b640b). A single master unit spread it 1.6% at tt, so the master is twelve units. What remains is mostly the error amplifier's offset and the ladder's own cells and capacitors.
 
 ## Layout
 
@@ -260,9 +270,8 @@ The rest of the filter is not drawn yet, so its area is not known. Its MIM capac
 | ci-87f6199 | `.ci/run` in a fresh clone at commit 87f6199: `signoff run` of signoff/baregm.toml and signoff/core.toml, tt, ss_cold and ff_hot, 8 samples on the mismatch rows, the five planted faults, both configurations SIGNOFF PASS in 32.5 minutes on 8 cores. The response, start-up and supply-rejection plots are drawn from its run folders | schematic, drawn core extracted; core.toml on the extracted core; the model and the logic as their rows say |
 | ac-temp-87f6199 | `signoff sim signoff/baregm.toml ac --corner tt --samples 0 --at temp=-40,-20,0,27,45,65,85 --at vdd=1.62,1.8,1.98` at commit 87f6199, nominal | schematic, drawn core extracted |
 | ci-4d33c9b | `.ci/run` in a fresh clone at commit 4d33c9b: `signoff run` of signoff/baregm.toml and signoff/core.toml, tt, ss_cold and ff_hot, 8 samples on the mismatch rows, the four planted faults, both configurations SIGNOFF PASS in 28.2 minutes on 8 cores | schematic, drawn core extracted; core.toml on the extracted core; the model and the logic as their rows say |
-| ci-2d93e59 | `signoff run` of signoff/baregm.toml and signoff/core.toml at commit 2d93e59, tt, ss_cold and ff_hot, 8 samples on the mismatch rows | schematic, drawn core extracted; core.toml on the extracted core |
-| crossings-b9307cc | `make crossings` at commit b9307cc: the shortest benches at the six crossings, 8 samples, 30 at ss_cold_phigh for the common-mode step (Crossings) | schematic, drawn core extracted |
+| crossings-78b640b | `make crossings JOBS=6` at commit 78b640b: the shortest benches at the six crossings in every range, 8 samples on ac, cm, nodeg and psrr at each crossing, 30 at ss_cold_phigh for the common-mode step (Crossings) | schematic, drawn core extracted |
 | model-records | `make model-hd3` at commit dc9fd51, `make model-im` and `make model-blocker` at commit 32a9754, the same model: the behavioural model at tt, its parameters from the model bench at tt (doc/notes/model-records.md) | model, from the schematic blocks |
-| spread-2d93e59 | `make spread` after ci-2d93e59: the ac bench with 30 samples at tt and at ss_cold (Crossings, section Edge spread) | schematic, drawn core extracted |
+| spread-78b640b | `make spread` at commit 78b640b: the ac bench with 30 samples at tt and at ss_cold, every range (Crossings, section Edge spread) | schematic, drawn core extracted |
 
 Each plot's caption names its run and commit.

@@ -15,3 +15,5 @@ Cause. Loading the deck was still 9.9 s, 6 s of it spent on the banks' brace exp
 Fix. scripts/banks.tcl writes every size of the banks as a number, from the widths that scripts/caps.tcl sets; loading takes 4.4 s. The planted fault bank_b_gates_swapped is cut again against the regenerated spice/caps.spice, and tb/core_loop.sp includes the lag cell. At tt, run two at a time, ac took 33 s and the model bench 153 s (212 s before), with the same figures to the last digit.
 
 Result. The clean CI run of commit 87f6199 took 32.5 minutes on 8 cores, both configurations SIGNOFF PASS: 22.8 minutes for the rows of baregm.toml, 6.1 for its planted faults, and about 3.5 for the build, the Tcl cases and core.toml. It is still over the 30-minute aim and stands in signoff/pending. What is left to take: each operating point of the whole filter needs gmin stepping (about 4.4 s of every 6 s analysis), cm runs nine analyses in 27 runs, and the faults run after the rows, the model's planted fault (its bench at every corner) the longest of them.
+
+Third step. ngspice first tries a direct Newton solve of each operating point, and on the whole filter that attempt fails every time before dynamic gmin stepping converges. The decks whose time goes into the whole filter's AC and noise operating points (ac, ac_reset, cm, drift, nodeg, noise, psrr, tune_op) therefore set `noopiter`, which starts at gmin stepping. ac_reset and psrr also lose the `op` ahead of each `ac`, since the ac computes its own. One ac deck at ss, 1.8 V, 85 C, run by hand twice side by side, took 33.4 s of CPU against 37.6 s, with byte-identical output files. `signoff sim` at tt with `--samples 0` on the decks before and after (commit 5a9124a and the change, run side by side while the crossings used six cores) gave every printed figure of ac, cm, psrr, ac_reset, nodeg, noise, tune_op, drift (four ends) and the model bench the same to the last digit. Wall times under that load: ac 104 s to 87 s, cm 168 s to 146 s, ac_reset 193 s to 128 s; the rest moved within the load's noise. The CI run that this gives is recorded in the closing section below.

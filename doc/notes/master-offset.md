@@ -41,3 +41,12 @@ The loop keeps its operating point at every corner (tb/tune_op.sp, nominal): VDD
 Open: the edge drift at ff_hot grew from 3.69% (first cut) to 4.80% at 85 C and 1.98 V, and from 3.02% to 4.77% at -40 C and 1.62 V, inside the 10% row. tt and ss_cold stay at 4.34% and 4.27%. A likely cause is R_ref's midpoint: its top and bottom mirrors now carry 120 uA each, and any systematic difference between the p and n mirrors over temperature and supply flows into vcm twelve times larger, which moves vcm off the ladder's trip point. Keeping R_ref at 10 kOhm and 10 uA, with only the output mirrors scaled, would remove it; it is not yet simulated.
 
 With the core drawn (the twelve units interleaved between OTA2 and OTA7) and every bench on its extracted netlist, `make spread` after the CI run of commit 2d93e59 reads edge_hi 3.961 MHz mean, 0.92% one sigma, 3.882 to 4.026 MHz at tt, and 0.94% at ss_cold (doc/crossings.md).
+
+With the 1 MHz range and the new regulator, `make spread` at commit 78b640b (extracted core, 30 samples a corner) reads:
+
+| corner | edge_hi mean | sigma | edge_lo sigma | edge_vlo mean | edge_vlo sigma | edge_vlo min to max |
+|---|---|---|---|---|---|---|
+| tt | 3.9762 MHz | 0.85% | 0.86% | 0.9940 MHz | 0.88% | 0.9710 to 1.0071 MHz |
+| ss_cold | 5.3268 MHz | 0.90% | 0.90% | 1.3400 MHz | 0.91% | 1.3112 to 1.3618 MHz |
+
+The 1 MHz range spreads as the other two, since its banks add capacitance in the same ratio at every node and the same loop sets every gm.
