@@ -10,7 +10,7 @@ xdut inp inn outp outn vcm iref range_lo range_vlo clk rst_n ready vdd 0 baregm
 vsup vdd 0 {vdd}
 vsig vsig 0 dc 0 ac 1
 
-.options klu
+.options klu noopiter
 
 .control
 set wr_singlescale

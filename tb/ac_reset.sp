@@ -10,25 +10,22 @@ xdut inp inn outp outn vcm iref range_lo range_vlo clk rst_n ready vdd 0 baregm
 vsup vdd 0 {vdd}
 vsig vsig 0 dc 0 ac 1
 
-.options klu
+.options klu noopiter
 
 .control
 set wr_singlescale
 set wr_vecnames
-op
 ac dec 100 1e4 1e8
 let gdb = db(v(outp)-v(outn))
 wrdata ac_hi.txt gdb
 alterparam rlo=1
 reset
-op
 ac dec 100 1e4 1e8
 let gdb = db(v(outp)-v(outn))
 wrdata ac_lo.txt gdb
 * range_vlo over range_lo
 alterparam rvlo=1
 reset
-op
 ac dec 100 1e4 1e8
 let gdb = db(v(outp)-v(outn))
 wrdata ac_vlo.txt gdb
@@ -36,19 +33,16 @@ wrdata ac_vlo.txt gdb
 * rst_n low, clk still held low: the banks must not wait for the logic
 alterparam rstn=0
 reset
-op
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata ac_vlo_reset.txt gdb
 alterparam rvlo=0
 reset
-op
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata ac_lo_reset.txt gdb
 alterparam rlo=0
 reset
-op
 ac dec 100 1e4 1e7
 let gdb = db(v(outp)-v(outn))
 wrdata ac_hi_reset.txt gdb

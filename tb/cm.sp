@@ -12,7 +12,7 @@ vsig vsig 0 dc 0 ac 1
 
 * the figure needs the passband and the -3 dB point only, both under 10 MHz
 * at every corner
-.options klu
+.options klu noopiter
 
 .control
 set wr_singlescale

@@ -12,7 +12,7 @@ vsup vdd 0 {vsupply}
 vsig vsig 0 dc 0 ac 1
 
 * the edge needs the passband and the -3 dB point only, both under 10 MHz
-.options klu
+.options klu noopiter
 
 .control
 set wr_singlescale

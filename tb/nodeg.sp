@@ -21,7 +21,7 @@ vsig vsig 0 0
 * node_loss_min is the smallest of the nine figures. A device that is not found
 * leaves its value at 0: any gm or gds that is not positive withholds every
 * figure, so the rows fail rather than pass on a partial sum.
-.options klu
+.options klu noopiter
 
 .control
 set lad = m.xdut.xladder

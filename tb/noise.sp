@@ -15,6 +15,8 @@ vchk chk 0 dc 0 ac 1
 xrchk chk rnode 0 sky130_fd_pr__res_high_po w=1 l=30.8
 cchk rnode 0 1p
 
+.options noopiter
+
 .control
 set wr_singlescale
 set wr_vecnames

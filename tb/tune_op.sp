@@ -52,7 +52,7 @@ xchord chp chn chop chon vddil 0 gmcell
 vchop chop vcm 0
 vchon chon vcm 0
 
-.options klu
+.options klu noopiter
 .control
 op
 let vddi_v = v(vddi)
