@@ -176,7 +176,10 @@ Figures are at tt unless a corner is named.
        smallest sample 0.0080 (ss_cold). The 4 MHz ripple at ss_cold moved from 0.600 to
        0.630 dB with the bypass gates. Schematic runs with the drawn core extracted. CI run of
        commit 87f6199, whose netlist draws other mismatch samples: ripple_vlo_mismatch 0.620 dB
-       worst (ff_hot), node conductance 0.0051 smallest (ss_cold).
+       worst (ff_hot), node conductance 0.0051 smallest (ss_cold). Six crossings with 8 samples
+       each (make crossings at 78b640b, doc/crossings.md): ripple_vlo 0.378 dB nominal, 0.500 dB
+       worst sample (ff, 85 C, 1.62 V); node conductance 0.0011 smallest sample, X2 in the 2 and
+       1 MHz ranges at ff, -40 C, 1.8 V, the thinnest margin of the record.
    * - M2
      - Gain steps move with cmterm's rail if cmterm moves to OTA1's trimmed rail.
      - serious
@@ -206,6 +209,9 @@ Figures are at tt unless a corner is named.
        0.2 V sets it; the trials are in the note. Loop, start-up and burst rows hold (83.3 to
        85.2 deg; 17.2 us worst; 1.91 mV step). core.toml passes on the redrawn core. CI run of
        commit 87f6199 (other samples): psrr_mismatch 44.5 dB worst (ss_cold), vddi_psrr 15.9 dB.
+       Six crossings with 8 samples each (make crossings at 78b640b): psrr 86.5 dB nominal at
+       least, 49.4 dB worst sample (ff, -40 C, 1.8 V); vddi_psrr 20.5 dB at ss, -40 C, 1.62 V
+       with passives high.
    * - M5
      - CI time: 20.6 and 28.2 minutes on two clean runs before the modes; the third range and
        the supply-rejection bench add about 55 CPU-minutes.
@@ -226,4 +232,5 @@ Figures are at tt unless a corner is named.
        deck (doc/notes/loop-op.md).
      - Rows loop_op_vddi (signoff/baregm.toml) and core_loop_op_vddi (signoff/core.toml), within
        1 mV at every corner: 5e-6, 5e-7 and 0.001 mV at tt, ss_cold and ff_hot; no fallback note
-       in the loop runs. Margins 83.4, 83.3 and 85.2 deg.
+       in the loop runs. Margins 83.4, 83.3 and 85.2 deg. At the six crossings (make crossings at
+       78b640b): within 0.0038 mV, margins 83.2 deg and 29.0 dB or more.

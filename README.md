@@ -28,7 +28,7 @@ Every figure below comes from the CI run of commit 87f6199 (`.ci/run` in a fresh
 |---|---|---|---|---|---|
 | Passband edge, 4, 2 and 1 MHz ranges | 3.974, 1.987, 0.994 MHz | 5% | tt | ac | extracted core, CI |
 | Passband edge, mismatch, 1 MHz range | 0.971 to 1.002 MHz | 0.95 to 1.05 MHz | tt, 8 samples | ac | extracted core, CI |
-| Passband edge spread, one sigma | 0.92% (4 MHz), 0.93% (2 MHz) | goal 1% | tt, 30 samples | ac | extracted core, `make spread` at 2d93e59 (doc/crossings.md) |
+| Passband edge spread, one sigma | 0.85% (4 MHz), 0.86% (2 MHz), 0.88% (1 MHz) | goal 1% | tt, 30 samples | ac | extracted core, `make spread` at 78b640b (doc/crossings.md) |
 | Edge drift over supply and temperature, every range | 5.3% | 10% | ff_hot, -40 C, 1.62 V | drift | extracted core, CI |
 | Edge ratios 4/2 MHz and 2/1 MHz | 1.991 to 2.007, 1.995 to 2.002 | 1.96 to 2.04 | every corner and end of supply and temperature | ac, drift | extracted core, CI |
 | Passband ripple, 4, 2 and 1 MHz ranges | 0.63 dB (ss_cold), 0.63 dB (ff_hot), 0.49 dB (ff_hot) | 1.0 dB | | ac | extracted core, CI |
@@ -54,7 +54,7 @@ Every figure below comes from the CI run of commit 87f6199 (`.ci/run` in a fresh
 | Model ripple, 1 MHz range | 0.53 dB | 1.0 dB | ss_cold | model | model, CI |
 | Control logic: routing violations, setup and hold slack with 5% derates | 0; 7.22 ns setup (slow), 0.16 ns hold (fast) | 0; 0 ns | | flow | stock OpenROAD flow, final layout, CI |
 | ready after a range_vlo pulse, drop after its edge | 1029 cycles, 1.1 ns | 1024 to 1033, 5 ns | ss_cold | ctrl | d_cosim view at its pins in ngspice, CI |
-| Crossings (six, with mismatch at the worst) | every binding row met | | | ac, cm, hd3, startup, loop, latch, nodeg, burst, tune_op | extracted core, `make crossings` at b9307cc, before the 1 MHz range and the new regulator (doc/crossings.md) |
+| Crossings (six, every range, 8 samples on ac, cm, nodeg and psrr at each, 30 on cm at the worst) | every binding row met; thinnest margin the node conductance, 0.0011 gm in 8 samples at ff_m40 | | | ac, cm, hd3, startup, loop, latch, nodeg, burst, range, psrr, tune_op | extracted core, `make crossings` at 78b640b (doc/crossings.md) |
 
 The rows of the design review (R1 to R13, M1 to M6 and the earlier cases) are rows of the same configurations, listed in doc/design_review.rst. Every figure that is not met yet, and every part not built yet, stands in signoff/pending, which CI prints.
 

@@ -236,7 +236,7 @@ The three corners of the specification are tt, ss_cold (ss, 1.62 V, -40 C, resis
 | Stopband attenuation, every range | 44.3 dB, 43.4 dB in 8 samples | ss_cold_phigh, ff_m40 (4 MHz range) | 40 dB |
 | Edge ratio 4/2 MHz | 1.981 to 2.015, 1.979 to 2.016 in 8 samples | ss_cold_phigh, ff_hot_plow | 1.96 to 2.04 |
 | Edge ratio 2/1 MHz | 1.995 to 2.004, 1.994 to 2.005 in 8 samples | ss_m40_198, ff_hot_plow | 1.96 to 2.04 |
-| Gain change for a 100 mV common-mode step, every range | 0.104 dB, 0.112 dB in 8 samples | ff_m40 | 0.3 dB |
+| Gain change for a 100 mV common-mode step, every range | 0.104 dB, 0.112 dB in 8 samples; 0.069 dB in 30 samples at ss_cold_phigh | ff_m40 | 0.3 dB |
 | HD3, 200 mVpp at 1 MHz | -49.3 dBc | ss_cold_phigh | -40 dBc |
 | Start-up | 19.3 us | ff_85_162 | 50 us |
 | Supply current | 1.17 mA | ff_hot_plow | 1.8 mA (binding at tt) |
@@ -244,7 +244,7 @@ The three corners of the specification are tt, ss_cold (ss, 1.62 V, -40 C, resis
 | Loop bench's VDDI against the settled VDDI | 0.0038 mV | ff_hot_plow | 1 mV |
 | VDDI under the input burst | 2.6 mV step, settled in 2.3 us | ff_m40 | 10 mV, 5 us |
 | Recovery from a latched start | 16.1 mV from vcm | ss_cold_phigh | 50 mV |
-| Supply rejection of the output | 86.5 dB, 49.4 dB in 8 samples | ss_cold_phigh, ff_m40 | 40 dB |
+| Supply rejection of the output, 4 MHz range | 86.5 dB, 49.4 dB in 8 samples | ss_cold_phigh, ff_m40 | 40 dB |
 | Supply rejection of VDDI | 20.5 dB | ss_cold_phigh | aim 20 dB |
 | Smallest node conductance over gm, every range | 0.0128, 0.0011 in 8 samples | ss_m40_198, ff_m40 (X2, 2 and 1 MHz ranges) | above 0 |
 | Range driver: gap between the pairs, overlap | 1.73 ns, none | ff_hot_plow | 0.5 ns, none |
