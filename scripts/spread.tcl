@@ -7,8 +7,9 @@
 # folder CORNER_sample_K holds post.log, the figures that scripts/ac_post.tcl
 # printed from that run. For edge_hi_mhz, edge_lo_mhz and edge_vlo_mhz the
 # script prints the mean, one sigma (sample standard deviation over the mean,
-# in %) and the extremes. Every sample from 1 to SAMPLES must be there with all three figures as
-# plain numbers; anything else is an error (exit 1), never a partial answer.
+# in %) and the extremes. Every sample from 1 to SAMPLES must be there with
+# all three figures as plain numbers; anything else is an error (exit 1),
+# never a partial answer.
 
 source [file join [file dirname [info script]] filter.tcl]
 

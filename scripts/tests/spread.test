@@ -104,12 +104,6 @@ test spread-2.3 {a sample without edge_lo fails} -body {
     list [dict get $r code] [dict get $r err]
 } -result {1 {spread.tcl: tt_sample_1/post.log: no edge_lo_mhz}}
 
-test spread-2.11 {a sample of a run from before the 1 MHz range fails} -body {
-    set text "edge_hi_mhz = 4.0\nedge_lo_mhz = 2.0\n"
-    set r [spread [spread_run tt [list $text $text] 1] tt 2]
-    list [dict get $r code] [dict get $r figures] [dict get $r err]
-} -result {1 {} {spread.tcl: tt_sample_1/post.log: no edge_vlo_mhz}}
-
 test spread-2.4 {an empty post.log fails} -body {
     set dir [spread_run tt [list "" "edge_hi_mhz = 4.0\nedge_lo_mhz = 2.0\nedge_vlo_mhz = 1.0\n"] 1]
     list [dict get [spread $dir tt 2] code]
@@ -145,5 +139,11 @@ test spread-2.9 {a gap in the sample numbers fails} -body {
 test spread-2.10 {wrong arguments fail} -body {
     list [dict get [spread] code] [dict get [spread a b] code]
 } -result {1 1}
+
+test spread-2.11 {a sample of a run from before the 1 MHz range fails} -body {
+    set text "edge_hi_mhz = 4.0\nedge_lo_mhz = 2.0\n"
+    set r [spread [spread_run tt [list $text $text] 1] tt 2]
+    list [dict get $r code] [dict get $r figures] [dict get $r err]
+} -result {1 {} {spread.tcl: tt_sample_1/post.log: no edge_vlo_mhz}}
 
 finish
