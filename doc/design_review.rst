@@ -222,7 +222,12 @@ Figures are at tt unless a corner is named.
      - Not met: the first clean run with the third range took 36.0 minutes (commit d75b32b);
        writing the banks' sizes as numbers (loading fell from 9.9 to 4.4 s) brought the next to
        32.5 minutes (commit 87f6199: baregm.toml's rows 22.8 minutes, its faults 6.1 minutes),
-       against 30 (doc/notes/ci-time.md). It stands in signoff/pending.
+       against 30 (doc/notes/ci-time.md). Skipping ngspice's failing direct operating-point
+       iteration (``noopiter``) in the decks of the whole filter's AC and noise analyses, and
+       dropping the ``op`` ahead of each ``ac`` in ac_reset and psrr, kept every figure to the
+       last digit and cut an ac run's CPU by 11%; the clean CI run of commit 60522f0 still took
+       52.5 minutes on a host that ran every part slower, DRC included (rows 33.2, faults 11.9,
+       core.toml 7.7 minutes). It stands in signoff/pending.
    * - M6
      - The loop bench's operating point came from ngspice's transient fallback (the node ready
        had only a capacitor), 34 mV of VDDI off the settled rail at tt.
