@@ -22,7 +22,7 @@ The [datasheet](doc/datasheet.md) is the reference for an integrator: pins, oper
 
 ## Results
 
-Every figure below comes from the CI run of commit 87f6199 (`.ci/run` in a fresh clone, 32.5 minutes on 8 cores: `signoff run signoff/baregm.toml` and `signoff run signoff/core.toml`), unless the row names another run. baregm.toml simulates the drawn core (baregm_core: master, R_ref, R_L, error amplifier, pass device, OTA2 and OTA7) as its extracted netlist (Magic, capacitance only) and the rest of the filter on its schematic, with the tuning loop closed; signoff calls such a mixed run "on the schematic". The worst of tt, ss_cold (ss, 1.62 V, -40 C, passives low) and ff_hot (ff, 1.98 V, 85 C, passives high) is given; mismatch rows take eight fixed-seed samples at each corner named. Both configurations end SIGNOFF PASS, and the five planted faults (a CMFF injection slip, a cmquadx slip that the model's ripple row catches, bank B of X4 on the wrong driver pair, an R_ref short in the layout and a counter one bit short in the logic) are caught. The full table, with every row, is in the [datasheet](doc/datasheet.md). A later clean CI run, of commit 60522f0, with the crossings rerun and the decks' operating points sped up, ended SIGNOFF PASS in both configurations with the same figures in every row read back from its report (edge, mismatch, loop, start-up, supply rejection and the stretch rows). CI took longer than its 30-minute aim, 32.5 minutes at 87f6199 and 52.5 minutes at 60522f0 on a slower host; signoff/pending lists it.
+Every figure below comes from the CI run of commit 87f6199 (`.ci/run` in a fresh clone, 32.5 minutes on 8 cores: `signoff run signoff/baregm.toml` and `signoff run signoff/core.toml`), unless the row names another run. baregm.toml simulates the drawn core (baregm_core: master, R_ref, R_L, error amplifier, pass device, OTA2 and OTA7) as its extracted netlist (Magic, capacitance only) and the rest of the filter on its schematic, with the tuning loop closed; signoff calls such a mixed run "on the schematic". The worst of tt, ss_cold (ss, 1.62 V, -40 C, passives low) and ff_hot (ff, 1.98 V, 85 C, passives high) is given; mismatch rows take eight fixed-seed samples at each corner named. Both configurations end SIGNOFF PASS, and the five planted faults (a CMFF injection slip, a cmquadx slip that the model's ripple row catches, bank B of X4 on the wrong driver pair, an R_ref short in the layout and a counter one bit short in the logic) are caught. The full table, with every row, is in the [datasheet](doc/datasheet.md). A later clean CI run, of commit 60522f0, with the crossings rerun and the decks' operating points sped up, ended SIGNOFF PASS in both configurations and the rows read back from its report (edge_hi, edge_vlo_mismatch, cm_step_mismatch, node_loss_positive_mismatch, loop_phase_margin, startup, psrr_mismatch and the four stretch rows) give the figures below. CI took longer than its 30-minute aim, 32.5 minutes at 87f6199 and 52.5 minutes at 60522f0 on a slower host; signoff/pending lists it.
 
 | Figure | Result | Limit | Worst at | Bench | Source and run |
 |---|---|---|---|---|---|

@@ -18,7 +18,7 @@ Result. The clean CI run of commit 87f6199 took 32.5 minutes on 8 cores, both co
 
 Third step. ngspice first tries a direct Newton solve of each operating point, and on the whole filter that attempt fails every time before dynamic gmin stepping converges. The decks whose time goes into the whole filter's AC and noise operating points (ac, ac_reset, cm, drift, nodeg, noise, psrr, tune_op) therefore set `noopiter`, which starts at gmin stepping. ac_reset and psrr also lose the `op` ahead of each `ac`, since the ac computes its own. One ac deck at ss, 1.8 V, 85 C, run by hand twice side by side, took 33.4 s of CPU against 37.6 s, with byte-identical output files. `signoff sim` at tt with `--samples 0` on the decks before and after (commit 5a9124a and the change, run side by side while the crossings used six cores) gave every printed figure of ac, cm, psrr, ac_reset, nodeg, noise, tune_op, drift (four ends) and the model bench the same to the last digit. Wall times under that load: ac 104 s to 87 s, cm 168 s to 146 s, ac_reset 193 s to 128 s; the rest moved within the load's noise.
 
-Fourth result. The clean CI run of commit 60522f0 (a fresh clone with an empty HOME, nothing else running) passed, both configurations SIGNOFF PASS with the figures of 87f6199 in every row read back from its report, but took 52.5 minutes: 33.2 minutes for the rows of baregm.toml, 11.9 for its four planted faults, 7.7 for core.toml (DRC 93 s, its loop rows 181 s, its fault 129 s) and the rest for the installs, the build and the Tcl cases. Every part ran slower than at 87f6199, DRC included, which none of these changes touches. The same ac deck that ran in 31 s of CPU alone took 53 s a run inside CI's eight parallel jobs, and the model bench, 153 s two at a time at 87f6199, took about 290 s a run in the faults. This machine loses about 40% a process under a full load, and the wall time of one run of .ci/run moves with the host.
+Fourth result. The clean CI run of commit 60522f0 (a fresh clone with an empty HOME, nothing else running) passed, both configurations SIGNOFF PASS and the rows read back from its report (edge_hi, edge_vlo_mismatch, cm_step_mismatch, node_loss_positive_mismatch, loop_phase_margin, startup, psrr_mismatch and the four stretch rows) gave the figures of 87f6199, but took 52.5 minutes: 33.2 minutes for the rows of baregm.toml, 11.9 for its four planted faults, 7.7 for core.toml (DRC 93 s, its loop rows 181 s, its fault 129 s) and the rest for the installs, the build and the Tcl cases. Every part ran slower than at 87f6199, DRC included, which none of these changes touches. The same ac deck that ran in 31 s of CPU alone took 53 s a run inside CI's eight parallel jobs, and the model bench, 153 s two at a time at 87f6199, took about 290 s a run in the faults. This machine loses about 40% a process under a full load, and the wall time of one run of .ci/run moves with the host.
 
 What the faults cost is set by the model bench. signoff runs the four faults side by side with two jobs each, so the model's planted fault runs the model bench at two corners and then the third: two model runs in a row, about 10 of the 12 minutes. Within one model run, about half the time is its nine Icarus runs of the behavioural model (about 14 s each at full load) and the rest the whole filter's AC runs and the blocks' deck. A compiled model (Verilator, whose build would be paid once a run) would take most of the Icarus half; it is not built yet.
 
