@@ -12,12 +12,11 @@ vsup vdd_src 0 dc {vdd} ac 1
 rsup vdd_src vdd 1
 vsig vsig 0 dc 0 ac 0
 
-.options noopiter
+.options klu noopiter
 
 * psrr.txt for scripts/psrr_post.tcl: frequency, the differential output, vddi
 * and vdd, each as real and imaginary parts
 .control
-option klu
 set wr_singlescale
 set wr_vecnames
 ac dec 20 1e4 1e7
